@@ -1,0 +1,117 @@
+mellow-sar DC conversions on transistors
+
+.include ../spice/sar_adc_core.spice
+.include sar_adc_cosim.spice
+
+* timing: reset is released before the third clock edge, so conversion m tracks from
+* 214.2 ns + m x 999.6 ns; conversion 0 raises no eoc and is discarded
+.param tclk=71.4n
+.param tconv={14*tclk}
+.param tstart={3*tclk}
+.param tstep={tstart+5n}
+
+* differential inputs as fractions of full scale, spread unevenly within 95%
+.param l0=0 l1=-0.94 l2=0.62 l3=-0.43 l4=0.07 l5=0.94 l6=-0.71 l7=0.36 l8=-0.12
+.param vfs=1.2 vmid=0.9
+
+* supply and references, each through 10 Ohm
+vsup vdd 0 {vdd}
+vreft_src vreft_src 0 1.5
+vrefb_src vrefb_src 0 0.3
+vcm_src vcm_src 0 0.9
+rreft vreft_src vreft 10
+rrefb vrefb_src vrefb 10
+rvcm vcm_src vcm 10
+
+* clock and reset through 50 Ohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
+rrst rst_src rst_n 50
+
+* inputs through 2 kOhm with 2 pF at each pin
+vinp inp_src 0 pwl(0 {vmid+vfs*l0/2}
++ {tstep+1*tconv} {vmid+vfs*l0/2} {tstep+1*tconv+1n} {vmid+vfs*l1/2}
++ {tstep+2*tconv} {vmid+vfs*l1/2} {tstep+2*tconv+1n} {vmid+vfs*l2/2}
++ {tstep+3*tconv} {vmid+vfs*l2/2} {tstep+3*tconv+1n} {vmid+vfs*l3/2}
++ {tstep+4*tconv} {vmid+vfs*l3/2} {tstep+4*tconv+1n} {vmid+vfs*l4/2}
++ {tstep+5*tconv} {vmid+vfs*l4/2} {tstep+5*tconv+1n} {vmid+vfs*l5/2}
++ {tstep+6*tconv} {vmid+vfs*l5/2} {tstep+6*tconv+1n} {vmid+vfs*l6/2}
++ {tstep+7*tconv} {vmid+vfs*l6/2} {tstep+7*tconv+1n} {vmid+vfs*l7/2}
++ {tstep+8*tconv} {vmid+vfs*l7/2} {tstep+8*tconv+1n} {vmid+vfs*l8/2})
+vinn inn_src 0 pwl(0 {vmid-vfs*l0/2}
++ {tstep+1*tconv} {vmid-vfs*l0/2} {tstep+1*tconv+1n} {vmid-vfs*l1/2}
++ {tstep+2*tconv} {vmid-vfs*l1/2} {tstep+2*tconv+1n} {vmid-vfs*l2/2}
++ {tstep+3*tconv} {vmid-vfs*l2/2} {tstep+3*tconv+1n} {vmid-vfs*l3/2}
++ {tstep+4*tconv} {vmid-vfs*l3/2} {tstep+4*tconv+1n} {vmid-vfs*l4/2}
++ {tstep+5*tconv} {vmid-vfs*l4/2} {tstep+5*tconv+1n} {vmid-vfs*l5/2}
++ {tstep+6*tconv} {vmid-vfs*l5/2} {tstep+6*tconv+1n} {vmid-vfs*l6/2}
++ {tstep+7*tconv} {vmid-vfs*l6/2} {tstep+7*tconv+1n} {vmid-vfs*l7/2}
++ {tstep+8*tconv} {vmid-vfs*l7/2} {tstep+8*tconv+1n} {vmid-vfs*l8/2})
+rinp inp_src vinp 2k
+rinn inn_src vinn 2k
+cinp vinp 0 2p
+cinn vinn 0 2p
+
+* converter, outputs into light loads
+xadc vinp vinn vreft vrefb vcm clk rst_n
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 sar_adc
+cdata9 data9 0 5f
+cdata8 data8 0 5f
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+ceoc eoc 0 5f
+
+.control
+save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(inp_src) v(inn_src) v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(vdd)
+tran 2n 9.26u
+
+* read each code at the rising edge of eoc, and the top-plate common mode at each decision
+let half = v(vdd)[0] / 2
+let shift = 0
+let k = 1
+while k <= 8
+  let tbegin = 214.2e-9 + k * 999.6e-9
+  meas tran teoc when v(eoc)=$&half rise=$&k
+  let thold = tbegin + 3 * 71.4e-9
+  meas tran vinp_held find v(inp_src) at=$&thold
+  meas tran vinn_held find v(inn_src) at=$&thold
+  let vd = vinp_held - vinn_held
+  let code = 0
+  let bit = 9
+  while bit >= 0
+    meas tran level find v(data$&bit) at=$&teoc
+    if level > half
+      let code = code + 2^bit
+    end
+    let bit = bit - 1
+  end
+  echo conversion $&k $&vd $&code
+  let cycle = 3
+  while cycle <= 12
+    let tdecide = tbegin + (cycle * 71.4e-9) + 65e-9
+    meas tran ptop find v(xadc.xcore.top_p) at=$&tdecide
+    meas tran ntop find v(xadc.xcore.top_n) at=$&tdecide
+    let common = (ptop + ntop) / 2
+    if cycle = 3
+      let first = common
+    end
+    if abs(common - first) > shift
+      let shift = abs(common - first)
+    end
+    let cycle = cycle + 1
+  end
+  let k = k + 1
+end
+let top_cm_shift_mv = shift * 1000
+print top_cm_shift_mv
+.endc
+
+.end

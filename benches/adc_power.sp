@@ -1,0 +1,73 @@
+mellow-sar power at 1 MS/s with the controller as kit cells
+
+.include ../spice/sar_adc_core.spice
+.include sar_adc_gates.spice
+
+* timing: conversion m tracks from 214.2 ns + m x 999.6 ns; power is averaged over
+* conversions 1 and 2, after the first conversion from reset
+.param tclk=71.4n
+.param tconv={14*tclk}
+.param tstep={3*tclk+5n}
+.param l0=0.31 l1=-0.57 l2=0.18
+.param vfs=1.2 vmid=0.9
+
+* supply and references, each through 10 Ohm
+vsup vdd 0 {vdd}
+vreft_src vreft_src 0 1.5
+vrefb_src vrefb_src 0 0.3
+vcm_src vcm_src 0 0.9
+rreft vreft_src vreft 10
+rrefb vrefb_src vrefb 10
+rvcm vcm_src vcm 10
+
+* clock and reset through 50 Ohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
+rrst rst_src rst_n 50
+
+* inputs through 2 kOhm with 2 pF at each pin
+vinp inp_src 0 pwl(0 {vmid+vfs*l0/2}
++ {tstep+1*tconv} {vmid+vfs*l0/2} {tstep+1*tconv+1n} {vmid+vfs*l1/2}
++ {tstep+2*tconv} {vmid+vfs*l1/2} {tstep+2*tconv+1n} {vmid+vfs*l2/2})
+vinn inn_src 0 pwl(0 {vmid-vfs*l0/2}
++ {tstep+1*tconv} {vmid-vfs*l0/2} {tstep+1*tconv+1n} {vmid-vfs*l1/2}
++ {tstep+2*tconv} {vmid-vfs*l1/2} {tstep+2*tconv+1n} {vmid-vfs*l2/2})
+rinp inp_src vinp 2k
+rinn inn_src vinn 2k
+cinp vinp 0 2p
+cinn vinn 0 2p
+
+* converter, outputs into light loads
+xadc vinp vinn vreft vrefb vcm clk rst_n
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 sar_adc
+cdata9 data9 0 5f
+cdata8 data8 0 5f
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+ceoc eoc 0 5f
+
+.control
+save v(vdd) i(vsup) i(vreft_src) i(vrefb_src) i(vcm_src) v(eoc)
+tran 2n 3.22u
+
+* average the power that the supply and the three references deliver
+let delivered = -(v(vdd) * i(vsup) + 1.5 * i(vreft_src) + 0.3 * i(vrefb_src) + 0.9 * i(vcm_src))
+let supply = -(v(vdd) * i(vsup))
+let references = -(1.5 * i(vreft_src) + 0.3 * i(vrefb_src) + 0.9 * i(vcm_src))
+meas tran power avg delivered from=1213.8n to=3213.0n
+meas tran supply_power avg supply from=1213.8n to=3213.0n
+meas tran reference_power avg references from=1213.8n to=3213.0n
+let power_uw = power * 1e6
+let supply_uw = supply_power * 1e6
+let reference_uw = reference_power * 1e6
+print power_uw supply_uw reference_uw
+.endc
+
+.end

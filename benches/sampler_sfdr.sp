@@ -1,0 +1,140 @@
+* sampler_sfdr: bootstrapped samplers into their DAC load, 31 cycles in 64 conversions
+
+.include ../spice/sar_sampler.spice
+.include ../spice/sar_cdac.spice
+.include ../spice/sar_dac_switch.spice
+
+.param amplitude=0.5348
+.param frequency=484.375k
+
+* supplies and references
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreft_source vreft_source 0 1.5
+vrefb_source vrefb_source 0 0.3
+vcm_source vcm_source 0 0.9
+rreft vreft_source vreft 10
+rrefb vrefb_source vrefb 10
+rvcm vcm_source vcm 10
+
+* input, -1 dBFS in antiphase
+vinp_source vinp_source 0 sin(0.9 {amplitude} {frequency} 0 0 0)
+vinn_source vinn_source 0 sin(0.9 {-amplitude} {frequency} 0 0 0)
+rinp vinp_source vinp 2k
+rinn vinn_source vinn 2k
+cinp vinp vss 2p
+cinn vinn vss 2p
+
+* sample clock, track 214 ns of every 1 us
+vsample_source sample_source 0 pulse(0 {vdd} 5n 1n 1n 213n 1u)
+rsample sample_source sample_in 50
+xbuffer sample_in vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+xinverter sample vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_2
+
+* samplers
+xsp vinp top_p sample sample_b vdd vss sar_sampler
+xsn vinn top_n sample sample_b vdd vss sar_sampler
+
+* arrays
+xdacp top_p botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm sar_cdac
+xdacn top_n botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm sar_cdac
+
+* bottom plates held at VCM
+xswp8 botp8 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp7 botp7 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp6 botp6 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp5 botp5 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp4 botp4 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp3 botp3 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp2 botp2 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp1 botp1 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswp0 botp0 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn8 botn8 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn7 botn7 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn6 botn6 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn5 botn5 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn4 botn4 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn3 botn3 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn2 botn2 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn1 botn1 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+xswn0 botn0 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
+
+* comparator input gates, about 8 fF a side
+xloadp1 vss top_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadp2 vss top_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadn1 vss top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadn2 vss top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+save v(top_p) v(top_n) v(vinp) v(sample) v(sample_b) v(vdd)
++ v(xsp.gate) v(xsp.boost) v(xsp.bottom) v(xsp.release) v(xsp.delay1) v(xsp.delay2) v(xsp.delay3) v(xsp.pgate) v(xsp.middle)
+
+* run 66 conversions
+* The print step of 1 us puts the linearized points 5 ns before each track starts.
+tran 1u 66u 0 2n
+
+* find the largest terminal voltages of the p-side sampler
+let vgs_max_v = vecmax(abs(v(xsp.gate) - v(top_p)))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.gate) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.release))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample_b) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample_b))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay1) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay1))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay2) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay2))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.gate) - v(xsp.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.boost))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(xsp.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(vdd) - v(xsp.middle))))
+
+let vgd_max_v = vecmax(abs(v(xsp.gate) - v(vinp)))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.gate) - v(xsp.boost))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.release) - v(xsp.bottom))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample_b) - v(xsp.delay1))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay1) - v(xsp.delay2))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay2) - v(xsp.delay3))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay3) - v(xsp.release))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.gate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.pgate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(vdd) - v(xsp.gate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample_b) - v(xsp.middle))))
+
+let vds_max_v = vecmax(abs(v(vinp) - v(top_p)))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.boost) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.bottom))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay1) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay1))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay2) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay2))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay3) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay3))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.release) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.release))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(vinp) - v(xsp.bottom))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.gate) - v(xsp.boost))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.bottom))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.pgate) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.gate) - v(xsp.middle))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.middle))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.middle) - v(vdd))))
+echo vgs_max_v = $&vgs_max_v
+echo vgd_max_v = $&vgd_max_v
+echo vds_max_v = $&vds_max_v
+
+* print the held differential value of conversions 2 to 65
+linearize v(top_p) v(top_n)
+let held = v(top_p) - v(top_n)
+let k = 3
+while k < 67
+  let index = k - 1
+  let value = held[k]
+  echo held $&index $&value
+  let k = k + 1
+end
+.endc
+
+.end

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan of the converter was reviewed before design work started. Each finding below was
+worked as a concrete failing case, the plan was changed as stated, and the last column names
+the test or run that now covers it. Results quoted here name the run that produced them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the n-side switch cells wired with VREFT and VREFB swapped, the nfet had to pull a
+       bottom plate up to 1.5 V and the pfet down to 0.3 V. Both stop far short, so inputs
+       above about +63% of full scale read 1023 and the top-plate common mode moves by 0.1 to
+       0.2 V.
+     - serious
+     - Every sar_dac_switch is wired alike (pfet on VREFT, nfet on VREFB). The controller
+       drives each side with its own polarity from flip-flops (up_p = not b, up_n = b).
+     - ``make dac-settling`` (dac_settling at slow_cold, both sides and both directions,
+       0.1 LSB in 30 ns), adc_dc at every corner, and the top-plate common-mode figure
+       ``top_cm_shift_mv`` that adc_dc prints.
+   * - R2
+     - CI time was summed once a bench instead of once a run, so the three corners, the
+       mismatch seeds, extraction and planted faults were missing (180 to 240 CPU minutes).
+     - serious
+     - The CPU table counts runs, adc_model is held to 2.5 minutes a run, no fault is aimed at
+       a row with samples, and the layout fault is caught by LVS.
+     - CI wall time, recorded in the README with the run that gave it.
+   * - R3
+     - A limit of 1.98 V between any two terminals fails on the bootstrapped switch itself,
+       whose gate sits at vin + vdd above a body at vss while the oxide sees only Vgs.
+     - minor
+     - The rule is |Vgs|, |Vgd| and |Vds| at most 1.98 V in every phase at fast_hot, with each
+       junction held to its own reverse-bias limit.
+     - sampler_sfdr prints ``vgs_max_v``, ``vgd_max_v`` and ``vds_max_v`` of the sampler's
+       devices at every corner.
+   * - R4
+     - Metal4 straps over the gaps between capacitor groups add about 58 fF a side, so the
+       top-plate parasitic reached about 85 fF at cap low and left ±95% inputs 8 LSB from
+       clipping.
+     - minor
+     - The budget is 80 fF a side with the top plate routed as one metal4 plate per row, and
+       the DC bench keeps its outermost inputs at about ±94%.
+     - The estimated wire load of sar_cdac (55 fF a side) and adc_dc, whose eight codes stay
+       clear of 0 and 1023. The extracted figure comes with the layout.
+   * - R5
+     - data[9:0] and eoc changed on the same edge, so a register strobing data on the rising
+       edge of eoc could take old data or a mix of bits.
+     - minor
+     - eoc rises one cycle after data changes, and b0 is loaded straight from the comparator
+       at the edge that starts cycle 13.
+     - adc_dc reads data on the rising edge of eoc. The self-checking logic bench comes with
+       the model.
+   * - R6
+     - With the controller as kit cells (about 1,500 MOS), adc_power takes 7 to 12 minutes,
+       not 6.
+     - minor
+     - adc_power is budgeted at 12 minutes and averages two whole conversions after the first.
+     - The run time of adc_power in CI.
+   * - R7
+     - The linearity budget added to 0.75 LSB, not 0.5, because a worst-code error adds peaks.
+     - minor
+     - DAC settling is held to 0.1 LSB (time constant at most 3.8 ns at slow_cold) and the
+       target is 0.6 LSB against the 2 LSB limit.
+     - ``make dac-settling`` and dc_linearity at every corner.
+   * - S1
+     - The NAND SR latch loaded the StrongARM outputs directly, and its input capacitance
+       depends on the bit it holds. A difference of 0.4 fF on 12 fF moves the trip point by
+       about 2.5 mV between a stored 0 and a stored 1, which removes codes while every
+       transistor row still passes.
+     - serious
+     - Matched buffers sit between the StrongARM outputs and the SR latch, so both output
+       nodes see the same load whatever the latch holds.
+     - comparator_memory finds the trip point after a stored 0 and after a stored 1 and
+       prints ``memory_mv``, held by the project row comparator_memory (at most 0.25 mV). The
+       model will carry any difference that remains.

@@ -1,0 +1,120 @@
+* sar_adc_core
+
+.subckt sar_adc_core vinp vinn vreft vrefb vcm clk clk_ctl comp_p comp_n sample comp_en
++ cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
++ upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0
++ upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
++ vdd vss
+
+* clock input buffer
+xclkin clk vss vss vdd vdd clk_ctl sky130_fd_sc_hd__clkbuf_4
+cwclk clk_ctl vss 30f
+
+* comparator clock gate
+* comp_en changes just after a rising edge, while clk is high and the NOR is held low, so
+* the gated clock never glitches.
+xenbuf comp_en vss vss vdd vdd comp_en_i sky130_fd_sc_hd__buf_2
+xeninv comp_en_i vss vss vdd vdd comp_en_b sky130_fd_sc_hd__inv_1
+xgate clk_ctl comp_en_b vss vss vdd vdd comp_clk sky130_fd_sc_hd__nor2_1
+cwcompclk comp_clk vss 10f
+
+* sample drivers
+xsmpbuf sample vss vss vdd vdd sample_i sky130_fd_sc_hd__buf_2
+xsmpinv sample_i vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_2
+cwsmp sample_i vss 20f
+cwsmpb sample_b vss 20f
+
+* samplers
+xsmpp vinp top_p sample_i sample_b vdd vss sar_sampler
+xsmpn vinn top_n sample_i sample_b vdd vss sar_sampler
+
+* capacitor arrays, terminating units at VCM
+xdacp top_p botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm sar_cdac
+xdacn top_n botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm sar_cdac
+
+* control buffers, one for each controller output
+xcmbuf8 cm8 vss vss vdd vdd cm8_i sky130_fd_sc_hd__buf_2
+xcmbuf7 cm7 vss vss vdd vdd cm7_i sky130_fd_sc_hd__buf_2
+xcmbuf6 cm6 vss vss vdd vdd cm6_i sky130_fd_sc_hd__buf_2
+xcmbuf5 cm5 vss vss vdd vdd cm5_i sky130_fd_sc_hd__buf_2
+xcmbuf4 cm4 vss vss vdd vdd cm4_i sky130_fd_sc_hd__buf_2
+xcmbuf3 cm3 vss vss vdd vdd cm3_i sky130_fd_sc_hd__buf_2
+xcmbuf2 cm2 vss vss vdd vdd cm2_i sky130_fd_sc_hd__buf_2
+xcmbuf1 cm1 vss vss vdd vdd cm1_i sky130_fd_sc_hd__buf_2
+xcmbuf0 cm0 vss vss vdd vdd cm0_i sky130_fd_sc_hd__buf_2
+xuppbuf8 upp8 vss vss vdd vdd upp8_i sky130_fd_sc_hd__buf_2
+xuppbuf7 upp7 vss vss vdd vdd upp7_i sky130_fd_sc_hd__buf_2
+xuppbuf6 upp6 vss vss vdd vdd upp6_i sky130_fd_sc_hd__buf_2
+xuppbuf5 upp5 vss vss vdd vdd upp5_i sky130_fd_sc_hd__buf_2
+xuppbuf4 upp4 vss vss vdd vdd upp4_i sky130_fd_sc_hd__buf_2
+xuppbuf3 upp3 vss vss vdd vdd upp3_i sky130_fd_sc_hd__buf_2
+xuppbuf2 upp2 vss vss vdd vdd upp2_i sky130_fd_sc_hd__buf_2
+xuppbuf1 upp1 vss vss vdd vdd upp1_i sky130_fd_sc_hd__buf_2
+xuppbuf0 upp0 vss vss vdd vdd upp0_i sky130_fd_sc_hd__buf_2
+xupnbuf8 upn8 vss vss vdd vdd upn8_i sky130_fd_sc_hd__buf_2
+xupnbuf7 upn7 vss vss vdd vdd upn7_i sky130_fd_sc_hd__buf_2
+xupnbuf6 upn6 vss vss vdd vdd upn6_i sky130_fd_sc_hd__buf_2
+xupnbuf5 upn5 vss vss vdd vdd upn5_i sky130_fd_sc_hd__buf_2
+xupnbuf4 upn4 vss vss vdd vdd upn4_i sky130_fd_sc_hd__buf_2
+xupnbuf3 upn3 vss vss vdd vdd upn3_i sky130_fd_sc_hd__buf_2
+xupnbuf2 upn2 vss vss vdd vdd upn2_i sky130_fd_sc_hd__buf_2
+xupnbuf1 upn1 vss vss vdd vdd upn1_i sky130_fd_sc_hd__buf_2
+xupnbuf0 upn0 vss vss vdd vdd upn0_i sky130_fd_sc_hd__buf_2
+
+* control wiring to the switch rows
+cwcm8 cm8_i vss 15f
+cwcm7 cm7_i vss 15f
+cwcm6 cm6_i vss 15f
+cwcm5 cm5_i vss 15f
+cwcm4 cm4_i vss 15f
+cwcm3 cm3_i vss 15f
+cwcm2 cm2_i vss 15f
+cwcm1 cm1_i vss 15f
+cwcm0 cm0_i vss 15f
+cwupp8 upp8_i vss 10f
+cwupp7 upp7_i vss 10f
+cwupp6 upp6_i vss 10f
+cwupp5 upp5_i vss 10f
+cwupp4 upp4_i vss 10f
+cwupp3 upp3_i vss 10f
+cwupp2 upp2_i vss 10f
+cwupp1 upp1_i vss 10f
+cwupp0 upp0_i vss 10f
+cwupn8 upn8_i vss 10f
+cwupn7 upn7_i vss 10f
+cwupn6 upn6_i vss 10f
+cwupn5 upn5_i vss 10f
+cwupn4 upn4_i vss 10f
+cwupn3 upn3_i vss 10f
+cwupn2 upn2_i vss 10f
+cwupn1 upn1_i vss 10f
+cwupn0 upn0_i vss 10f
+
+* bottom-plate switches, wired alike on both sides
+xswp8 botp8 cm8_i upp8_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp7 botp7 cm7_i upp7_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp6 botp6 cm6_i upp6_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp5 botp5 cm5_i upp5_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp4 botp4 cm4_i upp4_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp3 botp3 cm3_i upp3_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp2 botp2 cm2_i upp2_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp1 botp1 cm1_i upp1_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp0 botp0 cm0_i upp0_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn8 botn8 cm8_i upn8_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn7 botn7 cm7_i upn7_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn6 botn6 cm6_i upn6_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn5 botn5 cm5_i upn5_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn4 botn4 cm4_i upn4_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn3 botn3 cm3_i upn3_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn2 botn2 cm2_i upn2_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn1 botn1 cm1_i upn1_i vreft vrefb vcm vdd vss sar_dac_switch
+xswn0 botn0 cm0_i upn0_i vreft vrefb vcm vdd vss sar_dac_switch
+
+* comparator and its output buffers
+xcmp top_p top_n comp_clk cmp_outp cmp_outn cmp_valid vdd vss sar_comparator
+xcmpbufp cmp_outp vss vss vdd vdd comp_p sky130_fd_sc_hd__buf_2
+xcmpbufn cmp_outn vss vss vdd vdd comp_n sky130_fd_sc_hd__buf_2
+cwcmpp comp_p vss 10f
+cwcmpn comp_n vss 10f
+
+.ends sar_adc_core
