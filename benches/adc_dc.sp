@@ -12,6 +12,9 @@ mellow-sar DC conversions on transistors
 
 * differential inputs as fractions of full scale, spread unevenly within 95%
 .param l0=0 l1=-0.94 l2=0.62 l3=-0.43 l4=0.07 l5=0.94 l6=-0.71 l7=0.36 l8=-0.12
+
+* conversion 9 repeats conversion 4, because the held top plates float
+.param l9=l4
 .param vfs=1.2 vmid=0.9
 
 * supply and references, each through 10 Ohm
@@ -38,7 +41,8 @@ vinp inp_src 0 pwl(0 {vmid+vfs*l0/2}
 + {tstep+5*tconv} {vmid+vfs*l4/2} {tstep+5*tconv+1n} {vmid+vfs*l5/2}
 + {tstep+6*tconv} {vmid+vfs*l5/2} {tstep+6*tconv+1n} {vmid+vfs*l6/2}
 + {tstep+7*tconv} {vmid+vfs*l6/2} {tstep+7*tconv+1n} {vmid+vfs*l7/2}
-+ {tstep+8*tconv} {vmid+vfs*l7/2} {tstep+8*tconv+1n} {vmid+vfs*l8/2})
++ {tstep+8*tconv} {vmid+vfs*l7/2} {tstep+8*tconv+1n} {vmid+vfs*l8/2}
++ {tstep+9*tconv} {vmid+vfs*l8/2} {tstep+9*tconv+1n} {vmid+vfs*l9/2})
 vinn inn_src 0 pwl(0 {vmid-vfs*l0/2}
 + {tstep+1*tconv} {vmid-vfs*l0/2} {tstep+1*tconv+1n} {vmid-vfs*l1/2}
 + {tstep+2*tconv} {vmid-vfs*l1/2} {tstep+2*tconv+1n} {vmid-vfs*l2/2}
@@ -47,7 +51,8 @@ vinn inn_src 0 pwl(0 {vmid-vfs*l0/2}
 + {tstep+5*tconv} {vmid-vfs*l4/2} {tstep+5*tconv+1n} {vmid-vfs*l5/2}
 + {tstep+6*tconv} {vmid-vfs*l5/2} {tstep+6*tconv+1n} {vmid-vfs*l6/2}
 + {tstep+7*tconv} {vmid-vfs*l6/2} {tstep+7*tconv+1n} {vmid-vfs*l7/2}
-+ {tstep+8*tconv} {vmid-vfs*l7/2} {tstep+8*tconv+1n} {vmid-vfs*l8/2})
++ {tstep+8*tconv} {vmid-vfs*l7/2} {tstep+8*tconv+1n} {vmid-vfs*l8/2}
++ {tstep+9*tconv} {vmid-vfs*l8/2} {tstep+9*tconv+1n} {vmid-vfs*l9/2})
 rinp inp_src vinp 2k
 rinn inn_src vinn 2k
 cinp vinp 0 2p
@@ -71,13 +76,13 @@ ceoc eoc 0 5f
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(inp_src) v(inn_src) v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(vdd)
-tran 2n 9.26u
+tran 2n 10.26u
 
 * read each code at the rising edge of eoc, and the top-plate common mode at each decision
 let half = v(vdd)[0] / 2
 let shift = 0
 let k = 1
-while k <= 8
+while k <= 9
   let tbegin = 214.2e-9 + k * 999.6e-9
   meas tran teoc when v(eoc)=$&half rise=$&k
   let thold = tbegin + 3 * 71.4e-9
@@ -93,7 +98,14 @@ while k <= 8
     end
     let bit = bit - 1
   end
-  echo conversion $&k $&vd $&code
+  if k = 4
+    let repeated = code
+  end
+  if k < 9
+    echo conversion $&k $&vd $&code
+  else
+    let repeat_code_difference = abs(code - repeated)
+  end
   let cycle = 3
   while cycle <= 12
     let tdecide = tbegin + (cycle * 71.4e-9) + 65e-9
@@ -111,7 +123,7 @@ while k <= 8
   let k = k + 1
 end
 let top_cm_shift_mv = shift * 1000
-print top_cm_shift_mv
+print top_cm_shift_mv repeat_code_difference
 .endc
 
 .end

@@ -3,7 +3,8 @@ Design review
 
 The plan of the converter was reviewed before design work started. Each finding below was
 worked as a concrete failing case, the plan was changed as stated, and the last column names
-the test or run that now covers it. Results quoted here name the run that produced them.
+the test or run that now covers it. Finding S1 came from a second reading of the plan, after
+the first cut of the converter was built. Results quoted here name the run that produced them.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +23,12 @@ the test or run that now covers it. Results quoted here name the run that produc
      - serious
      - Every sar_dac_switch is wired alike (pfet on VREFT, nfet on VREFB). The controller
        drives each side with its own polarity from flip-flops (up_p = not b, up_n = b).
-     - ``make dac-settling`` (dac_settling at slow_cold, both sides and both directions,
-       0.1 LSB in 30 ns), adc_dc at every corner, and the top-plate common-mode figure
-       ``top_cm_shift_mv`` that adc_dc prints.
+     - ``make dac-settling`` (dac_settling at slow_cold, both sides and both directions) and
+       the project rows dac_settling_time and dac_time_constant at every corner. In the
+       ``signoff run`` of 2026-12-23 the pair settled to 0.1 LSB in 14.1 ns at slow_cold with
+       a time constant of 1.79 ns, and every error 30 ns after the edge was below 0.0002 LSB.
+       adc_dc at every corner, where the top plates' common mode moved at most 0.27 mV
+       (``top_cm_shift_mv``).
    * - R2
      - CI time was summed once a bench instead of once a run, so the three corners, the
        mismatch seeds, extraction and planted faults were missing (180 to 240 CPU minutes).
@@ -39,7 +43,10 @@ the test or run that now covers it. Results quoted here name the run that produc
      - The rule is |Vgs|, |Vgd| and |Vds| at most 1.98 V in every phase at fast_hot, with each
        junction held to its own reverse-bias limit.
      - sampler_sfdr prints ``vgs_max_v``, ``vgd_max_v`` and ``vds_max_v`` of the sampler's
-       devices at every corner.
+       devices at every corner. Still open: at fast_hot the run of 2026-12-23 printed 2.12,
+       2.09 and 2.10 V, in spikes of 50 to 140 ps at the switching edges, partly from the
+       kit inverter's own overshoot above the rail. The item stands in signoff/pending as
+       sampler_stress.
    * - R4
      - Metal4 straps over the gaps between capacitor groups add about 58 fF a side, so the
        top-plate parasitic reached about 85 fF at cap low and left ±95% inputs 8 LSB from
@@ -55,14 +62,15 @@ the test or run that now covers it. Results quoted here name the run that produc
      - minor
      - eoc rises one cycle after data changes, and b0 is loaded straight from the comparator
        at the edge that starts cycle 13.
-     - adc_dc reads data on the rising edge of eoc. The self-checking logic bench comes with
-       the model.
+     - adc_dc reads data on the rising edge of eoc at every corner. The self-checking logic
+       bench comes with the model.
    * - R6
      - With the controller as kit cells (about 1,500 MOS), adc_power takes 7 to 12 minutes,
        not 6.
      - minor
      - adc_power is budgeted at 12 minutes and averages two whole conversions after the first.
-     - The run time of adc_power in CI.
+     - The run time of adc_power in CI. It took 13 minutes of CPU at tt with a 2 ns step
+       limit (17 minutes with 0.5 ns, which gave the same power within 2.4%).
    * - R7
      - The linearity budget added to 0.75 LSB, not 0.5, because a worst-code error adds peaks.
      - minor
@@ -78,5 +86,7 @@ the test or run that now covers it. Results quoted here name the run that produc
      - Matched buffers sit between the StrongARM outputs and the SR latch, so both output
        nodes see the same load whatever the latch holds.
      - comparator_memory finds the trip point after a stored 0 and after a stored 1 and
-       prints ``memory_mv``, held by the project row comparator_memory (at most 0.25 mV). The
-       model will carry any difference that remains.
+       prints ``memory_mv``, held by the project row comparator_memory (at most 0.25 mV). It
+       read 10.5 mV with the latch on the StrongARM outputs and 0.003 mV (the search step) with
+       the buffers, at every corner. The planted fault latch_on_strongarm restores the old
+       wiring and must fail that row. The model will carry any difference that remains.

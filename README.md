@@ -46,7 +46,36 @@ first conversion after reset raises no eoc. LSB is 2.344 mV.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level simulation of the hand-written schematics in
+ngspice, with estimated wire loads and no extracted layout yet. They were produced by
+`signoff run signoff/mellow_sar.toml` on 2026-12-23 on this machine, except where a row names
+another run. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, cap and res high) and
+fast_hot (ff, 1.98 V, 85 C, cap and res low).
+
+| Figure | Bench | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| Worst code error after a best-fit line, eight DC inputs | adc_dc | 0.59 LSB | 0.54 LSB | 0.41 LSB | at most 2 LSB |
+| Offset, untrimmed | adc_dc | -0.21 LSB | -0.02 LSB | -0.13 LSB | reported |
+| Gain error, untrimmed | adc_dc | +2.6% | +2.2% | +3.2% | reported |
+| Top-plate common-mode movement at the decisions | adc_dc | 0.27 mV | 0.19 mV | 0.24 mV | |
+| Code difference on a repeated input | adc_dc | 0 | 0 | 0 | 0 |
+| Total power from supply and references at 1 MS/s | adc_power | 30.9 uW | | | at most 200 uW |
+| Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | 97.6 dB | 101.4 dB | 82.8 dB | at least 70 dB |
+| Largest sampler |Vgs|, |Vgd|, |Vds| | sampler_sfdr | 1.98, 1.92, 1.92 V | 1.82, 1.75, 1.93 V | 2.12, 2.09, 2.10 V | 1.98 V (open) |
+| Comparator decision time at 1 mV | comparator_delay | 0.37 ns | 0.70 ns | 0.27 ns | at most 5 ns |
+| Comparator trip shift, stored 0 against stored 1 | comparator_memory | 0.003 mV | 0.003 mV | 0.003 mV | at most 0.25 mV |
+| Settling of the 256-unit pair to 0.1 LSB | dac_settling | 9.0 ns | 14.1 ns | 6.3 ns | at most 30 ns |
+| Time constant of the 256-unit pair | dac_settling | 1.12 ns | 1.79 ns | 0.77 ns | at most 3.8 ns |
+
+The gain error is positive because the top-plate parasitic (about 80 fF a side) makes each DAC
+step smaller than the sampled input, so the range is about 2.7% narrower than 2.4 V. The
+comparator trip shift equals the 3 uV step of its search. The sampler's terminal voltages at
+fast_hot exceed 1.98 V in spikes of 50 to 140 ps at the switching edges, so that rule of the plan
+is still open (see signoff/pending). The sampler SFDR is read from 64 held samples, so its
+noise floor is the simulator's, not kT/C. The rows of the real-number model, the logic's own
+benches and flow, and the layout are not built yet, and stand in signoff/pending.
+
+CI_TIME
 
 ## Getting started
 
