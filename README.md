@@ -75,7 +75,9 @@ is still open (see signoff/pending). The sampler SFDR is read from 64 held sampl
 noise floor is the simulator's, not kT/C. The rows of the real-number model, the logic's own
 benches and flow, and the layout are not built yet, and stand in signoff/pending.
 
-CI_TIME
+The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
+946 s (15.8 minutes) of wall time on 2026-12-23, of which the sign-off took 895 s. The longest
+single runs were adc_power (about 13 minutes of CPU) and adc_dc (about 8 minutes a corner).
 
 ## Getting started
 
