@@ -77,7 +77,8 @@ benches and flow, and the layout are not built yet, and stand in signoff/pending
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
 946 s (15.8 minutes) of wall time on 2026-12-23, of which the sign-off took 895 s. The longest
-single runs were adc_power (about 13 minutes of CPU) and adc_dc (about 8 minutes a corner).
+single runs, timed in `signoff sim` runs on the same day, were adc_power (about 13 minutes of
+CPU) and adc_dc (about 8 minutes a corner).
 
 ## Getting started
 
