@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/mellow_sar.toml
+CDAC_CONFIG := signoff/sar_cdac.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL := rtl/sar_control.sv
 COSIM := build/cosim/sar_control.so
@@ -10,15 +11,25 @@ SYNTH := build/synth/sar_control.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all build cosim synth cdac sim test signoff check dac-settling clean
+.PHONY: all build cosim synth cdac sim test signoff check dac-settling crossings mismatch layout layout-png clean
 
 all: build
 
-build: cdac cosim synth
+build: cdac layout cosim synth
 
 # Regenerate the capacitor array netlist
 cdac: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py spice/sar_cdac.spice
+
+# Draw the capacitor array
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: scripts/draw_cdac.py
+	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds
+
+# Render the capacitor array for the documents
+layout-png: scripts/draw_cdac.py
+	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds --png doc/sar_cdac_layout.png
 
 # Verilate the controller for d_cosim
 cosim: $(COSIM)
@@ -49,12 +60,23 @@ sim: build
 dac-settling: build
 	$(SIGNOFF) sim $(CONFIG) dac_settling --corner slow_cold --out build/signoff/dac_settling
 
+# Run each block's shortest bench where the ranges cross, outside CI
+crossings: build
+	$(SIGNOFF) run sweeps/crossings.toml -j 4 --out build/signoff/crossings
+
+# Convert the eight DC inputs on three fixed mismatch seeds at tt, outside CI
+mismatch: build
+	$(SIGNOFF) run sweeps/mismatch.toml -j 3 --out build/signoff/mismatch
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Judge every row, then print what is still open
 signoff: build
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	status=0; \
+	$(SIGNOFF) run $(CDAC_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: build test signoff
 

@@ -9,6 +9,9 @@ mellow-sar DC conversions on transistors
 .param tconv={14*tclk}
 .param tstart={3*tclk}
 .param tstep={tstart+5n}
+.csparam tclk={tclk}
+.csparam tconv={tconv}
+.csparam tstart={tstart}
 
 * differential inputs as fractions of full scale, spread unevenly within 95%
 .param l0=0 l1=-0.94 l2=0.62 l3=-0.43 l4=0.07 l5=0.94 l6=-0.71 l7=0.36 l8=-0.12
@@ -16,6 +19,8 @@ mellow-sar DC conversions on transistors
 * conversion 9 repeats conversion 4, because the held top plates float
 .param l9=l4
 .param vfs=1.2 vmid=0.9
+
+.options klu
 
 * supply and references, each through 10 Ohm
 vsup vdd 0 {vdd}
@@ -76,16 +81,17 @@ ceoc eoc 0 5f
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(inp_src) v(inn_src) v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(vdd)
-tran 2n 10.26u
+let tend = tstart + 10 * tconv + 50n
+tran 2n $&tend
 
 * read each code at the rising edge of eoc, and the top-plate common mode at each decision
 let half = v(vdd)[0] / 2
 let shift = 0
 let k = 1
 while k <= 9
-  let tbegin = 214.2e-9 + k * 999.6e-9
+  let tbegin = tstart + k * tconv
   meas tran teoc when v(eoc)=$&half rise=$&k
-  let thold = tbegin + 3 * 71.4e-9
+  let thold = tbegin + 3 * tclk
   meas tran vinp_held find v(inp_src) at=$&thold
   meas tran vinn_held find v(inn_src) at=$&thold
   let vd = vinp_held - vinn_held
@@ -108,7 +114,7 @@ while k <= 9
   end
   let cycle = 3
   while cycle <= 12
-    let tdecide = tbegin + (cycle * 71.4e-9) + 65e-9
+    let tdecide = tbegin + (cycle + 1) * tclk - 6.4n
     meas tran ptop find v(xadc.xcore.top_p) at=$&tdecide
     meas tran ntop find v(xadc.xcore.top_n) at=$&tdecide
     let common = (ptop + ntop) / 2

@@ -10,6 +10,12 @@ mellow-sar power at 1 MS/s with the controller as kit cells
 .param tstep={3*tclk+5n}
 .param l0=0.31 l1=-0.57 l2=0.18
 .param vfs=1.2 vmid=0.9
+.csparam tclk={tclk}
+.csparam tconv={tconv}
+.csparam level1={l1}
+.csparam level2={l2}
+
+.options klu
 
 * supply and references, each through 10 Ohm
 vsup vdd 0 {vdd}
@@ -55,19 +61,73 @@ ceoc eoc 0 5f
 
 .control
 save v(vdd) i(vsup) i(vreft_src) i(vrefb_src) i(vcm_src) v(eoc)
-tran 2n 3.22u
++ v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+let tend = 3*tclk + 3*tconv + 10n
+tran 2n $&tend
 
 * average the power that the supply and the three references deliver
+let tfrom = 3*tclk + tconv
+let tto = 3*tclk + 3*tconv
 let delivered = -(v(vdd) * i(vsup) + 1.5 * i(vreft_src) + 0.3 * i(vrefb_src) + 0.9 * i(vcm_src))
 let supply = -(v(vdd) * i(vsup))
 let references = -(1.5 * i(vreft_src) + 0.3 * i(vrefb_src) + 0.9 * i(vcm_src))
-meas tran power avg delivered from=1213.8n to=3213.0n
-meas tran supply_power avg supply from=1213.8n to=3213.0n
-meas tran reference_power avg references from=1213.8n to=3213.0n
+meas tran power avg delivered from=$&tfrom to=$&tto
+meas tran supply_power avg supply from=$&tfrom to=$&tto
+meas tran reference_power avg references from=$&tfrom to=$&tto
 let power_uw = power * 1e6
 let supply_uw = supply_power * 1e6
 let reference_uw = reference_power * 1e6
 print power_uw supply_uw reference_uw
+
+* count the eoc pulses
+* The first conversion after reset raises none, so a working controller gives exactly two,
+* for the second and third inputs.
+let half = v(vdd)[0] / 2
+let high = v(eoc) gt half
+let points = length(high)
+let eoc_pulses = 0
+let index = 1
+while index < points
+  if high[index] > high[index - 1]
+    let eoc_pulses = eoc_pulses + 1
+  end
+  let index = index + 1
+end
+print eoc_pulses
+
+* read the codes at the rising edges of eoc against the ideal transfer
+* The tolerance of the project row covers the gain error that the plan's top-plate
+* parasitic allows (range at least 96.5%, 10 LSB at 57% of full scale) and 2 LSB of offset.
+if eoc_pulses = 2
+  let worst = 0
+  let k = 1
+  while k <= 2
+    meas tran teoc when v(eoc)=$&half rise=$&k
+    let code = 0
+    let bit = 9
+    while bit >= 0
+      meas tran level find v(data$&bit) at=$&teoc
+      if level > half
+        let code = code + 2^bit
+      end
+      let bit = bit - 1
+    end
+    if k = 1
+      let expected = floor(512 + 512 * level1)
+    else
+      let expected = floor(512 + 512 * level2)
+    end
+    echo gate-level conversion $&k: code $&code, ideal $&expected
+    if abs(code - expected) > worst
+      let worst = abs(code - expected)
+    end
+    let k = k + 1
+  end
+  let gate_code_error_lsb = worst
+  print gate_code_error_lsb
+else
+  echo gate-level conversion: $&eoc_pulses eoc pulses, two expected, so no code is judged
+end
 .endc
 
 .end

@@ -43,6 +43,8 @@ cloadp outp_buffered vss 10f
 cloadn outn_buffered vss 10f
 cloadv valid_buffered vss 10f
 
+.options klu
+
 .control
 set wr_singlescale
 save comp_clk outp outn outp_buffered outn_buffered inp inn vdd i(vcomp)

@@ -42,6 +42,8 @@ cloadp outp_buffered vss 10f
 cloadn outn_buffered vss 10f
 cloadv valid_buffered vss 10f
 
+.options klu
+
 .control
 save outp inp inn vdd
 

@@ -5,6 +5,8 @@ DAC settling of the 256-unit pair
 
 .param skew=250p
 
+.options klu
+
 * supplies and references
 vsupply vdd 0 {vdd}
 vground vss 0 0

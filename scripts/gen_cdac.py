@@ -6,9 +6,6 @@ from pathlib import Path
 
 BITS = 9
 UNIT_SIDE_UM = 1.55
-TOP_WIRE_FF = 55
-BOTTOM_WIRE_FF_PER_UNIT = 0.3
-BOTTOM_BUS_FF = 5
 
 
 def netlist():
@@ -26,13 +23,6 @@ def netlist():
         lines += [f"xc{k}_{n} top bot{k} sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE_UM} l={UNIT_SIDE_UM}" for n in range(2 ** k)]
     lines += ["", "* terminating unit, bottom plate held at VCM",
               f"xcd top botd sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE_UM} l={UNIT_SIDE_UM}"]
-    lines += ["", "* estimated wire loads",
-              f"* metal4 straps over the capm gaps, about 0.11 fF a unit",
-              f"cwtop top 0 {TOP_WIRE_FF}f"]
-    for k in reversed(range(BITS)):
-        load = BOTTOM_BUS_FF + BOTTOM_WIRE_FF_PER_UNIT * 2 ** k
-        lines.append(f"cwbot{k} bot{k} 0 {load:g}f")
-    lines.append(f"cwbotd botd 0 {BOTTOM_BUS_FF + BOTTOM_WIRE_FF_PER_UNIT:g}f")
     lines += ["", ".ends sar_cdac", ""]
     return "\n".join(lines)
 

@@ -95,3 +95,34 @@ is grounded at once at hold, so the gate falls by vin before the cascode takes o
 A release delay built from long-channel stages (L = 0.5 to 2 um) coupled its input edges into
 lightly loaded nodes and overshot the rails by 0.12 to 0.35 V. The chain uses minimum-length
 stages.
+
+## Via1 enclosure in the centre columns of the array
+
+The first drawing of sar_cdac failed KLayout's m2.5 and Magic's met2.5 at every via1 in the
+two centre columns, because the metal2 jumper from each unit's shield to its group's metal1
+track enclosed via1 by only 0.055 um on two adjacent edges. The jumpers now run 0.085 um past
+the via.
+
+## Top-plate straps fringed to the substrate
+
+With nothing under the gaps between units, the metal4 strap over each 1.2 um gap fringed to
+the substrate and the top plate carried 27.7 fF to ground, which narrows the range. Each unit
+now owns a metal2 shield under the strap in the gap to its right, on its own bottom-plate net,
+widened to the next plate's edge. The top plate's fixed parasitic fell to 13.1 fF to the
+substrate and 13.9 fF to botd.
+
+## Full-width metal4 plate per row
+
+Routing the top plate as one metal4 plate per row was drawn as a variant. Magic's SKY130
+technology puts capm on its own plane, so the capm under the metal4 does not shield it from the
+metal3 bottom plate, and the plate raised the top-plate wiring from 191 fF to 298 fF. That would
+put the sampling capacitance at slow_cold near 3.98 pF against the 4 pF limit. The array keeps
+a 0.33 um metal4 strap per row. About 0.2 fF of the 0.32 fF that each strap couples to its own
+unit's bottom plate comes from that modelling, and it moves with the unit, so it scales every
+group alike and does not narrow the range.
+
+## Capacitance bench rejected at corners that set vdd
+
+signoff refused cdac_capacitance because a bench of a row whose corners set vdd must use
+{vdd}. The top plate is now biased at vdd/2 for the AC run. The MIM model has no voltage
+coefficient, so the reading does not move with it.
