@@ -101,11 +101,12 @@ set lowest = 244
 
 * time the evaluation with a steady input
 * Slices start as the gated clock passes 10% of vdd, below the tail threshold.
-* The latch is observed once its difference reaches 10 mV, still far from saturation.
+* The latch is observed once its difference reaches 10 mV, still far from saturation. The run
+* lasts to 8 ns, because the loaded drains delay that point past 4 ns at slow_cold.
 alterparam steady = $steady_input
 alterparam slice = 0
 reset
-tran 1p 4n 2.5n 2p
+tran 1p 8n 2.5n 2p
 let half = v(vdd)[0]/2
 let clock_level = v(comp_clk)/half
 let drains = v(xdut.xn) - v(xdut.xp)

@@ -7,6 +7,8 @@
 .param amplitude=0.5348
 .param frequency=484.375k
 
+.options klu
+
 * supplies and references
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -26,10 +28,13 @@ cinp vinp vss 2p
 cinn vinn vss 2p
 
 * sample clock, track 214 ns of every 1 us
+* The drivers and their wire loads are those of sar_adc_core.
 vsample_source sample_source 0 pulse(0 {vdd} 5n 1n 1n 213n 1u)
 rsample sample_source sample_in 50
 xbuffer sample_in vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xinverter sample vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_2
+cwsample sample vss 20f
+cwsample_b sample_b vss 20f
 
 * samplers
 xsp vinp top_p sample sample_b vdd vss sar_sampler
@@ -66,64 +71,159 @@ xloadn1 vss top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xloadn2 vss top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save v(top_p) v(top_n) v(vinp) v(sample) v(sample_b) v(vdd)
-+ v(xsp.gate) v(xsp.boost) v(xsp.bottom) v(xsp.release) v(xsp.delay1) v(xsp.delay2) v(xsp.delay3) v(xsp.pgate) v(xsp.middle)
+save v(top_p) v(top_n) v(vinp) v(vinn) v(sample) v(sample_b) v(vdd) v(vss)
++ v(xsp.boost) v(xsp.bottom) v(xsp.delay1) v(xsp.delay2) v(xsp.delay3) v(xsp.discharge) v(xsp.gate) v(xsp.middle) v(xsp.pgate) v(xsp.release) v(xsp.stack)
++ v(xsn.boost) v(xsn.bottom) v(xsn.delay1) v(xsn.delay2) v(xsn.delay3) v(xsn.discharge) v(xsn.gate) v(xsn.middle) v(xsn.pgate) v(xsn.release) v(xsn.stack)
 
 * run 66 conversions
 * The print step of 1 us puts the linearized points 5 ns before each track starts.
 tran 1u 66u 0 2n
 
-* find the largest terminal voltages of the p-side sampler
-let vgs_max_v = vecmax(abs(v(xsp.gate) - v(top_p)))
+* find the largest terminal voltages of both samplers
+let vgs_max_v = 0
+let vgd_max_v = 0
+let vds_max_v = 0
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.gate) - v(top_p))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.gate) - v(vdd))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.release))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.release) - v(vss))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample_b) - v(vdd))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample_b))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample_b) - v(vss))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay1) - v(vdd))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay1))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay1) - v(vss))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay2) - v(vdd))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay2))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay2) - v(vss))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3) - v(vss))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(vdd))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3) - v(vdd))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3) - v(xsp.stack))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(vss))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.gate) - v(xsp.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.boost))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(xsp.bottom))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(vdd))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(vdd) - v(xsp.middle))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.discharge) - v(xsp.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.discharge) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.gate) - v(top_n))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.gate) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.release) - v(vss))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay1) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay1) - v(vss))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay2) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay2) - v(vss))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay3) - v(vss))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay3) - v(vdd))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay3) - v(xsn.stack))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.gate) - v(xsn.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.pgate) - v(xsn.boost))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(xsn.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(vdd) - v(xsn.middle))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.discharge) - v(xsn.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.discharge) - v(vdd))))
 
-let vgd_max_v = vecmax(abs(v(xsp.gate) - v(vinp)))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.gate) - v(vinp))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.gate) - v(xsp.boost))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.release) - v(xsp.bottom))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample_b) - v(xsp.delay1))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay1) - v(xsp.delay2))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay2) - v(xsp.delay3))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay1) - v(vss))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay2) - v(vss))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay3) - v(vss))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.release))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay3) - v(xsp.release))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.stack))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.gate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.gate) - v(xsp.pgate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.pgate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(vdd) - v(xsp.gate))))
-let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample_b) - v(xsp.middle))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.discharge) - v(xsp.middle))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.discharge))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.gate) - v(vinn))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.gate) - v(xsn.boost))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.release) - v(xsn.bottom))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample_b) - v(xsn.delay1))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay1) - v(xsn.delay2))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay2) - v(xsn.delay3))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay1) - v(vss))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay2) - v(vss))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay3) - v(vss))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsn.release))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay3) - v(xsn.release))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsn.stack))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.pgate) - v(xsn.gate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.gate) - v(xsn.pgate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsn.pgate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(vdd) - v(xsn.gate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.discharge) - v(xsn.middle))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsn.discharge))))
 
-let vds_max_v = vecmax(abs(v(vinp) - v(top_p)))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(vinp) - v(top_p))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.boost) - v(vdd))))
-let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.bottom))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.bottom) - v(vss))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay1) - v(vdd))))
-let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay1))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay1) - v(vss))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay2) - v(vdd))))
-let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay2))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay2) - v(vss))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay3) - v(vdd))))
-let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay3))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.delay3) - v(vss))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(vss) - v(vss))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.release) - v(vdd))))
-let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.release))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.release) - v(xsp.stack))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.stack) - v(vss))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(vinp) - v(xsp.bottom))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.gate) - v(xsp.boost))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.bottom))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.pgate) - v(vdd))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.gate) - v(xsp.middle))))
-let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.middle))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.middle) - v(xsp.bottom))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.middle) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.discharge) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.discharge) - v(vss))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(vinn) - v(top_n))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.boost) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.bottom) - v(vss))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.delay1) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.delay1) - v(vss))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.delay2) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.delay2) - v(vss))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.delay3) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.delay3) - v(vss))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.release) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.release) - v(xsn.stack))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.stack) - v(vss))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(vinn) - v(xsn.bottom))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.gate) - v(xsn.boost))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.pgate) - v(xsn.bottom))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.pgate) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.gate) - v(xsn.middle))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.middle) - v(xsn.bottom))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.middle) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.discharge) - v(vdd))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.discharge) - v(vss))))
 echo vgs_max_v = $&vgs_max_v
 echo vgd_max_v = $&vgd_max_v
 echo vds_max_v = $&vds_max_v
+
+* find the largest change of the held value in each hold of conversions 2 to 65
+* Each window starts 20 ns after the switches open and ends 1 ns before the next track starts.
+* At slow_cold the charge injection takes about 5 ns to settle, so a start 2 ns after the edge
+* read the tail of the pedestal as droop. The values are reset first, so a failed measure
+* gives a change of about 1 kV instead of the last good one.
+let difference = v(top_p) - v(top_n)
+let k = 2
+while k < 66
+  let begin = k * 1u + 240n
+  let end = k * 1u + 1u + 4n
+  let start = 1e3
+  let highest = 1e3
+  let lowest = -1e3
+  meas tran start find difference at=$&begin
+  meas tran highest max difference from=$&begin to=$&end
+  meas tran lowest min difference from=$&begin to=$&end
+  let change = max(highest - start, start - lowest)
+  echo droop $&k $&change
+  let k = k + 1
+end
 
 * print the held differential value of conversions 2 to 65
 linearize v(top_p) v(top_n)

@@ -4,7 +4,9 @@ Design review
 The plan of the converter was reviewed before design work started. Each finding below was
 worked as a concrete failing case, the plan was changed as stated, and the last column names
 the test or run that now covers it. Finding S1 came from a second reading of the plan, after
-the first cut of the converter was built. Results quoted here name the run that produced them.
+the first cut of the converter was built. Findings T3 to T5 came from a review of the landed
+converter and of the plan for the drawn array, with waveforms of a conversion at slow_cold.
+Results quoted here name the run that produced them.
 
 .. list-table::
    :header-rows: 1
@@ -42,11 +44,12 @@ the first cut of the converter was built. Results quoted here name the run that 
      - minor
      - The rule is |Vgs|, |Vgd| and |Vds| at most 1.98 V in every phase at fast_hot, with each
        junction held to its own reverse-bias limit.
-     - sampler_sfdr prints ``vgs_max_v``, ``vgd_max_v`` and ``vds_max_v`` of the sampler's
-       devices at every corner. Still open: at fast_hot the run of 2026-12-23 printed 2.12,
-       2.09 and 2.10 V, in spikes of 50 to 140 ps at the switching edges, partly from the
-       kit inverter's own overshoot above the rail. The item stands in signoff/pending as
-       sampler_stress.
+     - sampler_sfdr prints ``vgs_max_v``, ``vgd_max_v`` and ``vds_max_v`` over all 115
+       terminal pairs of both samplers, held by the project rows sampler_vgs, sampler_vgd and
+       sampler_vds (at most 1.98 V at every corner), and ``make crossings`` runs the same bench
+       at the crossings of the ranges. Still open after five recorded attempts (design notes,
+       "Sampler stress above 1.98 V"): 2.066, 2.063 and 2.064 V at fast_hot and 2.004 V |Vgs|
+       at tt, in the ``signoff sim`` runs of 2026-12-24. The rows stand in signoff/pending.
    * - R4
      - Metal4 straps over the gaps between capacitor groups add about 58 fF a side, so the
        top-plate parasitic reached about 85 fF at cap low and left ±95% inputs 8 LSB from
@@ -54,8 +57,12 @@ the first cut of the converter was built. Results quoted here name the run that 
      - minor
      - The budget is 80 fF a side with the top plate routed as one metal4 plate per row, and
        the DC bench keeps its outermost inputs at about ±94%.
-     - The estimated wire load of sar_cdac (55 fF a side) and adc_dc, whose eight codes stay
-       clear of 0 and 1023. The extracted figure comes with the layout.
+     - The drawn array, extracted by ``signoff run signoff/sar_cdac.toml``, carries 26.7 fF of
+       fixed top-plate parasitic (13.1 fF to the substrate, 13.6 fF to the dummies' net) and
+       0.32 fF a unit to its own bottom plate, which scales every group alike. The plate is a
+       0.33 um metal4 strap per row, because a full-width plate raised the wiring from 191 to
+       298 fF in that extraction. adc_dc on the extracted array keeps its eight codes clear
+       of 0 and 1023 at every corner.
    * - R5
      - data[9:0] and eoc changed on the same edge, so a register strobing data on the rising
        edge of eoc could take old data or a mix of bits.
@@ -90,3 +97,33 @@ the first cut of the converter was built. Results quoted here name the run that 
        read 10.5 mV with the latch on the StrongARM outputs and 0.003 mV (the search step) with
        the buffers, at every corner. The planted fault latch_on_strongarm restores the old
        wiring and must fail that row. The model will carry any difference that remains.
+   * - T3
+     - Measured in a clean-clone CI run, adc_dc took 13.5 to 15 minutes a corner and
+       adc_power 15.6 minutes under full load. With mismatch runs of adc_dc, comparator offset
+       seeds, extraction, the model and its agreement runs, CI would reach about 220 CPU
+       minutes, 38 minutes on 8 cores.
+     - serious
+     - The transistor benches use ``.options klu`` and the .noise deck keeps the default
+       solver. adc_dc on mismatch seeds is the make target ``make mismatch``, outside CI. The
+       comparator offset keeps its 20 mismatch seeds in CI.
+     - CI wall time, recorded in the README with the run that gave it. In ``signoff sim``
+       runs at tt on 2026-12-23, adc_dc took 5.2 minutes with KLU (8 before, same codes and
+       figures to four digits) and adc_power 4.9 minutes (13 before).
+   * - T4
+     - adc_power ran the synthesised controller, but nothing checked that it converted, so a
+       controller that stopped would draw less power and still pass. The run yields exactly
+       two eoc pulses, for its second and third inputs.
+     - minor
+     - adc_power counts the eoc pulses and reads the two codes on the rising edges of eoc.
+     - The project rows gate_level_eoc (exactly two pulses) and gate_level_codes (both codes
+       within 12 LSB of the ideal transfer, which covers the gain error that the 80 fF
+       parasitic budget allows and 2 LSB of offset) at tt.
+   * - T5
+     - The drawn array's configuration had no locked limits file.
+     - minor
+     - signoff/sar_cdac.toml includes the locked sar_cdac limits with the row
+       sampling_capacitance.
+     - ``signoff run signoff/sar_cdac.toml``: zero DRC errors in KLayout and Magic, an LVS
+       match, and 3.15, 3.87 and 2.54 pF at tt, slow_cold and fast_hot against 4 pF. The
+       planted fault lsb_track_on_bot1 shorts bot0 to bot1 in the drawing script and is caught
+       by lvs.

@@ -2,23 +2,37 @@
 
 .subckt sar_comparator inp inn clk outp outn valid vdd vss
 
-* tail and input pair
-* Inputs of 4 um keep the gate load near 7 fF on each top plate. The tail matches them.
+* tail
+* 4 um sets the integration current, so the loaded drains integrate for about 0.5 ns at tt
+* and a 1 mV decision takes 1.3 ns at slow_cold.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinp xp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn xn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+* 24 um is sized for noise. Its area holds the 1/f part near 90 uV a device, and its gate
+* loads each top plate with 17.5 fF in precharge and 24 fF while evaluating.
+xinp xp inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xinn xn inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* integration capacitors on the pair drains
+* A 4 x 4 um MOS capacitor (about 130 fF) lengthens the integration, which cuts the pair's
+* thermal noise. It stays inverted until the drains near threshold at the end of integration.
+xcxp vss xp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcxn vss xn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch, ap falls when inp is above inn
-* Half the input width regenerates in 0.7 ns at slow_cold, well inside the 3 ns budget.
+* 2 um nfets regenerate in time. At 4 um their own noise at the drains rises by half.
 xlnp ap an xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlnn an ap xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um pfets pull the losing side back to vdd well inside the decision time
 xlpp ap an vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpn an ap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* precharge, 1 um
+* precharge
 * The input-pair drains are reset too, so no charge from the last decision is left on them.
+* 1 um brings the latch nodes back within 0.8 ns at slow_cold.
 xrap ap clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xran an clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um resets the loaded drains to 1 mV in 7 ns at slow_cold, inside the 35.7 ns precharge.
 xrxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

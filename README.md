@@ -46,74 +46,138 @@ first conversion after reset raises no eoc. LSB is 2.344 mV.
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the hand-written schematics in
-ngspice, with estimated wire loads and no extracted layout yet. They were produced by
-`signoff run signoff/mellow_sar.toml` on 2026-12-23 on this machine, except where a row names
-another run. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, cap and res high) and
-fast_hot (ff, 1.98 V, 85 C, cap and res low).
+Every figure below comes from ngspice at transistor level. Rows marked extracted simulate the
+drawn capacitor array from its Magic extraction, with the other blocks as hand-written
+schematics that carry junction areas and estimated wire loads. Rows marked schematic contain
+no array. The figures were produced by `signoff run signoff/mellow_sar.toml` and
+`signoff run signoff/sar_cdac.toml` in the clean-clone CI run of 2026-12-24 on this machine.
+Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, cap and res high) and fast_hot
+(ff, 1.98 V, 85 C, cap and res low).
 
-| Figure | Bench | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|---|
-| Worst code error after a best-fit line, eight DC inputs | adc_dc | 0.59 LSB | 0.54 LSB | 0.41 LSB | at most 2 LSB |
-| Offset, untrimmed | adc_dc | -0.21 LSB | -0.02 LSB | -0.13 LSB | reported |
-| Gain error, untrimmed | adc_dc | +2.6% | +2.2% | +3.2% | reported |
-| Top-plate common-mode movement at the decisions | adc_dc | 0.27 mV | 0.19 mV | 0.24 mV | |
-| Code difference on a repeated input | adc_dc | 0 | 0 | 0 | 0 |
-| Total power from supply and references at 1 MS/s | adc_power | 30.9 uW | | | at most 200 uW |
-| Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | 97.6 dB | 101.4 dB | 82.8 dB | at least 70 dB |
-| Largest sampler |Vgs|, |Vgd|, |Vds| | sampler_sfdr | 1.98, 1.92, 1.92 V | 1.82, 1.75, 1.93 V | 2.12, 2.09, 2.10 V | 1.98 V (open) |
-| Comparator decision time at 1 mV | comparator_delay | 0.37 ns | 0.70 ns | 0.27 ns | at most 5 ns |
-| Comparator trip shift, stored 0 against stored 1 | comparator_memory | 0.003 mV | 0.003 mV | 0.003 mV | at most 0.25 mV |
-| Settling of the 256-unit pair to 0.1 LSB | dac_settling | 9.0 ns | 14.1 ns | 6.3 ns | at most 30 ns |
-| Time constant of the 256-unit pair | dac_settling | 1.12 ns | 1.79 ns | 0.77 ns | at most 3.8 ns |
+| Figure | Bench | Source | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|---|
+| Worst code error after a best-fit line, eight DC inputs | adc_dc | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
+| Offset, untrimmed | adc_dc | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
+| Gain error, untrimmed | adc_dc | extracted | +1.9% | +1.5% | +2.3% | reported |
+| Top-plate common-mode movement at the decisions | adc_dc | extracted | 1.20 mV | 0.88 mV | 1.71 mV | |
+| Code difference on a repeated input | adc_dc | extracted | 0 | 0 | 0 | 0 |
+| Total power from supply and references at 1 MS/s | adc_power | extracted | 40.0 uW | | | at most 200 uW |
+| eoc pulses of the synthesised controller | adc_power | extracted | 2 | | | exactly 2 |
+| Gate-level codes against the ideal transfer | adc_power | extracted | 215 and 605 (ideal 220 and 604) | | | within 12 LSB |
+| Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 87.9 dB | 91.5 dB | 100.1 dB | at least 70 dB |
+| Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 2.00, 1.87, 1.87 V | 1.88, 1.71, 1.68 V | 2.07, 2.06, 2.06 V | at most 1.98 V (open) |
+| Hold droop over 764 ns | sampler_sfdr | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
+| Comparator decision time at 1 mV | comparator_delay | schematic | 0.91 ns | 1.29 ns | 0.69 ns | at most 5 ns |
+| Comparator trip shift, stored 0 against stored 1 | comparator_memory | schematic | 0.003 mV | 0.003 mV | 0.003 mV | at most 0.25 mV |
+| Comparator input-referred noise, estimate from .noise | comparator_noise | schematic | 176 uV | 158 uV | 196 uV | at most 250 uV |
+| Comparator offset, largest of 20 mismatch seeds | comparator_offset | schematic | 8.1 mV | | | at most 26.5 mV |
+| Settling of the 256-unit pair to 0.1 LSB | dac_settling | extracted | 11.6 ns | 17.4 ns | 8.5 ns | at most 30 ns |
+| Time constant of the 256-unit pair | dac_settling | extracted | 1.46 ns | 2.25 ns | 1.07 ns | at most 3.8 ns |
+| Sampling capacitance at one top plate | cdac_capacitance | extracted | 3.15 pF | 3.87 pF | 2.54 pF | at most 4 pF |
 
-The gain error is positive because the top-plate parasitic (about 80 fF a side) makes each DAC
-step smaller than the sampled input, so the range is about 2.7% narrower than 2.4 V. The
-comparator trip shift equals the 3 uV step of its search. The sampler's terminal voltages at
-fast_hot exceed 1.98 V in spikes of 50 to 140 ps at the switching edges, so that rule of the plan
-is still open (see signoff/pending). The sampler SFDR is read from 64 held samples, so its
-noise floor is the simulator's, not kT/C. The rows of the real-number model, the logic's own
-benches and flow, and the layout are not built yet, and stand in signoff/pending.
+The power at tt splits into 37.5 uW from the supply and 2.5 uW from the references and VCM.
+The gain error is positive because the top-plate parasitic outside the array's units (the
+array's own 27 fF, the sampler drains and the comparator gates) makes each DAC step smaller
+than the sampled input. At tt, +1.9% corresponds to about 60 fF, of which the array holds 27 fF, and the usable range is
+about 98% of 2.4 V. The comparator noise is an estimate from .noise of the latch linearised at
+the end of its integration phase, integrated up to the bandwidth that its measured integration
+window sets (benches/comparator_noise.sp gives the method). The comparator offset over the
+20 seeds has a sigma of 3.1 mV, and its limit is the range that the ±94% test inputs keep
+before 0 or 1023 under the plan's worst gain error, less 2 LSB. The sampler SFDR is read from
+64 held samples, so its noise floor is the simulator's, not kT/C. The sampler's terminal
+voltages exceed 1.98 V at tt and fast_hot after five recorded attempts, so those rows stand in
+signoff/pending with the analysis in doc/design_notes.md. The rows of the real-number model
+and the logic's own benches and flow are not built yet, and stand in signoff/pending.
 
-The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-946 s (15.8 minutes) of wall time on 2026-12-23, of which the sign-off took 895 s. The longest
-single runs, timed in `signoff sim` runs on the same day, were adc_power (about 13 minutes of
-CPU) and adc_dc (about 8 minutes a corner).
+### Capacitor array
+
+![sar_cdac layout](doc/sar_cdac_layout.png)
+
+scripts/draw_cdac.py draws one side's array with klayout.db (`make layout`, and
+`make layout-png` for the picture above): 32 x 16 units of cap_mim_m3_1 and a ring of 100
+dummies, 111.6 x 64.1 um (7152 um2). Groups 8 to 5 fill whole columns mirrored about the
+centre line, and groups 4 to 0 and the terminating unit share the two centre columns, placed
+point-symmetrically. Every unit has the same top-plate strap on metal4 and its own metal2
+shield under the strap, on its own bottom-plate net. The table lists figures of the Magic
+extraction that `signoff run signoff/sar_cdac.toml` made in the same CI run.
+
+| Figure | Extracted | Plan |
+|---|---|---|
+| Top-plate parasitic to fixed nodes (13.1 fF to the substrate, 13.6 fF to botd) | 26.7 fF | 80 fF with sampler and comparator |
+| Coupling of each unit's strap to its own bottom plate | 0.32 fF | |
+| Largest coupling of a group's bottom-plate wiring to the top plate outside its own units (group 6) | 0.068 fF | at most 0.3 fF |
+| DRC errors (KLayout and Magic) | 0 | 0 |
+| LVS | match, 512 devices and 11 ports | match |
+
+The outside coupling of group k is C(top, bot k) less 2^k times the coupling of one unit of
+group 8. The strap's coupling to its own unit moves with that unit, so it scales every group
+alike and does not narrow the range.
+
+### Mismatch and crossings
+
+`make mismatch` converts the eight DC inputs on three fixed seeds of the kit's device mismatch
+at tt on the extracted array (sweeps/mismatch.toml, outside CI). Its run of 2026-12-24 gave:
+
+| Seed | Worst code error after a best-fit line | Offset | Gain error |
+|---|---|---|---|
+| 1 | 0.29 LSB | -0.05 LSB | +1.91% |
+| 2 | 0.56 LSB | -1.81 LSB | +1.84% |
+| 3 | 0.37 LSB | +0.68 LSB | +1.80% |
+
+Seed 1 gave the same eight codes as the run without mismatch. The code error stays within the
+2 LSB of dc_linearity on every seed. The spread of the offset (-1.81 to +0.68 LSB) is of the
+size of the comparator's own offset, whose sigma over 20 seeds is 3.1 mV (1.3 LSB).
+
+`make crossings` runs each block's shortest bench where the specification's ranges cross
+(sweeps/crossings.toml, outside CI). doc/crossings.md holds its results. Every block works at
+every crossing, and the sampler's terminal voltages miss 1.98 V at ff, 1.98 V, 85 C with cap
+and res high (2.12 V).
+
+### Run time
+
+CI_TIME
 
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45 with d_cosim, Verilator, Yosys
-with read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool,
-which judges every row of the specification. Two commands set up a fresh clone and run the
-whole job:
+with read_slang, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which judges every row of the
+specification. Two commands set up a fresh clone and run the whole job:
 
 ```
 python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` builds the controller for co-simulation and for the power bench, runs the unit
-tests, runs `signoff run signoff/mellow_sar.toml` and prints `signoff/pending`, the list of rows
-that are not met yet. Only a run whose last line reads SIGNOFF PASS is signed off. While all of
-signoff/pending stands, the verdict is SIGNOFF OPEN.
+`make check` draws the capacitor array, builds the controller for co-simulation and for the
+power bench, runs the unit tests, runs `signoff run signoff/sar_cdac.toml` (DRC, LVS and
+extraction of the array and its capacitance) and `signoff run signoff/mellow_sar.toml` (every
+converter row, on the extracted array), and prints `signoff/pending`, the list of rows that
+are not met yet. Only a run whose last line reads SIGNOFF PASS is signed off. While any row of
+signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 
 | Target | What it does |
 |---|---|
-| `make build` | Verilates the controller for d_cosim and synthesises it into kit cells |
+| `make build` | draws the array, Verilates the controller for d_cosim and synthesises it into kit cells |
+| `make layout` | draws build/gds/sar_cdac.gds |
+| `make layout-png` | draws the array and renders doc/sar_cdac_layout.png |
 | `make sim` | converts eight DC inputs on transistors at the typical corner and prints the codes |
 | `make test` | unit tests of the measurement code |
 | `make dac-settling` | settling of the 256-unit pair at slow_cold, both sides and both directions |
-| `make check` | all of the above and the whole sign-off |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
+| `make mismatch` | adc_dc on three fixed mismatch seeds at tt, outside CI |
+| `make check` | build, tests and the whole sign-off |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the generated capacitor array |
+| spice/ | one hand-written subcircuit a block, and the generated capacitor array netlist |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the two controller views of the converter |
 | mellow_sar/ | measurement code that the benches call (FFT, best-fit line) |
-| signoff/ | sign-off configuration, locked limits and the list of open items |
-| scripts/ | generators of the array netlist and of the controller's cell netlist |
+| signoff/ | sign-off configurations, locked limits and the list of open items |
+| sweeps/ | configurations of the crossings and mismatch runs, which CI does not run |
+| scripts/ | the array's drawing script and the generators of its netlist and of the controller's cell netlist |
 | tests/ | unit tests and planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossings results and the layout picture |

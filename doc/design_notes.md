@@ -126,3 +126,117 @@ group alike and does not narrow the range.
 signoff refused cdac_capacitance because a bench of a row whose corners set vdd must use
 {vdd}. The top plate is now biased at vdd/2 for the AC run. The MIM model has no voltage
 coefficient, so the reading does not move with it.
+
+## Sampler stress list missed devices
+
+The first stress printout of sampler_sfdr was a hand list of the p-side sampler's terminal
+pairs. It left out the NAND stack node and one pair of the release pull-up, and checked nothing
+on the n side, so the 2.22 V that the stack node put across its device was never printed. The
+bench now covers all 115 terminal pairs of both samplers, and a unit test fails when a device
+of spice/sar_sampler.spice has a pair missing from the list.
+
+## NAND stack node below vss
+
+With sample on the upper nfet of the release NAND, its falling edge coupled into the stack
+node, which then floated 0.24 V below vss through every hold. The delayed copy now drives the
+upper nfet and sample the lower one.
+
+## Sampler bench without its driver loads
+
+sampler_sfdr drove sample and sample_b without the 20 fF wire loads that sar_adc_core puts on
+them. The hold-edge race below depends on how late sample_b arrives, so the bench was
+optimistic. It now carries the same loads as the core.
+
+## SFDR lost 16 dB at the high supply
+
+At ff and 85 C the sampler read 99.0 dB at 1.62 V and 82.8 dB at 1.98 V. A staircase of DC
+inputs showed a static cubic term of -2.65e-4 at 1.98 V against -3.7e-5 at 1.62 V. At hold
+the boot capacitor's bottom plate is grounded at once, while the gate discharge waited for the
+shared sample_b inverter. In between, the input device joined the 2 kOhm input to the plate
+being grounded and drew a dip from the source, which the still-closed switch followed for a
+time that depends on vin. The higher boost at 1.98 V kept the switch closed longer. The input
+device is now minimum width and the gate discharge runs from a local inverse of sample. The
+SFDR at fast_hot rose to 100.9 dB. Weakening the discharge again to protect its cascode brought
+the distortion back (cubic term -1.4e-3) and was rejected.
+
+## Droop window inside the pedestal
+
+A first droop figure, taken from 2 ns after the switches open, read 0.34 LSB at slow_cold,
+because the hold pedestal takes about 5 ns to settle there. The window now starts 20 ns after
+the edge and covers 764 ns of the 786 ns hold.
+
+## Comparator noise bench transients stalled
+
+The linearised copy of the comparator in comparator_noise holds its pair's drains through 1 H
+inductors. Carried into a transient, the inductors held the 228 uA tail current and stopped the
+step ("timestep too small"). The copy now rests in precharge through the transients and is
+switched to its evaluation point just before .noise.
+
+## Integration window slices did not add up
+
+The noise bench finds the comparator's integration window from slices of input applied one
+at a time. With a fixed 10 ps slice the slices summed to 0.58 of the steady-input response at
+slow_cold and 1.37 at fast_hot, because the time step differed by corner. Each slice is now one
+step wide from the clock's 10% crossing, and the bench prints no figure unless the slices sum
+to the steady response within 10%. They sum to 0.99 to 1.00 at every corner.
+
+## Comparator noise twice its budget
+
+The first comparator_noise estimate read 447 to 533 uV rms against the 250 uV budget. The
+4 um input pair dominated, with its thermal and 1/f parts about equal, and the loaded drains
+integrated for only 126 to 210 ps. Capacitance on the drains alone lengthens the window but
+leaves the 1/f part, and a longer pair (l = 0.3) was worse. The kit gives every nfet size one
+1/f fit, so only gate area lowers it. The pair is now 24 um and each of its drains carries a
+4 x 4 um MOS capacitor, which stretches the window to 381 to 731 ps. The estimate fell to 159
+to 197 uV. The pair loads each top plate with 17.5 fF in precharge, within the 80 fF top-plate
+budget now that the drawn array adds only 27 fF of fixed parasitic. Latch nfets of 4 um raised
+their own noise by half and stay at 2 um.
+
+## Noise timing run too short at slow_cold
+
+With the larger comparator the latch reached its 10 mV reading point only 4.09 ns after the
+clock edge at slow_cold, after the end of the noise bench's 4 ns timing run, and the bench
+correctly printed no figure. The timing run now lasts 8 ns.
+
+## Sampler stress above 1.98 V
+
+The plan allows no sampler device more than 1.98 V as |Vgs|, |Vgd| or |Vds|. Five attempts
+were recorded, each judged on a short staircase deck at fast_hot and the kept ones on
+sampler_sfdr at every corner (extracted array, `signoff sim` runs of 2026-12-24).
+
+| Attempt | Change | Largest figure | SFDR | Verdict |
+|---|---|---|---|---|
+| 1 | NAND inputs swapped, minimum input, kick and release pull-up devices, MOS loads on the delay stages | 2.12 V at fast_hot (input and follower Vgs at hold) | | rejected |
+| 2 | attempt 1 with the gate discharge on a local inverse of sample | 2.22 V at slow_cold, 2.15 V at tt (cascode Vds at hold), 2.09 V at fast_hot | 102 to 107 dB | replaced |
+| 3 | attempt 2 with a weak discharge and a slower last delay stage | 2.09 V at fast_hot | cubic term -1.4e-3 | rejected |
+| 4 | gate discharge into the bottom plate instead of vss, cascode 16 um, discharge 8 um, plate ground 8 um, release pull-up 1 um | 2.066 V at fast_hot, 2.004 V at tt, 1.88 V at slow_cold | 87.9 dB at tt, 91.5 dB at slow_cold, 100.1 dB at fast_hot | kept |
+| 5 | discharge triggered from release or from the plate through a NOR, or a series pull-up on pgate | 2.13 to 2.15 V on a new stack node | 80 to 87 dB | rejected |
+
+Attempt 4 mends the cascode at its cause. With the discharge ending on the bottom plate, the
+cascode's source can't fall below the plate and the gate sits near the plate plus vdd, so the
+cascode sees about vdd however early the discharge starts. The remaining excess has two
+causes. The kit drivers ring past their rails (sample reaches 1.996 V and sample_b 2.024 V at
+fast_hot), and every gate they drive and each minimum stage of the release chain adds its own
+Miller bump, so at a 1.98 V supply any such bump exceeds the rule. At tt the input and
+follower devices see 2.00 V at hold, because the gate is left briefly above the plate plus
+vdd while xpass turns off. The fix left untried is structural: give the input device its own
+small boosted gate, or a series device opened before the plate is grounded. The figure stands
+in signoff/pending.
+
+The plate-triggered variants of attempt 5 lost linearity because the remaining distortion is a
+race between the falling plate and the discharging gate. A trigger whose delay depends on vin
+through a NOR threshold makes that race signal-dependent.
+
+## Crossings
+
+`make crossings` ran comparator_delay, sampler_sfdr, dac_settling and cdac_capacitance at four
+crossings of the ranges (doc/crossings.md). Every block works at each of them. The sampler's
+terminal voltages miss 1.98 V at ff, 1.98 V, 85 C with cap and res high (|Vgs| 2.12 V), the
+same open rule as at fast_hot, and were not mended further. They stand in signoff/pending.
+
+## Mismatch runs
+
+`make mismatch` converted the eight DC inputs on three fixed seeds at tt. No seed failed: the
+worst code error was 0.56 LSB and the offset ranged from -1.81 to +0.68 LSB. Seed 1 gave the
+same eight codes as the run without mismatch, which a spread of 1.3 LSB sigma in the
+comparator offset allows for one seed in a few.
