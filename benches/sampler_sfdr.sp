@@ -6,6 +6,12 @@
 
 .param amplitude=0.5348
 .param frequency=484.375k
+.param period=1u
+.param delay=5n
+.param track=213n
+.csparam period={period}
+.csparam delay={delay}
+.csparam opens={delay + track + 2n}
 
 .options klu
 
@@ -29,7 +35,7 @@ cinn vinn vss 2p
 
 * sample clock, track 214 ns of every 1 us
 * The drivers and their wire loads are those of sar_adc_core.
-vsample_source sample_source 0 pulse(0 {vdd} 5n 1n 1n 213n 1u)
+vsample_source sample_source 0 pulse(0 {vdd} {delay} 1n 1n {track} {period})
 rsample sample_source sample_in 50
 xbuffer sample_in vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xinverter sample vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_2
@@ -76,8 +82,9 @@ save v(top_p) v(top_n) v(vinp) v(vinn) v(sample) v(sample_b) v(vdd) v(vss)
 + v(xsn.boost) v(xsn.bottom) v(xsn.delay1) v(xsn.delay2) v(xsn.delay3) v(xsn.discharge) v(xsn.gate) v(xsn.middle) v(xsn.pgate) v(xsn.release) v(xsn.stack)
 
 * run 66 conversions
-* The print step of 1 us puts the linearized points 5 ns before each track starts.
-tran 1u 66u 0 2n
+* A print step of one period puts the linearized points 5 ns before each track starts.
+let stop = 66 * period
+tran $&period $&stop 0 2n
 
 * find the largest terminal voltages of both samplers
 let vgs_max_v = 0
@@ -212,8 +219,8 @@ echo vds_max_v = $&vds_max_v
 let difference = v(top_p) - v(top_n)
 let k = 2
 while k < 66
-  let begin = k * 1u + 240n
-  let end = k * 1u + 1u + 4n
+  let begin = k * period + opens + 20n
+  let end = (k + 1) * period + delay - 1n
   let start = 1e3
   let highest = 1e3
   let lowest = -1e3

@@ -135,7 +135,13 @@ and res high (2.12 V).
 
 ### Run time
 
-CI_TIME
+The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
+659 s (11 minutes) of wall time on 2026-12-24. The converter's sign-off took 579 s for its rows
+and 56 s for its planted fault, and the array's configuration (DRC, LVS, extraction,
+capacitance and its planted fault) took about 6 s. In that run each adc_dc corner took 8.6 to
+9.6 minutes and adc_power 8.3 minutes, with every core busy. The plan's CPU table allowed 8
+minutes for the array's checks and 5 for its extraction in the converter's configuration, and
+Magic extracts the 612 capacitors in about a second.
 
 ## Getting started
 
