@@ -64,7 +64,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, cap and res high) an
 | Total power from supply and references at 1 MS/s | adc_power | extracted | 40.0 uW | | | at most 200 uW |
 | eoc pulses of the synthesised controller | adc_power | extracted | 2 | | | exactly 2 |
 | Gate-level codes against the ideal transfer | adc_power | extracted | 215 and 605 (ideal 220 and 604) | | | within 12 LSB |
-| Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 87.9 dB | 91.5 dB | 100.1 dB | at least 70 dB |
+| Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
 | Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 2.00, 1.87, 1.87 V | 1.88, 1.71, 1.68 V | 2.07, 2.06, 2.06 V | at most 1.98 V (open) |
 | Hold droop over 764 ns | sampler_sfdr | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
 | Comparator decision time at 1 mV | comparator_delay | schematic | 0.91 ns | 1.29 ns | 0.69 ns | at most 5 ns |
@@ -136,10 +136,10 @@ and res high (2.12 V).
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-659 s (11 minutes) of wall time on 2026-12-24. The converter's sign-off took 579 s for its rows
-and 56 s for its planted fault, and the array's configuration (DRC, LVS, extraction,
-capacitance and its planted fault) took about 6 s. In that run each adc_dc corner took 8.6 to
-9.6 minutes and adc_power 8.3 minutes, with every core busy. The plan's CPU table allowed 8
+570 s (9.5 minutes) of wall time on 2026-12-24. The converter's sign-off took 503 s for its rows
+and 47 s for its planted fault, and the array's configuration (DRC, LVS, extraction,
+capacitance and its planted fault) took about 8 s. In that run each adc_dc corner took 8.0 to
+8.4 minutes and adc_power 7.8 minutes, with every core busy. The plan's CPU table allowed 8
 minutes for the array's checks and 5 for its extraction in the converter's configuration, and
 Magic extracts the 612 capacitors in about a second.
 
