@@ -11,11 +11,11 @@ SYNTH := build/synth/sar_control.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all build cosim synth cdac sim test signoff check dac-settling crossings mismatch layout layout-png clean
+.PHONY: all build cosim synth model plots cdac sim test signoff check dac-settling crossings mismatch layout layout-png clean
 
 all: build
 
-build: cdac layout cosim synth
+build: cdac layout cosim synth model
 
 # Regenerate the capacitor array netlist
 cdac: scripts/gen_cdac.py
@@ -26,6 +26,12 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: scripts/draw_cdac.py
 	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds
+
+# Draw the datasheet's plots from a sign-off run (default: the last whole run)
+PLOT_RUN ?= build/signoff/mellow_sar
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --output doc/plots
 
 # Render the capacitor array for the documents
 layout-png: scripts/draw_cdac.py
@@ -42,15 +48,40 @@ $(COSIM): $(RTL) rtl/sar_control_cosim.sv
 	mv build/cosim/.so $@
 	@echo "built $@"
 
+# Verilate the converter's real-number model and its testbench
+MODEL := build/model/sar_adc_model
+
+model: $(MODEL)
+
+$(MODEL): rtl/sar_adc_model.sv tb/sar_adc_model_tb.sv $(RTL)
+	rm -rf build/model/obj && mkdir -p build/model
+	verilator --binary --timing -O2 -Wno-fatal --top-module sar_adc_model_tb --Mdir build/model/obj \
+		-o sar_adc_model tb/sar_adc_model_tb.sv rtl/sar_adc_model.sv $(RTL) > build/model/verilator.log 2>&1 \
+		|| (cat build/model/verilator.log; exit 1)
+	mv build/model/obj/sar_adc_model $@
+	@echo "built $@"
+
 # Synthesise the controller into kit cells for the power bench
+FLOW_CONFIG := flow/sar_control/config.mk
+FLOW_SYNTH := build/flow_synth
+FLOW_NETLIST := $(FLOW_SYNTH)/results/sky130hd/sar_control/base/1_2_yosys.v
+
 synth: $(SYNTH)
 
-$(SYNTH): $(RTL) scripts/synth.ys scripts/netlist_to_spice.py
-	mkdir -p build/synth
-	cp $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/synth/typical.lib
-	yosys -q -l build/synth/yosys.log scripts/synth.ys
+# ORFS runs as a make of its own, so that no flag or variable of this one reaches it.
+$(SYNTH): $(RTL) $(FLOW_CONFIG) scripts/netlist_to_spice.py
+	rm -rf $(FLOW_SYNTH) && mkdir -p $(FLOW_SYNTH) build/synth
+	cd $(FLOW_SYNTH) && env -u MAKEFLAGS make -f "$(FLOW_HOME)/Makefile" DESIGN_CONFIG=$(CURDIR)/$(FLOW_CONFIG) \
+		WORK_HOME=$(CURDIR)/$(FLOW_SYNTH) synth > flow.log 2>&1 || (tail -n 30 flow.log; exit 1)
+	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+		read_verilog $(FLOW_NETLIST); hierarchy -top sar_control; write_json build/synth/sar_control.json"
 	$(PYTHON) scripts/netlist_to_spice.py build/synth/sar_control.json --top sar_control \
 		--kit $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice --output $@
+
+# Run the controller through ORFS to routing and print its figures
+.PHONY: flow
+flow:
+	bash scripts/logic_flow.sh build/logic_flow_work
 
 # Convert eight DC inputs at the typical corner and print the codes
 sim: build

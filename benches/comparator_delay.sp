@@ -4,6 +4,7 @@ comparator decision time at 1 mV
 
 .param vcm_level=0.9
 .param sign=1
+.param overdrive=1m
 .param store=0.15
 
 * supplies
@@ -23,8 +24,8 @@ xgate clock vss vss vss vdd vdd comp_clk sky130_fd_sc_hd__nor2_1
 * The top plates float as in a conversion. The 1 TOhm paths stand for the open sampler and
 * set the 1 mV input at the operating point. The bottom plates sit at VCM through 10 Ohm,
 * except during the first evaluation, which stores the opposite bit with a large input.
-vbiasp biasp 0 {vcm_level + sign*0.5m}
-vbiasn biasn 0 {vcm_level - sign*0.5m}
+vbiasp biasp 0 {vcm_level + sign*overdrive/2}
+vbiasn biasn 0 {vcm_level - sign*overdrive/2}
 rbiasp biasp inp 1T
 rbiasn biasn inn 1T
 xcapp inp botp sky130_fd_pr__cap_mim_m3_1 w=38 l=38

@@ -9,9 +9,11 @@
 .param period=1u
 .param delay=5n
 .param track=213n
+.param conversions=66
 .csparam period={period}
 .csparam delay={delay}
 .csparam opens={delay + track + 2n}
+.csparam conversions={conversions}
 
 .options klu
 
@@ -81,9 +83,9 @@ save v(top_p) v(top_n) v(vinp) v(vinn) v(sample) v(sample_b) v(vdd) v(vss)
 + v(xsp.boost) v(xsp.bottom) v(xsp.delay1) v(xsp.delay2) v(xsp.delay3) v(xsp.discharge) v(xsp.gate) v(xsp.middle) v(xsp.pgate) v(xsp.release) v(xsp.stack)
 + v(xsn.boost) v(xsn.bottom) v(xsn.delay1) v(xsn.delay2) v(xsn.delay3) v(xsn.discharge) v(xsn.gate) v(xsn.middle) v(xsn.pgate) v(xsn.release) v(xsn.stack)
 
-* run 66 conversions
+* run every conversion
 * A print step of one period puts the linearized points 5 ns before each track starts.
-let stop = 66 * period
+let stop = conversions * period
 tran $&period $&stop 0 2n
 
 * find the largest terminal voltages of both samplers
@@ -211,14 +213,14 @@ echo vgs_max_v = $&vgs_max_v
 echo vgd_max_v = $&vgd_max_v
 echo vds_max_v = $&vds_max_v
 
-* find the largest change of the held value in each hold of conversions 2 to 65
+* find the largest change of the held value in each hold but the first two
 * Each window starts 20 ns after the switches open and ends 1 ns before the next track starts.
 * At slow_cold the charge injection takes about 5 ns to settle, so a start 2 ns after the edge
 * read the tail of the pedestal as droop. The values are reset first, so a failed measure
 * gives a change of about 1 kV instead of the last good one.
 let difference = v(top_p) - v(top_n)
 let k = 2
-while k < 66
+while k < conversions
   let begin = k * period + opens + 20n
   let end = (k + 1) * period + delay - 1n
   let start = 1e3
@@ -232,11 +234,25 @@ while k < 66
   let k = k + 1
 end
 
-* print the held differential value of conversions 2 to 65
+* print the input pins' difference 4 ns and 2 ns before each switch opens
+* The pins are read before the sample edge, because the plate grounding at hold draws a dip
+* from the source while the switch is still on.
+let pins = v(vinp) - v(vinn)
+let k = 2
+while k < conversions
+  let early = k * period + opens - 4n
+  let late = k * period + opens - 2n
+  meas tran pin_early find pins at=$&early
+  meas tran pin_late find pins at=$&late
+  echo pin $&k $&pin_early $&pin_late
+  let k = k + 1
+end
+
+* print the held differential value of each conversion but the first two
 linearize v(top_p) v(top_n)
 let held = v(top_p) - v(top_n)
 let k = 3
-while k < 67
+while k <= conversions
   let index = k - 1
   let value = held[k]
   echo held $&index $&value

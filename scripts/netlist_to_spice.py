@@ -23,18 +23,25 @@ def kit_ports(paths):
 def net_names(module):
     """Return {bit: name}, preferring port names, with bus bits flattened as name<index>."""
     names = {}
+    taken = {}
     for name, net in sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), item[0])):
         bits = net["bits"]
         clean = re.sub(r"[^\w]", "_", name.lstrip("\\"))
         for index, bit in enumerate(bits):
             if isinstance(bit, int) and bit not in names:
-                names[bit] = clean if len(bits) == 1 else f"{clean}{index + net.get('offset', 0)}"
+                node = clean if len(bits) == 1 else f"{clean}{index + net.get('offset', 0)}"
+                if taken.setdefault(node, bit) != bit:
+                    raise SystemExit(f"Error: two nets both become the node {node}")
+                names[bit] = node
     return names
 
 
 def convert(netlist, top, ports):
     module = netlist["modules"][top]
     names = net_names(module)
+    used = set(names.values())
+    directions = {kind: {pin: port["direction"] for pin, port in definition.get("ports", {}).items()}
+                  for kind, definition in netlist["modules"].items()}
 
     def node(bit):
         return CONSTANTS[bit] if isinstance(bit, str) else names[bit]
@@ -56,6 +63,12 @@ def convert(netlist, top, ports):
                 nodes.append(SUPPLIES[port])
             elif port in cell["connections"]:
                 nodes.append(node(cell["connections"][port][0]))
+            elif directions.get(kind, {}).get(port) == "output":
+                # An unused output, such as the spare side of a tie cell, gets a node of its own
+                spare = f"open{index}_{port}"
+                if spare in used:
+                    raise SystemExit(f"Error: the node {spare} of an unused pin is already a net")
+                nodes.append(spare)
             else:
                 raise SystemExit(f"Error: cell {name} ({kind}) leaves its pin {port} unconnected")
         lines.append(f"x{index} " + " ".join(nodes) + f" {kind}")

@@ -42,3 +42,20 @@ def test_kit_ports_read_from_subckt_lines(tmp_path):
     library = tmp_path / "cells.spice"
     library.write_text("* cells\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 a b c d e\n.ends\n")
     assert netlist_to_spice.kit_ports([library]) == {"sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+
+
+def test_unused_output_gets_its_own_node():
+    netlist = module("sky130_fd_sc_hd__conb_1", {"HI": [3]})
+    netlist["modules"]["sky130_fd_sc_hd__conb_1"] = {"ports": {"HI": {"direction": "output"},
+                                                               "LO": {"direction": "output"}}}
+    ports = {"sky130_fd_sc_hd__conb_1": ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]}
+    text = netlist_to_spice.convert(netlist, "top", ports)
+    assert "x0 y open0_LO vss vss vdd vdd sky130_fd_sc_hd__conb_1" in text
+
+
+def test_nets_that_clean_to_one_name_fail():
+    netlist = module()
+    netlist["modules"]["top"]["netnames"]["a$"] = {"bits": [4]}
+    netlist["modules"]["top"]["netnames"]["a_"] = {"bits": [5]}
+    with pytest.raises(SystemExit, match="both become"):
+        netlist_to_spice.convert(netlist, "top", PORTS)

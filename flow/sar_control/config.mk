@@ -1,0 +1,36 @@
+# sar_control for the stock ORFS flow
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sar_control
+export PLATFORM = sky130hd
+export NUM_CORES = 2
+
+# Sources
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../../rtl/sar_control.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Map for area, because the netlist also feeds the power bench and the period leaves ample slack.
+# The period is given here in ps, because ORFS would otherwise look for it in the SDC, where it is
+# a Tcl variable in ns.
+export ABC_AREA = 1
+export ABC_CLOCK_PERIOD_IN_PS = 71400
+
+# Timing corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export CORE_MARGIN = 2
+
+# Repair after the clock tree
+# The port delays count from the clock tree's mean arrival, so the SDC is read again once the
+# tree is built and the repair runs there. ORFS unsets SDC_FILE before that point.
+export HOLD_SLACK_MARGIN = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export SAR_CONTROL_SDC = $(SDC_FILE)

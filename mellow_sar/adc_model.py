@@ -1,0 +1,52 @@
+"""adc_model: block runs at the bench's corner and seed, then the model's linearity and spectrum"""
+
+import os
+import sys
+
+from . import histogram, spectrum
+from .model_bench import (RAMP_SAMPLES, SINE_CYCLES, SINE_SAMPLES, BenchError, Runner, array_capacitance,
+                          array_sum, block_parameters, capacitor_parameters, report, run_model)
+
+
+def linearity(runner, parameters, noise, seed):
+    codes = run_model(runner.folder, "ramp", parameters, [f"+ramp={RAMP_SAMPLES}"], noise=noise, seed=seed)
+    result = histogram.ramp_linearity(codes)
+    print(f"missing_codes = {len(result.missing_codes)}")
+    print(f"dnl_lsb = {result.peak_dnl_lsb:.4f}")
+    print(f"inl_lsb = {result.peak_inl_lsb:.4f}")
+    print(f"worst DNL at code {result.worst_dnl_code}, worst INL at code {result.worst_inl_code}", file=sys.stderr)
+
+
+def main():
+    try:
+        runner = Runner()
+        seed = os.environ.get("SIGNOFF_SEED", "")
+
+        # Mismatch sample: only DNL is judged, so the capacitors alone are simulated and every
+        # other block is left ideal and silent.
+        if seed:
+            print(f"mismatch seed {seed}: capacitors alone, other blocks ideal", file=sys.stderr)
+            parameters = capacitor_parameters(array_capacitance(runner))
+            for side in "pn":
+                print(f"array_{side}_ff = {array_sum(parameters, side)[1]:.3f}")
+            linearity(runner, parameters, noise=False, seed=int(seed))
+            return 0
+
+        # Corner: every block, then the model with its noise
+        parameters = block_parameters(runner)
+        report(parameters)
+        linearity(runner, parameters, noise=True, seed=1)
+        stimulus = [f"+sine={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}", "+level=-1"]
+        codes = run_model(runner.folder, "sine", parameters, stimulus, noise=True, seed=1)
+        sndr = spectrum.sndr_db(codes)
+        print(f"sndr_db = {sndr:.3f}")
+        print(f"sfdr_db = {spectrum.sfdr_db(codes):.3f}")
+        print(f"enob = {(sndr - 1.76) / 6.02:.3f}")
+    except (BenchError, histogram.RecordError, spectrum.RecordError) as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,278 @@
+"""Block runs that give the converter model its parameters, and the model runs themselves"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import histogram, logs, spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "sar_adc_model"
+GROUPS = [8, 7, 6, 5, 4, 3, 2, 1, 0]
+OWN_CELLS = ("sar_sampler", "sar_cdac", "sar_dac_switch", "sar_comparator")
+SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set num_threads=1"]
+
+# coherent records of the model
+RAMP_SAMPLES = 2**20
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2003
+
+# short sampler run: 16 held samples of a coherent sine after two settling conversions
+SAMPLER_CONVERSIONS = 18
+SAMPLER_FREQUENCY = "437.5k"
+
+
+class BenchError(RuntimeError):
+    """A block run or a model run that failed or left no figure."""
+
+
+class Runner:
+    """Composes decks from the bench's header and cell netlist, and runs them in its own folders."""
+
+    def __init__(self, folder=None, header=None, netlist=None):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or "")
+        self.header = header or os.environ.get("SIGNOFF_HEADER")
+        self.netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+        if not self.folder.name or not self.header or not self.netlist:
+            raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        for path in (self.header, self.netlist):
+            if not Path(path).is_file():
+                raise BenchError(f"{path} does not exist")
+
+    def compose(self, deck, name, parameters=None):
+        """Write deck as NAME/run.sp with the header and cells, and the given .param lines replaced."""
+        deck = ROOT / deck
+        title, *lines = deck.read_text().splitlines()
+        body = []
+        replaced = set()
+        for line in inline(deck, lines):
+            match = re.match(r"^\.param\s+(\w+)=", line)
+            if match and parameters and match[1] in parameters:
+                line = f".param {match[1]}={parameters[match[1]]}"
+                replaced.add(match[1])
+            body.append(line)
+        missing = set(parameters or {}) - replaced
+        if missing:
+            raise BenchError(f"{deck.name} has no .param line for {', '.join(sorted(missing))}")
+        run = self.folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+        text = [title, f".include {self.header}", f".include {self.netlist}", *body]
+        (run / "run.sp").write_text("\n".join(text) + "\n")
+        return run
+
+    def simulate(self, deck, name, parameters=None):
+        """Run one composed deck and return its log."""
+        run = self.compose(deck, name, parameters)
+        print(f"running {name} ({deck})", file=sys.stderr, flush=True)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (run / "run.log").write_text(text)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {run / 'run.log'}")
+        return text
+
+
+def inline(path, lines):
+    """Return the lines with every .include of the project put in place, less the cells that the netlist holds."""
+    result = []
+    for line in lines:
+        include = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if not include:
+            result.append(line.replace("$ROOT", str(ROOT)))
+            continue
+        target = (path.parent / include[1]).resolve()
+        if target.stem in OWN_CELLS:
+            continue
+        if not target.is_file():
+            raise BenchError(f"{path.name} includes {target}, which does not exist")
+        result += inline(target, target.read_text().splitlines())
+    return result
+
+
+def printed(text, name, run):
+    """Return the value that a deck printed as 'name = value'."""
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*({logs.NUMBER})\s*$", text)
+    if len(values) != 1:
+        raise BenchError(f"{run} printed {name} {len(values)} times, not once")
+    return float(values[0])
+
+
+# Block runs
+
+def array_capacitance(runner):
+    """Return {side: {group: fF}} of both arrays, groups 8..0, 'd' (terminating unit) and 'substrate'."""
+    text = runner.simulate("benches/model/array_capacitance.sp", "array_capacitance")
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["capacitance"]:
+            if len(words) != 3 or not re.fullmatch(logs.NUMBER, words[2]):
+                raise BenchError(f"garbled capacitance record: {line.strip()!r}")
+            values[words[1]] = float(words[2])
+    capacitance = {}
+    for side in "pn":
+        names = [f"{side}{group}" for group in GROUPS] + [f"{side}d", f"substrate_{side}"]
+        absent = [name for name in names if name not in values]
+        if absent:
+            raise BenchError(f"array_capacitance gave no value for {', '.join(absent)}")
+        capacitance[side] = {group: values[f"{side}{group}"] for group in GROUPS}
+        capacitance[side]["d"] = values[f"{side}d"]
+        capacitance[side]["substrate"] = values[f"substrate_{side}"]
+        if min(capacitance[side][group] for group in GROUPS) <= 0:
+            raise BenchError(f"array_capacitance gave a group of side {side} no capacitance")
+    return capacitance
+
+
+def array_total(groups):
+    return sum(groups[group] for group in GROUPS) + groups["d"] + groups["substrate"]
+
+
+def outside_capacitance(runner, capacitance):
+    """Return the top-plate capacitance outside the array, in fF, from the differential step of pair 8."""
+    text = runner.simulate("benches/model/top_plate_capacitance.sp", "top_plate_capacitance")
+    plates = logs.records(text, "plates", 4, 2)
+    before, after = plates[3], plates[4]
+    top_step = (after[0] - before[0]) - (after[1] - before[1])
+    charge = capacitance["p"][8] * (after[2] - before[2]) - capacitance["n"][8] * (after[3] - before[3])
+    if top_step <= 0.1:
+        raise BenchError(f"pair 8 moved the top plates by only {top_step:.4f} V")
+    node = charge / top_step
+    array = (array_total(capacitance["p"]) + array_total(capacitance["n"])) / 2
+    print(f"top-plate node {node:.2f} fF, array {array:.2f} fF", file=sys.stderr)
+    return node - array
+
+
+def sampler_transfer(runner):
+    """Return the held difference as a cubic of the pins' difference, and the fit's rms residual.
+
+    The pins are read 2 ns before the sample edge, ahead of the dip that the hold draws from the
+    source, so the fit holds that dip as a loss of gain. The pins' slope is fitted too, so the
+    exact instant of opening moves no coefficient.
+    """
+    text = runner.simulate("benches/sampler_sfdr.sp", "sampler_transfer",
+                           {"conversions": SAMPLER_CONVERSIONS, "frequency": SAMPLER_FREQUENCY})
+    count = SAMPLER_CONVERSIONS - 2
+    pins = logs.records(text, "pin", 2, count)
+    held = logs.records(text, "held", 1, count)
+    if sorted(pins) != sorted(held):
+        raise BenchError("sampler_transfer printed pins and held values of different conversions")
+    before = np.array([pins[index][1] for index in sorted(pins)])
+    slope = np.array([pins[index][1] - pins[index][0] for index in sorted(pins)])
+    record = np.array([held[index][0] for index in sorted(held)])
+    basis = np.column_stack([np.ones(count), before, before**2, before**3, slope])
+    solution, *_ = np.linalg.lstsq(basis, record, rcond=None)
+    residual = float(np.sqrt(np.mean((basis @ solution - record) ** 2)))
+    return solution[:4], residual
+
+
+def comparator_figures(runner, noise=True):
+    """Return the comparator's offset (V), noise (V rms or None), delay at 1 mV (ns) and log slope (ns)."""
+    delays = {}
+    for overdrive in ("1m", "10m"):
+        text = runner.simulate("benches/comparator_delay.sp", f"comparator_delay_{overdrive}V", {"overdrive": overdrive})
+        delays[overdrive] = printed(text, "delay_buffered_ns", f"comparator_delay_{overdrive}V")
+    tau = max((delays["1m"] - delays["10m"]) / math.log(10), 0.0)
+    text = runner.simulate("benches/comparator_offset.sp", "comparator_offset")
+    offset = printed(text, "offset_signed_mv", "comparator_offset") * 1e-3
+    level = None
+    if noise:
+        text = runner.simulate("benches/comparator_noise.sp", "comparator_noise")
+        level = printed(text, "noise_uv", "comparator_noise") * 1e-6
+    return offset, level, delays["1m"], tau
+
+
+def block_parameters(runner, noise=True):
+    """Run every block and return the model's parameters as {name: value}."""
+    capacitance = array_capacitance(runner)
+    outside = outside_capacitance(runner, capacitance)
+    gains, residual = sampler_transfer(runner)
+    print(f"sampler fit residual {residual * 1e6:.1f} uV rms", file=sys.stderr)
+    offset, level, delay, tau = comparator_figures(runner, noise)
+    parameters = capacitor_parameters(capacitance)
+    parameters.update({
+        "cap_outside": outside,
+        "sampler_gain0": gains[0], "sampler_gain1": gains[1], "sampler_gain2": gains[2], "sampler_gain3": gains[3],
+        "comparator_offset": -offset, "comparator_noise": level or 0.0,
+        "comparator_delay": delay, "comparator_tau": tau,
+    })
+    return parameters
+
+
+def capacitor_parameters(capacitance):
+    """Return the model's capacitor parameters, other blocks ideal."""
+    parameters = {}
+    for side in "pn":
+        for group in GROUPS:
+            parameters[f"cap_{side}{group}"] = capacitance[side][group]
+        parameters[f"cap_dummy_{side}"] = capacitance[side]["d"]
+        parameters[f"cap_substrate_{side}"] = capacitance[side]["substrate"]
+    parameters.update({
+        "cap_outside": 0.0, "sampler_gain0": 0.0, "sampler_gain1": 1.0, "sampler_gain2": 0.0, "sampler_gain3": 0.0,
+        "comparator_offset": 0.0, "comparator_noise": 0.0, "comparator_delay": 0.0, "comparator_tau": 0.0,
+    })
+    return parameters
+
+
+def array_sum(parameters, side):
+    """Return the groups' sum and the array's whole top-plate capacitance of one side, in fF."""
+    groups = sum(parameters[f"cap_{side}{group}"] for group in GROUPS)
+    return groups, groups + parameters[f"cap_dummy_{side}"] + parameters[f"cap_substrate_{side}"]
+
+
+def implied_gain_error_pct(parameters):
+    """Return the gain error that the capacitors and the sampler's gain give, in percent."""
+    weight = 0.0
+    for side in "pn":
+        groups, array = array_sum(parameters, side)
+        weight += 0.6 * groups / (array + parameters["cap_outside"])
+    ideal = 1.2 * 511 / 512
+    return (parameters["sampler_gain1"] * ideal / weight - 1) * 100
+
+
+# Model runs
+
+def run_model(folder, name, parameters, stimulus, noise=False, seed=1):
+    """Run the model on one stimulus (a list of plusargs) and return its codes."""
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} does not exist, run make model")
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    codes = run / "codes.txt"
+    command = [str(MODEL), f"+codes={codes}", f"+seed={seed}", f"+temperature={temperature()}"]
+    command += [f"+{key}={value:.9g}" for key, value in parameters.items()]
+    command += stimulus + (["+noise"] if noise else [])
+    (run / "command.txt").write_text(" ".join(command) + "\n")
+    print(f"running the model: {name}", file=sys.stderr, flush=True)
+    result = subprocess.run(command, cwd=run, capture_output=True, text=True)
+    (run / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr and "wrote" not in result.stdout:
+        raise BenchError(f"the model failed on {name} (exit {result.returncode}), see {run / 'model.log'}")
+    return histogram.read_codes(codes)
+
+
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None or not re.fullmatch(logs.NUMBER, value):
+        raise BenchError("SIGNOFF_TEMP is not set to a number")
+    return float(value)
+
+
+def report(parameters):
+    """Print the model's parameters as figures."""
+    print(f"cap_outside_ff = {parameters['cap_outside']:.3f}")
+    for side in "pn":
+        print(f"top_plate_{side}_ff = {array_sum(parameters, side)[1] + parameters['cap_outside']:.3f}")
+    print(f"sampler_gain = {parameters['sampler_gain1']:.6f}")
+    print(f"sampler_cubic_per_v2 = {parameters['sampler_gain3']:.6g}")
+    print(f"comparator_offset_mv = {parameters['comparator_offset'] * 1e3:.4f}")
+    print(f"comparator_noise_uv = {parameters['comparator_noise'] * 1e6:.2f}")
+    print(f"comparator_delay_ns = {parameters['comparator_delay']:.4f}")
+    print(f"comparator_tau_ns = {parameters['comparator_tau']:.4f}")
+    print(f"gain_error_pct = {implied_gain_error_pct(parameters):.4f}")
+    sys.stdout.flush()

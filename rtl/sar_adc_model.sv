@@ -1,0 +1,168 @@
+// SAR converter, real-number model
+
+`timescale 1ns / 1ps
+
+module sar_adc_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        vin,
+    input  real        vreft,
+    input  real        vrefb,
+    input  real        vcm,
+    output logic [9:0] data,
+    output logic       eoc
+);
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real HALF_PERIOD_NS = 35.7;
+  localparam real FEMTO = 1e-15;
+
+  // Block parameters, from block simulations (ideal with +ideal)
+  real cap_p[9];
+  real cap_n[9];
+  real cap_dummy_p, cap_dummy_n;
+  real cap_substrate_p, cap_substrate_n;
+  real cap_outside;
+  real gain0, gain1, gain2, gain3;
+  real offset_v, noise_v, delay_ns, tau_ns;
+  real temp_c;
+  bit  noisy;
+
+  // Controller
+  logic       sample, comp_en, comp_p, comp_n;
+  logic [8:0] cm, up_p, up_n;
+
+  sar_control control (
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .comp_p (comp_p),
+      .comp_n (comp_n),
+      .sample (sample),
+      .comp_en(comp_en),
+      .cm     (cm),
+      .up_p   (up_p),
+      .up_n   (up_n),
+      .data   (data),
+      .eoc    (eoc)
+  );
+
+  // Fixed-seed normal numbers: xorshift64* and Box-Muller
+  longint unsigned state = 64'h9e3779b97f4a7c15;
+
+  function automatic real uniform();
+    state ^= state >> 12;
+    state ^= state << 25;
+    state ^= state >> 27;
+    return (real'((state * 64'h2545f4914f6cdd1d) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal();
+    return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+  endfunction
+
+  // Read one parameter, which must be given unless the model is ideal
+  function automatic real parameter_value(string name, real ideal, bit is_ideal);
+    real value;
+    if ($value$plusargs({name, "=%f"}, value)) return value;
+    if (!is_ideal) $fatal(1, "model parameter +%s is missing", name);
+    return ideal;
+  endfunction
+
+  initial begin
+    bit is_ideal;
+    int unsigned seed;
+    is_ideal = $test$plusargs("ideal");
+    for (int k = 0; k < 9; k++) begin
+      cap_p[k] = parameter_value($sformatf("cap_p%0d", k), real'(1 << k), is_ideal);
+      cap_n[k] = parameter_value($sformatf("cap_n%0d", k), real'(1 << k), is_ideal);
+    end
+    cap_dummy_p     = parameter_value("cap_dummy_p", 1.0, is_ideal);
+    cap_dummy_n     = parameter_value("cap_dummy_n", 1.0, is_ideal);
+    cap_substrate_p = parameter_value("cap_substrate_p", 0.0, is_ideal);
+    cap_substrate_n = parameter_value("cap_substrate_n", 0.0, is_ideal);
+    cap_outside     = parameter_value("cap_outside", 0.0, is_ideal);
+    gain0           = parameter_value("sampler_gain0", 0.0, is_ideal);
+    gain1           = parameter_value("sampler_gain1", 1.0, is_ideal);
+    gain2           = parameter_value("sampler_gain2", 0.0, is_ideal);
+    gain3           = parameter_value("sampler_gain3", 0.0, is_ideal);
+    offset_v        = parameter_value("comparator_offset", 0.0, is_ideal);
+    noise_v         = parameter_value("comparator_noise", 0.0, is_ideal);
+    delay_ns        = parameter_value("comparator_delay", 0.0, is_ideal);
+    tau_ns          = parameter_value("comparator_tau", 0.0, is_ideal);
+    temp_c          = parameter_value("temperature", 27.0, is_ideal);
+    noisy           = $test$plusargs("noise");
+    if ($value$plusargs("seed=%d", seed)) state ^= 64'(seed) * 64'hbf58476d1ce4e5b9;
+  end
+
+  // Whole top-plate node of each side
+  function automatic real total_p();
+    real total = cap_dummy_p + cap_substrate_p + cap_outside;
+    for (int k = 0; k < 9; k++) total += cap_p[k];
+    return total;
+  endfunction
+
+  function automatic real total_n();
+    real total = cap_dummy_n + cap_substrate_n + cap_outside;
+    for (int k = 0; k < 9; k++) total += cap_n[k];
+    return total;
+  endfunction
+
+  // Hold: the sampler's transfer, then kT/C on each plate
+  real held_p, held_n;
+
+  always @(negedge sample) begin
+    real held, sigma_p, sigma_n;
+    held = gain0 + gain1 * vin + gain2 * vin ** 2 + gain3 * vin ** 3;
+    held_p = vcm + held / 2;
+    held_n = vcm - held / 2;
+    if (noisy) begin
+      sigma_p = $sqrt(BOLTZMANN * (temp_c + 273.15) / (total_p() * FEMTO));
+      sigma_n = $sqrt(BOLTZMANN * (temp_c + 273.15) / (total_n() * FEMTO));
+      held_p += sigma_p * normal();
+      held_n += sigma_n * normal();
+    end
+  end
+
+  // Charge redistribution: each bottom plate that leaves VCM moves its top plate
+  function automatic real bottom(logic at_vcm, logic up);
+    return at_vcm ? vcm : (up ? vreft : vrefb);
+  endfunction
+
+  function automatic real top_p();
+    real moved = 0.0;
+    for (int k = 0; k < 9; k++) moved += cap_p[k] * (bottom(cm[k], up_p[k]) - vcm);
+    return held_p + moved / total_p();
+  endfunction
+
+  function automatic real top_n();
+    real moved = 0.0;
+    for (int k = 0; k < 9; k++) moved += cap_n[k] * (bottom(cm[k], up_n[k]) - vcm);
+    return held_n + moved / total_n();
+  endfunction
+
+  // Comparator: offset and noise at the input, decision time growing as the log of the overdrive.
+  // A decision slower than the low half never reaches the SR latch, which keeps the last one.
+  initial begin
+    comp_p = 1'b0;
+    comp_n = 1'b1;
+  end
+
+  always @(negedge clk) begin
+    if (comp_en) begin
+      real overdrive, magnitude, decision_ns;
+      logic decision;
+      overdrive = top_p() - top_n() + offset_v;
+      if (noisy) overdrive += noise_v * normal();
+      decision = overdrive > 0.0;
+      magnitude = overdrive > 0.0 ? overdrive : -overdrive;
+      decision_ns = delay_ns + tau_ns * $ln(1e-3 / (magnitude + 1e-30));
+      if (decision_ns < 0.0) decision_ns = 0.0;
+      if (decision_ns < HALF_PERIOD_NS) begin
+        #(decision_ns);
+        comp_p = decision;
+        comp_n = !decision;
+      end
+    end
+  end
+
+endmodule

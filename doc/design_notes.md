@@ -227,6 +227,50 @@ The plate-triggered variants of attempt 5 lost linearity because the remaining d
 race between the falling plate and the discharging gate. A trigger whose delay depends on vin
 through a NOR threshold makes that race signal-dependent.
 
+## Sampler transfer read after the hold dip
+
+The model's first sampler fit read the pins at the instant the switches open. At fast_hot it
+gave a sampler gain of 1.0039, where a DC hold in the core gives about 0.999. At hold the
+grounding plate draws a dip from the 2 kOhm source through the input device while the switch
+is still on, so the pins at the opening instant already carry the dip and the fit took it for
+the input. The sampler bench now prints the pins 4 ns and 2 ns before the sample edge, and the
+fit reads the held value against those. At tt the fit then gave 0.99895, against 0.99884 from
+a DC hold of ±1.128 V in the core.
+
+## Model against transistors at the ends of the range
+
+model_agreement differs by 1 LSB at the ±94% inputs at every corner, the model always one code
+nearer mid-scale. In a replica of the core with the controller's outputs as sources, the plates
+before the b1 decision of the +1.128 V input held -1.46 mV, and the comparator still decided 1.
+With every pair at VCM the same -1.46 mV decided 0, so the comparator's trip point moves by more
+than 1.4 mV when the pairs sit on the references. A trip-point search with the comparator on
+its two arrays and switch cells moved by 1.1 mV between the two end configurations, the sign
+following the input. That search read a common -9.3 mV in all three configurations, which the
+offset bench without the arrays does not show, so only the difference was used. The kickback at the start of evaluation reaches the plates through bottom
+plates driven by a pfet on one side and an nfet on the other. The model has no term for it,
+because the difference stays within the 1 LSB of model_agreement. A term would need the
+comparator's trip point on the DAC load at each corner.
+
+## Replica decision changed with the time step
+
+The same replica decided 0 at the b1 decision with a 0.2 ns step limit and reltol 1e-4, and 1
+with 0.05 ns or with reltol 1e-5, as adc_dc did. A decision 0.6 LSB from the trip point needs
+the tighter step. The benches that read decisions keep the 1e-4 of the sign-off configuration.
+adc_dc, with its own step, took the same decision as the tighter replica at this input. Only this
+one decision was compared.
+
+## Tie cell output left open by the flow
+
+The netlist from the flow's synthesis left the spare output of its conb_1 tie cell unconnected,
+and netlist_to_spice.py stopped on it. An unconnected output now gets a node of its own, and
+two nets that clean to one name are an error.
+
+## Early and late clock latency on the controller's ports
+
+With an early and a late source latency for the clock buffer (0.15 and 0.33 ns), OpenSTA charged
+their difference to every output's hold check, and the flow added delay cells on the outputs.
+The latency is common to every path, so the constraints give it once, at its slow value.
+
 ## Crossings
 
 `make crossings` ran comparator_delay, sampler_sfdr, dac_settling and cdac_capacitance at four
