@@ -29,9 +29,10 @@ layout: scripts/draw_cdac.py
 
 # Draw the datasheet's plots from a sign-off run (default: the last whole run)
 PLOT_RUN ?= build/signoff/mellow_sar
+PLOT_LABEL ?= $(PLOT_RUN)
 
 plots:
-	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --output doc/plots
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --label "$(PLOT_LABEL)" --output doc/plots
 
 # Render the capacitor array for the documents
 layout-png: scripts/draw_cdac.py

@@ -4,8 +4,9 @@ Design review
 The plan of the converter was reviewed before design work started. Each finding below was
 worked as a concrete failing case, the plan was changed as stated, and the last column names
 the test or run that now covers it. Finding S1 came from a second reading of the plan, after
-the first cut of the converter was built. Findings T3 to T5 came from a review of the landed
-converter and of the plan for the drawn array, with waveforms of a conversion at slow_cold.
+the first cut of the converter was built. Findings T1 to T6 came from a review of the landed
+converter and of the plan for the drawn array and the model, with waveforms of a conversion at
+slow_cold.
 Results quoted here name the run that produced them.
 
 .. list-table::
@@ -69,8 +70,9 @@ Results quoted here name the run that produced them.
      - minor
      - eoc rises one cycle after data changes, and b0 is loaded straight from the comparator
        at the edge that starts cycle 13.
-     - adc_dc reads data on the rising edge of eoc at every corner. The self-checking logic
-       bench comes with the model.
+     - adc_dc reads data on the rising edge of eoc at every corner. logic_bench checks at
+       every rising edge that data changes only on the edge one cycle before eoc rises and
+       holds through the next 13 edges, and the planted fault eoc_one_cycle_late must fail it.
    * - R6
      - With the controller as kit cells (about 1,500 MOS), adc_power takes 7 to 12 minutes,
        not 6.
@@ -96,7 +98,7 @@ Results quoted here name the run that produced them.
        prints ``memory_mv``, held by the project row comparator_memory (at most 0.25 mV). It
        read 10.5 mV with the latch on the StrongARM outputs and 0.003 mV (the search step) with
        the buffers, at every corner. The planted fault latch_on_strongarm restores the old
-       wiring and must fail that row. The model will carry any difference that remains.
+       wiring and must fail that row.
    * - T3
      - Measured in a clean-clone CI run, adc_dc took 13.5 to 15 minutes a corner and
        adc_power 15.6 minutes under full load. With mismatch runs of adc_dc, comparator offset
@@ -127,3 +129,46 @@ Results quoted here name the run that produced them.
        match, and 3.15, 3.87 and 2.54 pF at tt, slow_cold and fast_hot against 4 pF. The
        planted fault lsb_track_on_bot1 shorts bot0 to bot1 in the drawing script and is caught
        by lvs.
+   * - T1
+     - With the array extracted, a capacitor group one unit short breaks only LVS, or reaches
+       the transistors and the model alike, and one unit missing from group 8 costs only about
+       1.4 dB of SNDR. An input pair of unequal size shifts only the offset, which SNDR ignores.
+       Neither suggested model fault could fail its row.
+     - serious
+     - The model fault is a slip in a block that the model reads from a block run: the
+       sampler's boot capacitor drawn 16 x 1.6 um, a tenth of its value, aimed at model_sndr.
+       Its loss was worked out first from the sampler bench, which read 46.2 dB of SFDR with
+       it at tt (87.9 dB without), so the model's SNDR was expected near 46 dB against 57 dB.
+     - The planted fault boot_cap_tenth in signoff/mellow_sar.toml, caught by model_sndr in
+       the clean-clone CI run of 2026-12-24: 51.5 dB at tt and 22.2 dB at slow_cold, where the
+       weak boost leaves a sampler gain of 0.42. At fast_hot the 1.98 V supply still boosts the
+       gate enough, and the model read 60.7 dB. At tt the faulty sampler's 16 held samples read
+       45.9 dB of SNDR on their own, and the model's cubic fit left 3.4 mV rms of them
+       unexplained. The model carries only the cubic, so it reads 5 dB above the estimate.
+   * - T2
+     - adc_dc's gain error is set by the whole top-plate node, and the model had no source for
+       the part outside the array (sampler drains, comparator gates, core wiring). Fed only the
+       array, it would be 0.7 to 0.9% low in gain, 3.5 to 4.5 LSB at the ±94% inputs.
+     - serious
+     - adc_model and model_agreement run benches/model/top_plate_capacitance.sp at each
+       corner: the core with the extracted arrays, the samplers open and the comparator clocked
+       as in a conversion, where pair 8 steps both plates apart. The differential step and the
+       group's capacitance from the extracted array give the whole node, and the array's own
+       total is subtracted. Both benches print the gain error that the result implies.
+     - model_agreement at every corner. The node outside the array read 29.3, 29.8 and 28.8 fF
+       at tt, slow_cold and fast_hot. Steps of pairs 4, 6 and 8 in replicas at tt gave the
+       whole node within 0.7 fF of each other, and a step across the whole range gave the same
+       value, so the parasitic is close to linear. The implied gain error (+1.69%, +1.39%,
+       +2.04%) is within 0.23% of adc_dc's, and the codes agree within 1 LSB at every corner.
+   * - T6
+     - The comparator's kickback moves the floating top plates during each evaluation.
+     - none
+     - No model term. The plates return to the precharged value before each decision, and the
+       comparator's decision time stays a model parameter.
+     - model_agreement and comparator_delay at every corner. The runs of 2026-12-24 found a
+       second-order effect that the review did not: with the pairs on the references the
+       comparator's trip point moves by about 1.1 mV between the two ends of the range, the
+       sign following the input, because the kickback reaches the plates through bottom
+       plates driven by a pfet on one side and an nfet on the other. It accounts for the 1 LSB
+       that the model differs at the ±94% inputs (design notes, "Model against transistors at
+       the ends of the range"), which stays within model_agreement's 1 LSB.

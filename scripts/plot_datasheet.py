@@ -37,9 +37,9 @@ def linearity_plot(codes, source, output):
     lower.set_xlabel("code")
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
-    caption(figure, f"real-number model, 2^20-sample ramp; made by make plots from {source}")
+    caption(figure, f"real-number model, 2^20-sample ramp; make plots, {source}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=90)
     plt.close(figure)
 
 
@@ -55,9 +55,9 @@ def spectrum_plot(codes, source, output):
     axis.grid(alpha=0.3)
     axis.set_title(f"Model output spectrum at tt, {frequency[signal]:.1f} kHz, -1 dBFS: "
                    f"SNDR {spectrum.sndr_db(codes):.1f} dB, SFDR {spectrum.sfdr_db(codes):.1f} dB", fontsize=9)
-    caption(figure, f"real-number model, 4096-point coherent record; made by make plots from {source}")
+    caption(figure, f"real-number model, 4096-point coherent record; make plots, {source}")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=90)
     plt.close(figure)
 
 
@@ -72,9 +72,9 @@ def sampler_plot(values, source, output):
     axis.set_ylim(0, max(sfdr) + 12)
     axis.set_title("Sampled-signal SFDR, 484 kHz, -1 dBFS", fontsize=9)
     axis.legend(loc="lower right", fontsize=8)
-    caption(figure, f"transistors with the extracted array; made by make plots from {source}")
+    caption(figure, f"transistors, extracted array; make plots, {source}")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=90)
     plt.close(figure)
 
 
@@ -95,20 +95,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a sign-off run's folder, such as build/signoff/mellow_sar")
     parser.add_argument("--output", default="doc/plots", help="folder for the PNG files")
+    parser.add_argument("--label", help="the run's name in the captions (default: its folder)")
     arguments = parser.parse_args(argv)
     run = Path(arguments.run)
+    source = arguments.label or str(run)
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     model = run / "spec" / "adc_model" / "tt"
     try:
         print("plotting the model's DNL and INL", file=sys.stderr)
-        linearity_plot(histogram.read_codes(model / "ramp" / "codes.txt"), run, output / "model_linearity.png")
+        linearity_plot(histogram.read_codes(model / "ramp" / "codes.txt"), source, output / "model_linearity.png")
         print("plotting the model's spectrum", file=sys.stderr)
-        spectrum_plot(histogram.read_codes(model / "sine" / "codes.txt"), run, output / "model_spectrum.png")
+        spectrum_plot(histogram.read_codes(model / "sine" / "codes.txt"), source, output / "model_spectrum.png")
     except (histogram.RecordError, spectrum.RecordError) as error:
         raise SystemExit(f"Error: {error}")
     print("plotting the sampler's SFDR", file=sys.stderr)
-    sampler_plot(row_values(run / "spec" / "values.csv", "sampler_sfdr"), run, output / "sampler_sfdr.png")
+    sampler_plot(row_values(run / "spec" / "values.csv", "sampler_sfdr"), source, output / "sampler_sfdr.png")
     print(f"wrote the plots to {output}", file=sys.stderr)
     return 0
 

@@ -46,24 +46,32 @@ first conversion after reset raises no eoc. LSB is 2.344 mV.
 
 ## Results
 
-Every figure below comes from ngspice at transistor level. Rows marked extracted simulate the
-drawn capacitor array from its Magic extraction, with the other blocks as hand-written
-schematics that carry junction areas and estimated wire loads. Rows marked schematic contain
-no array. The figures were produced by `signoff run signoff/mellow_sar.toml` and
-`signoff run signoff/sar_cdac.toml` in the clean-clone CI run of 2026-12-24 on this machine.
-Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, cap and res high) and fast_hot
-(ff, 1.98 V, 85 C, cap and res low).
+Every figure below comes from ngspice at transistor level, from the real-number model, or from
+the controller's own benches and flow. Rows marked extracted simulate the drawn capacitor array
+from its Magic extraction, with the other blocks as hand-written schematics that carry junction
+areas and estimated wire loads. Rows marked schematic contain no array. Rows marked model come
+from the real-number SystemVerilog model (rtl/sar_adc_model.sv), whose parameters the same
+bench takes from block simulations at the same corner on the extracted array. The figures were
+produced by `signoff run signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in
+the clean-clone CI run of 2026-12-24 on this machine. Corners are tt (1.8 V, 27 C), slow_cold
+(ss, 1.62 V, -20 C, cap and res high) and fast_hot (ff, 1.98 V, 85 C, cap and res low).
+doc/datasheet.md gives the same figures as a user guide, with plots.
 
 | Figure | Bench | Source | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|
 | Worst code error after a best-fit line, eight DC inputs | adc_dc | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
 | Offset, untrimmed | adc_dc | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
-| Gain error, untrimmed | adc_dc | extracted | +1.9% | +1.5% | +2.3% | reported |
-| Top-plate common-mode movement at the decisions | adc_dc | extracted | 1.20 mV | 0.88 mV | 1.71 mV | |
+| Gain error, untrimmed | adc_dc | extracted | +1.91% | +1.48% | +2.27% | reported |
 | Code difference on a repeated input | adc_dc | extracted | 0 | 0 | 0 | 0 |
-| Total power from supply and references at 1 MS/s | adc_power | extracted | 40.0 uW | | | at most 200 uW |
+| Total power from supply and references at 1 MS/s | adc_power | extracted | 41.2 uW | | | at most 200 uW |
 | eoc pulses of the synthesised controller | adc_power | extracted | 2 | | | exactly 2 |
-| Gate-level codes against the ideal transfer | adc_power | extracted | 215 and 605 (ideal 220 and 604) | | | within 12 LSB |
+| Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 5 LSB | | | at most 12 LSB |
+| SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.7 dB | 60.9 dB | 60.7 dB | at least 57 dB (stretch 59 dB) |
+| SFDR near Nyquist | adc_model | model | 81.7 dB | 81.8 dB | 82.1 dB | |
+| Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB | | | at most 0.5 LSB (stretch 0.3 LSB) |
+| Gain error that the model's capacitances and sampler imply | adc_model | model | +1.69% | +1.39% | +2.04% | |
+| Top-plate capacitance outside the array, one side | adc_model | extracted | 29.3 fF | 29.8 fF | 28.8 fF | |
+| Largest code difference, model against transistors, eight DC inputs | model_agreement | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
 | Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 2.00, 1.87, 1.87 V | 1.88, 1.71, 1.68 V | 2.07, 2.06, 2.06 V | at most 1.98 V (open) |
 | Hold droop over 764 ns | sampler_sfdr | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
@@ -74,20 +82,45 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, cap and res high) an
 | Settling of the 256-unit pair to 0.1 LSB | dac_settling | extracted | 11.6 ns | 17.4 ns | 8.5 ns | at most 30 ns |
 | Time constant of the 256-unit pair | dac_settling | extracted | 1.46 ns | 2.25 ns | 1.07 ns | at most 3.8 ns |
 | Sampling capacitance at one top plate | cdac_capacitance | extracted | 3.15 pF | 3.87 pF | 2.54 pF | at most 4 pF |
+| Failed checks of the controller around the ideal model | logic_bench | RTL | 0 | | | 0 |
+| Unknown controller outputs after reset, Icarus | logic_reset | RTL | 0 | | | 0 |
+| Router violations of the placed controller | logic_flow | routed | 0 | | | 0 |
+| Controller setup slack, slow and fast Liberty, 5% derate | logic_flow | routed |  | 3.41 ns (slow Liberty) | 4.52 ns (fast Liberty) | at least 0 |
+| Controller hold slack, slow and fast Liberty, 5% derate | logic_flow | routed |  | 0.27 ns (slow Liberty) | 0.14 ns (fast Liberty) | at least 0 |
 
-The power at tt splits into 37.5 uW from the supply and 2.5 uW from the references and VCM.
-The gain error is positive because the top-plate parasitic outside the array's units (the
-array's own 27 fF, the sampler drains and the comparator gates) makes each DAC step smaller
-than the sampled input. At tt, +1.9% corresponds to about 60 fF, of which the array holds 27 fF, and the usable range is
-about 98% of 2.4 V. The comparator noise is an estimate from .noise of the latch linearised at
-the end of its integration phase, integrated up to the bandwidth that its measured integration
-window sets (benches/comparator_noise.sp gives the method). The comparator offset over the
-20 seeds has a sigma of 3.1 mV, and its limit is the range that the ±94% test inputs keep
-before 0 or 1023 under the plan's worst gain error, less 2 LSB. The sampler SFDR is read from
-64 held samples, so its noise floor is the simulator's, not kT/C. The sampler's terminal
-voltages exceed 1.98 V at tt and fast_hot after five recorded attempts, so those rows stand in
-signoff/pending with the analysis in doc/design_notes.md. The rows of the real-number model
-and the logic's own benches and flow are not built yet, and stand in signoff/pending.
+The power at tt splits into 38.8 uW from the supply and 2.5 uW from the references and
+VCM, with the controller as the cells of the flow's synthesis at transistor level. The gain
+error is positive because the top-plate capacitance outside the switched units (the terminating
+unit, the array's own wiring, the sampler drains and the comparator gates) makes each DAC step
+smaller than the sampled input. The model measures that capacitance in a block run of the core
+(review finding T2), and the gain it implies is within 0.23% of adc_dc's at every corner. The
+usable range that the gain error leaves is about 98% of 2.4 V. The model's SNDR holds
+quantisation, kT/C, the comparator's noise, offset and decision time, the sampler's transfer and
+every capacitor group, with its noise from fixed seeds. Its DNL row runs on ten seeds of the
+kit's capacitor mismatch with the capacitors alone, as the plan sets. The model's codes sit one
+code nearer mid-scale than the transistors' at the ±94% inputs at every corner, which the
+design notes trace to the comparator's kickback through the DAC's switch cells. The comparator
+noise is an estimate from .noise of the latch linearised at the end of its integration phase
+(benches/comparator_noise.sp gives the method). The comparator offset over the 20 seeds has a
+sigma of 3.1 mV, and its limit is the range that the ±94% test inputs keep before 0 or 1023
+under the plan's worst gain error, less 2 LSB. The sampler SFDR is read from 64 held samples,
+so its noise floor is the simulator's, not kT/C. The controller's slack is timed in one routed run
+at the slow Liberty corner (ss, 1.60 V, 100 C), given under slow_cold, and at the fast one (ff,
+1.95 V, -40 C), given under fast_hot. The sampler's terminal voltages exceed 1.98 V at tt and fast_hot
+after five recorded attempts, so those three rows stand in signoff/pending with the analysis in
+doc/design_notes.md. Every other row is met.
+
+### Planted faults
+
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the
+project. In the CI run above every one was caught.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| latch_on_strongarm | the SR latch on the StrongARM outputs, without its buffers | comparator_memory, 1.30 to 3.05 mV against 0.25 mV |
+| boot_cap_tenth | the sampler's boot capacitor drawn 16 x 1.6 um, a tenth of its value | model_sndr, 51.5 dB at tt and 22.2 dB at slow_cold against 57 dB (60.7 dB at fast_hot) |
+| eoc_one_cycle_late | eoc registered from the present cycle count, one clock late | logic_bench, 909 failed checks |
+| lsb_track_on_bot1 | the array's bot0 track drawn onto bot1 (signoff/sar_cdac.toml) | lvs |
 
 ### Capacitor array
 
@@ -136,18 +169,21 @@ and res high (2.12 V).
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-570 s (9.5 minutes) of wall time on 2026-12-24. The converter's sign-off took 503 s for its rows
-and 47 s for its planted fault, and the array's configuration (DRC, LVS, extraction,
-capacitance and its planted fault) took about 8 s. In that run each adc_dc corner took 8.0 to
-8.4 minutes and adc_power 7.8 minutes, with every core busy. The plan's CPU table allowed 8
-minutes for the array's checks and 5 for its extraction in the converter's configuration, and
-Magic extracts the 612 capacitors in about a second.
+1286 s (21.4 minutes) of wall time on 2026-12-24. The converter's rows took 939 s and its three
+planted faults 312 s, and the array's configuration about 8 s. With every core busy, each
+adc_dc corner took 9.1 to 9.5 minutes, adc_power 8.8 minutes, each model_agreement corner 9.2
+to 10.7 minutes (its own transistor conversion of the eight inputs and its block runs),
+each adc_model corner 2.5 to 2.7 minutes, each of its ten mismatch samples 11 s, and the
+controller's flow 86 s. The plan's CPU table allowed 2.5 minutes for adc_model, 1 minute for
+each mismatch sample and about 9 minutes for a model_agreement corner, so model_agreement is up
+to 1.7 minutes a corner over it, and adc_dc 1.5 minutes a corner over its 8 minutes with KLU.
 
 ## Getting started
 
-The project needs the tools of this machine's image: ngspice 45 with d_cosim, Verilator, Yosys
-with read_slang, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which judges every row of the
+The project needs the tools of this machine's image: ngspice 45 with d_cosim, Verilator, Icarus
+Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic,
+netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool, which judges every row of the
 specification. Two commands set up a fresh clone and run the whole job:
 
 ```
@@ -155,8 +191,9 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` draws the capacitor array, builds the controller for co-simulation and for the
-power bench, runs the unit tests, runs `signoff run signoff/sar_cdac.toml` (DRC, LVS and
+`make check` draws the capacitor array, builds the controller for co-simulation, the
+real-number model, and the controller's kit-cell netlist through the flow's synthesis, runs the
+unit tests, runs `signoff run signoff/sar_cdac.toml` (DRC, LVS and
 extraction of the array and its capacitance) and `signoff run signoff/mellow_sar.toml` (every
 converter row, on the extracted array), and prints `signoff/pending`, the list of rows that
 are not met yet. Only a run whose last line reads SIGNOFF PASS is signed off. While any row of
@@ -164,7 +201,10 @@ signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 
 | Target | What it does |
 |---|---|
-| `make build` | draws the array, Verilates the controller for d_cosim and synthesises it into kit cells |
+| `make build` | draws the array, Verilates the controller for d_cosim and the model, and synthesises the controller through the stock OpenROAD flow |
+| `make model` | Verilates the real-number model and its testbench into build/model/sar_adc_model |
+| `make flow` | takes the controller through the stock OpenROAD flow to routing and prints its violations and slack |
+| `make plots` | draws the datasheet's plots in doc/plots from a whole sign-off run (PLOT_RUN, default build/signoff/mellow_sar) |
 | `make layout` | draws build/gds/sar_cdac.gds |
 | `make layout-png` | draws the array and renders doc/sar_cdac_layout.png |
 | `make sim` | converts eight DC inputs on transistors at the typical corner and prints the codes |
@@ -179,11 +219,13 @@ signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated capacitor array netlist |
-| rtl/ | the controller and its d_cosim wrapper |
-| benches/ | ngspice testbenches and the two controller views of the converter |
-| mellow_sar/ | measurement code that the benches call (FFT, best-fit line) |
+| rtl/ | the controller, its d_cosim wrapper and the real-number model |
+| tb/ | SystemVerilog testbenches of the model, the controller and its reset |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice testbenches, the two controller views of the converter, and the model's block runs (benches/model) |
+| mellow_sar/ | measurement code that the benches call (FFT, best-fit line, code histogram) and the model's command benches |
 | signoff/ | sign-off configurations, locked limits and the list of open items |
 | sweeps/ | configurations of the crossings and mismatch runs, which CI does not run |
-| scripts/ | the array's drawing script and the generators of its netlist and of the controller's cell netlist |
+| scripts/ | the array's drawing script, the generators of its netlist and of the controller's cell netlist, the logic benches' scripts and the datasheet's plots |
 | tests/ | unit tests and planted faults |
-| doc/ | design review table, design notes, crossings results and the layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, crossings results and the layout picture |

@@ -1,0 +1,163 @@
+# mellow-sar datasheet
+
+mellow-sar is a 10-bit, 1 MS/s fully differential successive-approximation ADC for SKY130. It
+is built to digitise a multiplexed PPG and biopotential front end in a wearable health
+monitor, where large motion artefacts ride on small signals, so it keeps its linearity over the
+whole input range. The input is sampled on the top plates of two binary arrays of
+cap_mim_m3_1 units through gate-bootstrapped switches. Each decision moves one capacitor pair
+off VCM in opposite directions on the two sides (common-mode charge recovery), so the
+comparator's input common mode never moves. A StrongARM comparator decides, and a synchronous
+controller runs the conversion from a 14 MHz clock.
+
+You drive the IP with a differential input, three references and a clock, and read a 10-bit
+offset-binary code on the rising edge of eoc. Offset and gain error are not trimmed. They are
+reported below so that you can calibrate them in the digital domain.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | input, 2.4 Vpp differential full scale around 0.9 V |
+| vreft, vrefb | in | 1.5 V and 0.3 V references |
+| vcm | in | 0.9 V common mode |
+| clk | in | 14 MHz clock |
+| rst_n | in | reset, asserted low asynchronously, released on a clock edge |
+| data[9:0] | out | offset-binary code, 512 at zero differential input |
+| eoc | out | end of conversion, high for one clock cycle |
+| vdd, vss | supply | 1.62 to 1.98 V, ground |
+
+## Timing
+
+A conversion takes fourteen cycles of the 71.4 ns clock, so the converter delivers one code
+every microsecond. The comparator evaluates while the clock is low, and the controller
+registers each decision at the next rising edge.
+
+| Cycle | Input switches | What happens |
+|---|---|---|
+| 0 to 2 | closed (track) | every bottom plate rests at VCM |
+| 3 | open (hold) | b9 is decided from the held input |
+| 4 to 12 | open | b8 down to b0, pair k leaving VCM by the decision just registered |
+| 13 | open | data[9:0] is loaded and every pair returns to VCM |
+
+data[9:0] changes on the rising edge that starts cycle 13, and eoc is high for the following
+cycle. Sample data on the rising edge of eoc. It is stable from one cycle before eoc rises until
+twelve cycles after eoc falls. The first conversion after reset is discarded and raises no eoc,
+so the first eoc comes on the 30th rising clock edge after reset is released. Inputs beyond
+full scale give 0 or 1023, never a wrapped code. Code c covers inputs from (c - 512) to
+(c - 511) LSB, and 1 LSB is 2.4 V / 1024 = 2.344 mV.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Input common mode | 0.9 V |
+| Source impedance of each input | 2 kOhm with 2 pF to ground at the pin (as simulated) |
+| Reference and VCM source impedance | 10 Ohm (as simulated) |
+| Clock | 14 MHz, 1 ns edges |
+
+The figures below hold at three corners: tt (typical devices, 1.8 V, 27 C), slow_cold (ss,
+1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and
+capacitors low).
+
+## Performance
+
+Each figure names its source. Extracted means the drawn capacitor array from its Magic
+extraction, with the other blocks as hand-written schematics carrying junction areas and
+estimated wire loads. Schematic means the block alone, without the array. Model means the
+real-number SystemVerilog model, whose parameters come from block simulations at the same
+corner (the array's extraction, the sampler, the comparator, and the whole top-plate node in a
+conversion). Unless a row says otherwise, every figure comes from `signoff run
+signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in the clean-clone CI run of
+2026-12-24 whose wall time the README records.
+
+| Figure | Source | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| Worst code error after a best-fit line, eight DC inputs within 95% of full scale | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
+| Offset, untrimmed | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
+| Gain error, untrimmed | extracted | +1.91% | +1.48% | +2.27% | reported |
+| SNDR, 489 kHz at -1 dBFS | model | 60.7 dB | 60.9 dB | 60.7 dB | at least 57 dB |
+| SFDR, 489 kHz at -1 dBFS | model | 81.7 dB | 81.8 dB | 82.1 dB | |
+| ENOB | model | 9.79 | 9.82 | 9.80 | |
+| Peak DNL, ten capacitor mismatch seeds (worst seed) | model | 0.092 LSB | | | at most 0.5 LSB |
+| Peak DNL, no mismatch, with noise | model | 0.058 LSB | 0.054 LSB | 0.063 LSB | |
+| Peak INL, no mismatch, with noise | model | 0.086 LSB | 0.069 LSB | 0.079 LSB | |
+| Largest code difference, model against transistors, eight DC inputs | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| Total power at 1 MS/s | extracted | 41.2 uW | | | at most 200 uW |
+| Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
+| Hold droop over 764 ns | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
+| Comparator decision time at 1 mV | schematic | 0.91 ns | 1.29 ns | 0.69 ns | at most 5 ns |
+| Comparator input-referred noise, estimate from .noise | schematic | 176 uV | 158 uV | 196 uV | at most 250 uV |
+| Comparator offset, largest of 20 mismatch seeds | schematic | 8.1 mV | | | at most 26.5 mV |
+| Settling of the 256-unit pair to 0.1 LSB | extracted | 11.6 ns | 17.4 ns | 8.5 ns | at most 30 ns |
+| Sampling capacitance, one side | extracted | 3.15 pF | 3.87 pF | 2.54 pF | at most 4 pF |
+| Top-plate capacitance outside the array, one side | extracted | 29.3 fF | 29.8 fF | 28.8 fF | |
+| Gain error that the model's capacitances and sampler imply | model | +1.69% | +1.39% | +2.04% | |
+| Failed checks of the controller around the ideal model | RTL | 0 | | | 0 |
+| Unknown controller outputs after reset (Icarus) | RTL | 0 | | | 0 |
+| Router violations of the placed controller | routed | 0 | | | 0 |
+| Controller setup slack, slow and fast Liberty, 5% derate | routed | | 3.41 ns (slow Liberty) | 4.52 ns (fast Liberty) | at least 0 |
+| Controller hold slack, slow and fast Liberty, 5% derate | routed | | 0.27 ns (slow Liberty) | 0.14 ns (fast Liberty) | at least 0 |
+
+The model's SNDR holds the quantisation, the kT/C noise of both plates, the comparator's
+input-referred noise and offset, the sampler's transfer and every capacitor group's value. The
+comparator noise is an estimate from .noise of the latch linearised at the end of its
+integration phase, because a clocked circuit has no small-signal noise of its own in ngspice.
+The controller's slack is timed in one routed run at the slow Liberty corner (ss, 1.60 V,
+100 C), given under slow_cold, and at the fast one (ff, 1.95 V, -40 C), given under fast_hot.
+
+## Offset, gain error and usable range
+
+The offset is set by the comparator. Without device mismatch it is below 0.2 LSB at every corner.
+Over 20 seeds of the kit's device mismatch the comparator's offset has a sigma of 3.1 mV
+(1.3 LSB) and at most 8.1 mV (3.5 LSB), and three seeds of the whole converter gave -1.81 to
++0.68 LSB.
+
+The gain error is positive because the top-plate capacitance outside the switched units (the
+terminating unit, the array's own wiring, the sampler drains and the comparator gates) makes
+each DAC step smaller than the sampled input. The model's block run measures that capacitance
+at each corner, and the gain that it implies (+1.69%, +1.39% and +2.04% at tt, slow_cold and
+fast_hot) is within 0.3% of the transistors'. A gain of 1 + g puts code 0 and 1023 at inputs
+of about ±1.2 V / (1 + g), so the usable range is 98.1% of full scale at tt, 98.5% at
+slow_cold and 97.8% at fast_hot. Inputs beyond it saturate at 0 or 1023.
+
+## Power
+
+At tt and 1 MS/s the converter draws 41.2 uW, of which 38.8 uW come from vdd and 2.5 uW from
+the references and VCM. The figure comes from adc_power, which runs the controller as the
+kit cells of the flow's synthesis at transistor level around the extracted arrays, over two
+whole conversions after the discarded first.
+
+## Area
+
+| Part | Size | Source |
+|---|---|---|
+| Capacitor array, one side | 111.6 x 64.1 um (7152 um2), two per converter | drawn |
+| Controller | 68 x 68 um core (4661 um2), 54% used | placed and routed by the stock OpenROAD flow |
+| Sampler, switch cells, comparator | not drawn | |
+
+![Capacitor array](sar_cdac_layout.png)
+
+The array holds 32 x 16 units of cap_mim_m3_1 with a ring of 100 dummies. Each group's units
+sit symmetrically about the array's centre, and every unit has the same metal4 top-plate strap
+and its own shield under it.
+
+## Plots
+
+![Model DNL and INL](plots/model_linearity.png)
+
+![Model output spectrum](plots/model_spectrum.png)
+
+![Sampler SFDR over the corners](plots/sampler_sfdr.png)
+
+`make plots` draws the three plots above from the run folder of a whole sign-off
+(build/signoff/mellow_sar by default). The captions name the run that made them.
+
+## Not met yet
+
+The sampler's devices see more than 1.98 V between two terminals in some phase: 2.07 V at
+fast_hot and 2.00 V |Vgs| at tt. Five recorded attempts have not brought them under the
+limit. The overshoot comes from the kit's minimum drivers and delay stages ringing past the
+rails, and from the input device at hold. These rows stand open in signoff/pending, and the
+sign-off's verdict stays SIGNOFF OPEN while they do.
