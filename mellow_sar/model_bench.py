@@ -251,7 +251,7 @@ def run_model(folder, name, parameters, stimulus, noise=False, seed=1):
     print(f"running the model: {name}", file=sys.stderr, flush=True)
     result = subprocess.run(command, cwd=run, capture_output=True, text=True)
     (run / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr and "wrote" not in result.stdout:
+    if result.returncode != 0 or "wrote" not in result.stdout:
         raise BenchError(f"the model failed on {name} (exit {result.returncode}), see {run / 'model.log'}")
     return histogram.read_codes(codes)
 
