@@ -97,8 +97,9 @@ smaller than the sampled input. The model measures that capacitance in a block r
 usable range that the gain error leaves is about 98% of 2.4 V. The model's SNDR holds
 quantisation, kT/C, the comparator's noise, offset and decision time, the sampler's transfer and
 every capacitor group, with its noise from fixed seeds. Its DNL row runs on ten seeds of the
-kit's capacitor mismatch with the capacitors alone, as the plan sets. The model's codes sit one
-code nearer mid-scale than the transistors' at the ±94% inputs at every corner, which the
+kit's capacitor mismatch with the capacitors alone, because only DNL is judged on a seed. Where
+the model and the transistors differ, at the larger inputs, the model's code sits one code
+nearer mid-scale at every corner, which the
 design notes trace to the comparator's kickback through the DAC's switch cells. The comparator
 noise is an estimate from .noise of the latch linearised at the end of its integration phase
 (benches/comparator_noise.sp gives the method). The comparator offset over the 20 seeds has a

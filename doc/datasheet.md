@@ -103,7 +103,8 @@ signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in the clean-cl
 The model's SNDR holds the quantisation, the kT/C noise of both plates, the comparator's
 input-referred noise and offset, the sampler's transfer and every capacitor group's value. The
 comparator noise is an estimate from .noise of the latch linearised at the end of its
-integration phase, because a clocked circuit has no small-signal noise of its own in ngspice.
+integration phase, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 The controller's slack is timed in one routed run at the slow Liberty corner (ss, 1.60 V,
 100 C), given under slow_cold, and at the fast one (ff, 1.95 V, -40 C), given under fast_hot.
 
@@ -111,8 +112,8 @@ The controller's slack is timed in one routed run at the slow Liberty corner (ss
 
 The offset is set by the comparator. Without device mismatch it is below 0.2 LSB at every corner.
 Over 20 seeds of the kit's device mismatch the comparator's offset has a sigma of 3.1 mV
-(1.3 LSB) and at most 8.1 mV (3.5 LSB), and three seeds of the whole converter gave -1.81 to
-+0.68 LSB.
+(1.3 LSB) and at most 8.1 mV (3.5 LSB). Three seeds of the whole converter, converted by
+`make mismatch` on 2026-12-24 on the extracted array, gave offsets of -1.81 to +0.68 LSB.
 
 The gain error is positive because the top-plate capacitance outside the switched units (the
 terminating unit, the array's own wiring, the sampler drains and the comparator gates) makes
