@@ -11,7 +11,7 @@ SYNTH := build/synth/sar_control.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all build cosim synth model plots cdac sim test signoff check dac-settling crossings mismatch layout layout-png clean
+.PHONY: all build cosim synth model plots cdac sim test signoff check dac-settling crossings mismatch power-async layout layout-png clean
 
 all: build
 
@@ -99,6 +99,10 @@ crossings: build
 # Convert the eight DC inputs on three fixed mismatch seeds at tt, outside CI
 mismatch: build
 	$(SIGNOFF) run sweeps/mismatch.toml -j 3 --out build/signoff/mismatch
+
+# Power in the asynchronous mode with the controller as kit cells at tt, outside CI
+power-async: build
+	$(SIGNOFF) run sweeps/power_async.toml --out build/signoff/power_async
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -20,6 +20,11 @@ mellow-sar DC conversions on transistors
 .param l9=l4
 .param vfs=1.2 vmid=0.9
 
+* bit timing: 0 synchronous, 1 asynchronous at the delay's trim code
+.param async_en=0
+.param trim=0
+.csparam async_en={async_en}
+
 .options klu
 
 * supply and references, each through 10 Ohm
@@ -36,6 +41,12 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 rrst rst_src rst_n 50
+
+* static mode and trim pins
+vasync async_en 0 {vdd*async_en}
+vtrim2 trim2 0 {vdd*floor(trim/4)}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * inputs through 2 kOhm with 2 pF at each pin
 vinp inp_src 0 pwl(0 {vmid+vfs*l0/2}
@@ -64,8 +75,8 @@ cinp vinp 0 2p
 cinn vinn 0 2p
 
 * converter, outputs into light loads
-xadc vinp vinn vreft vrefb vcm clk rst_n
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 sar_adc
+xadc vinp vinn vreft vrefb vcm clk rst_n async_en trim2 trim1 trim0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr vdd 0 sar_adc
 cdata9 data9 0 5f
 cdata8 data8 0 5f
 cdata7 data7 0 5f
@@ -77,10 +88,12 @@ cdata2 data2 0 5f
 cdata1 data1 0 5f
 cdata0 data0 0 5f
 ceoc eoc 0 5f
+covr ovr 0 5f
 
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-+ v(inp_src) v(inn_src) v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(vdd)
++ v(inp_src) v(inn_src) v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(vdd) v(ovr)
++ v(xadc.sample) v(xadc.comp_en) v(xadc.comp_p) v(xadc.comp_n) v(xadc.valid_reg)
 let tend = tstart + 10 * tconv + 50n
 tran 2n $&tend
 
@@ -104,6 +117,8 @@ while k <= 9
     end
     let bit = bit - 1
   end
+  meas tran overrun find v(ovr) at=$&teoc
+  echo overrun $&k $&overrun
   if k = 4
     let repeated = code
   end
@@ -130,6 +145,13 @@ while k <= 9
 end
 let top_cm_shift_mv = shift * 1000
 print top_cm_shift_mv repeat_code_difference
+
+* keep the bit loop's edges for the asynchronous figures
+if async_en > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt v(xadc.sample) v(xadc.comp_en) v(xadc.comp_p) v(xadc.comp_n) v(xadc.valid_reg)
+end
 .endc
 
 .end

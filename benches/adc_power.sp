@@ -15,6 +15,10 @@ mellow-sar power at 1 MS/s with the controller as kit cells
 .csparam level1={l1}
 .csparam level2={l2}
 
+* bit timing: 0 synchronous, 1 asynchronous at the delay's trim code
+.param async_en=0
+.param trim=0
+
 .options klu
 
 * supply and references, each through 10 Ohm
@@ -32,6 +36,12 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 rrst rst_src rst_n 50
 
+* static mode and trim pins
+vasync async_en 0 {vdd*async_en}
+vtrim2 trim2 0 {vdd*floor(trim/4)}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+
 * inputs through 2 kOhm with 2 pF at each pin
 vinp inp_src 0 pwl(0 {vmid+vfs*l0/2}
 + {tstep+1*tconv} {vmid+vfs*l0/2} {tstep+1*tconv+1n} {vmid+vfs*l1/2}
@@ -45,8 +55,8 @@ cinp vinp 0 2p
 cinn vinn 0 2p
 
 * converter, outputs into light loads
-xadc vinp vinn vreft vrefb vcm clk rst_n
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 sar_adc
+xadc vinp vinn vreft vrefb vcm clk rst_n async_en trim2 trim1 trim0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr vdd 0 sar_adc
 cdata9 data9 0 5f
 cdata8 data8 0 5f
 cdata7 data7 0 5f
@@ -58,9 +68,12 @@ cdata2 data2 0 5f
 cdata1 data1 0 5f
 cdata0 data0 0 5f
 ceoc eoc 0 5f
+covr ovr 0 5f
 
 .control
 save v(vdd) i(vsup) i(vreft_src) i(vrefb_src) i(vcm_src) v(eoc)
++ v.xadc.vcontrol#branch v.xadc.vcomparator#branch v.xadc.vsamplers#branch
++ v.xadc.vswitches#branch v.xadc.vdelay#branch
 + v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 let tend = 3*tclk + 3*tconv + 10n
 tran 2n $&tend
@@ -78,6 +91,25 @@ let power_uw = power * 1e6
 let supply_uw = supply_power * 1e6
 let reference_uw = reference_power * 1e6
 print power_uw supply_uw reference_uw
+
+* split the supply's share by block
+let controller = v(vdd) * v.xadc.vcontrol#branch
+let comparator = v(vdd) * v.xadc.vcomparator#branch
+let samplers = v(vdd) * v.xadc.vsamplers#branch
+let switches = v(vdd) * v.xadc.vswitches#branch
+let delay = v(vdd) * v.xadc.vdelay#branch
+meas tran controller_power avg controller from=$&tfrom to=$&tto
+meas tran comparator_power avg comparator from=$&tfrom to=$&tto
+meas tran samplers_power avg samplers from=$&tfrom to=$&tto
+meas tran switches_power avg switches from=$&tfrom to=$&tto
+meas tran delay_power avg delay from=$&tfrom to=$&tto
+let controller_uw = controller_power * 1e6
+let comparator_uw = comparator_power * 1e6
+let samplers_uw = samplers_power * 1e6
+let switches_uw = switches_power * 1e6
+let delay_uw = delay_power * 1e6
+let rest_uw = supply_uw - controller_uw - comparator_uw - samplers_uw - switches_uw - delay_uw
+print controller_uw comparator_uw samplers_uw switches_uw delay_uw rest_uw
 
 * count the eoc pulses
 * The first conversion after reset raises none, so a working controller gives exactly two,

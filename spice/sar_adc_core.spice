@@ -4,7 +4,8 @@
 + cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
 + upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0
 + upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
-+ vdd vss
++ valid_reg async_en trim2 trim1 trim0
++ vdd vdd_comp vdd_smp vdd_sw vdd_dly vss
 
 * clock input buffer
 xclkin clk vss vss vdd vdd clk_ctl sky130_fd_sc_hd__clkbuf_4
@@ -12,11 +13,26 @@ cwclk clk_ctl vss 30f
 
 * comparator clock gate
 * comp_en changes just after a rising edge, while clk is high and the NOR is held low, so
-* the gated clock never glitches.
+* the gated clock never glitches. In the asynchronous mode comp_en carries run and the
+* delayed valid takes the clock's place. async_en is static, so the select never moves
+* under a running clock.
 xenbuf comp_en vss vss vdd vdd comp_en_i sky130_fd_sc_hd__buf_2
 xeninv comp_en_i vss vss vdd vdd comp_en_b sky130_fd_sc_hd__inv_1
-xgate clk_ctl comp_en_b vss vss vdd vdd comp_clk sky130_fd_sc_hd__nor2_1
+xloop clk_ctl delayed async_en vss vss vdd vdd gate_clk sky130_fd_sc_hd__mux2_1
+xgate gate_clk comp_en_b vss vss vdd vdd comp_clk sky130_fd_sc_hd__nor2_1
 cwcompclk comp_clk vss 10f
+cwdelayed delayed vss 5f
+
+* bit loop
+* valid is passed on only in the asynchronous mode, so the delay and the registering copy
+* stay still in the synchronous one. The registering copy passes two more buffers than the
+* delay's input, so it reaches the controller after the SR latch and its buffers have settled.
+xvalgate cmp_valid async_en vss vss vdd vdd valid_i sky130_fd_sc_hd__and2_1
+xdelay valid_i trim2 trim1 trim0 delayed vdd_dly vss sar_delay
+xvalreg1 valid_i vss vss vdd vdd valid_d sky130_fd_sc_hd__buf_2
+xvalreg2 valid_d vss vss vdd vdd valid_reg sky130_fd_sc_hd__buf_2
+cwvalid valid_i vss 5f
+cwvalreg valid_reg vss 10f
 
 * sample drivers
 xsmpbuf sample vss vss vdd vdd sample_i sky130_fd_sc_hd__buf_2
@@ -25,8 +41,8 @@ cwsmp sample_i vss 20f
 cwsmpb sample_b vss 20f
 
 * samplers
-xsmpp vinp top_p sample_i sample_b vdd vss sar_sampler
-xsmpn vinn top_n sample_i sample_b vdd vss sar_sampler
+xsmpp vinp top_p sample_i sample_b vdd_smp vss sar_sampler
+xsmpn vinn top_n sample_i sample_b vdd_smp vss sar_sampler
 
 * capacitor arrays, terminating units at VCM
 xdacp top_p botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm sar_cdac
@@ -91,27 +107,27 @@ cwupn1 upn1_i vss 10f
 cwupn0 upn0_i vss 10f
 
 * bottom-plate switches, wired alike on both sides
-xswp8 botp8 cm8_i upp8_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp7 botp7 cm7_i upp7_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp6 botp6 cm6_i upp6_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp5 botp5 cm5_i upp5_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp4 botp4 cm4_i upp4_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp3 botp3 cm3_i upp3_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp2 botp2 cm2_i upp2_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp1 botp1 cm1_i upp1_i vreft vrefb vcm vdd vss sar_dac_switch
-xswp0 botp0 cm0_i upp0_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn8 botn8 cm8_i upn8_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn7 botn7 cm7_i upn7_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn6 botn6 cm6_i upn6_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn5 botn5 cm5_i upn5_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn4 botn4 cm4_i upn4_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn3 botn3 cm3_i upn3_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn2 botn2 cm2_i upn2_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn1 botn1 cm1_i upn1_i vreft vrefb vcm vdd vss sar_dac_switch
-xswn0 botn0 cm0_i upn0_i vreft vrefb vcm vdd vss sar_dac_switch
+xswp8 botp8 cm8_i upp8_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp7 botp7 cm7_i upp7_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp6 botp6 cm6_i upp6_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp5 botp5 cm5_i upp5_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp4 botp4 cm4_i upp4_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp3 botp3 cm3_i upp3_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp2 botp2 cm2_i upp2_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp1 botp1 cm1_i upp1_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswp0 botp0 cm0_i upp0_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn8 botn8 cm8_i upn8_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn7 botn7 cm7_i upn7_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn6 botn6 cm6_i upn6_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn5 botn5 cm5_i upn5_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn4 botn4 cm4_i upn4_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn3 botn3 cm3_i upn3_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn2 botn2 cm2_i upn2_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn1 botn1 cm1_i upn1_i vreft vrefb vcm vdd_sw vss sar_dac_switch
+xswn0 botn0 cm0_i upn0_i vreft vrefb vcm vdd_sw vss sar_dac_switch
 
 * comparator and its output buffers
-xcmp top_p top_n comp_clk cmp_outp cmp_outn cmp_valid vdd vss sar_comparator
+xcmp top_p top_n comp_clk cmp_outp cmp_outn cmp_valid vdd_comp vss sar_comparator
 xcmpbufp cmp_outp vss vss vdd vdd comp_p sky130_fd_sc_hd__buf_2
 xcmpbufn cmp_outn vss vss vdd vdd comp_n sky130_fd_sc_hd__buf_2
 cwcmpp comp_p vss 10f

@@ -43,7 +43,8 @@ xcore vinp vinn vreft vrefb vcm clk clk_ctl comp_p comp_n sample comp_en
 + cm8 vdd vdd vdd vdd vdd vdd vdd vdd
 + upp8 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0
-+ vdd 0 sar_adc_core
++ valid_reg 0 0 0 0
++ vdd vdd vdd vdd vdd 0 sar_adc_core
 cloadp comp_p 0 5f
 cloadn comp_n 0 5f
 

@@ -1,0 +1,140 @@
+"""adc_async: the DC bench's inputs converted with asynchronous bit timing at the corner's trim code"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import delay_trim, linearity, logs
+from .model_bench import BenchError, Runner, printed
+
+CONVERSIONS = 8
+DECISIONS = 10
+PERIOD_NS = 71.4
+
+# The hold edge opens cycle 3 and the code loads on the edge that opens cycle 13.
+WINDOW_NS = 10 * PERIOD_NS
+
+# A comparator output that moves this close to a registration belongs to it
+DECISION_WINDOW_NS = 5.0
+
+COLUMNS = ("sample", "comp_en", "comp_p", "comp_n", "valid_reg")
+
+
+def read_loop(path):
+    """Return the time and the columns of the loop's waveform file that adc_dc writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no waveform")
+    names = lines[0].split()
+    if len(names) != 1 + len(COLUMNS):
+        raise BenchError(f"{path} has the columns {names}, not time and {len(COLUMNS)} signals")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path} holds a garbled line: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise BenchError(f"{path} holds rows of unequal length")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise BenchError(f"{path} runs backwards in time")
+    return table[:, 0] * 1e9, dict(zip(COLUMNS, table[:, 1:].T))
+
+
+def crossings(time_ns, level, threshold, rising):
+    """Return the instants, interpolated, at which level crosses threshold upwards or downwards."""
+    above = level > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (threshold - level[index]) / (level[index + 1] - level[index])
+    return time_ns[index] + fraction * (time_ns[index + 1] - time_ns[index])
+
+
+def loop_figures(time_ns, signals, threshold):
+    """Return each whole conversion's registration count and time, and the smallest valid margin.
+
+    A conversion opens where sample falls and ends at the code load ten cycles later. Its time is
+    that from the hold edge to its last registration. The margin is the time from the last change
+    of comp_p or comp_n to the registration that reads it.
+    """
+    holds = crossings(time_ns, signals["sample"], threshold, rising=False)
+    holds = holds[holds + WINDOW_NS <= time_ns[-1]]
+    if not holds.size:
+        raise BenchError("the waveform holds no whole conversion")
+    registrations = crossings(time_ns, signals["valid_reg"], threshold, rising=True)
+    changes = np.sort(np.concatenate([crossings(time_ns, signals[name], threshold, rising)
+                                      for name in ("comp_p", "comp_n") for rising in (True, False)]))
+    counts, times = [], []
+    for hold in holds:
+        inside = registrations[(registrations > hold) & (registrations <= hold + WINDOW_NS)]
+        counts.append(inside.size)
+        times.append(inside[-1] - hold if inside.size else WINDOW_NS)
+    margins = []
+    for registration in registrations:
+        near = changes[np.abs(changes - registration) <= DECISION_WINDOW_NS]
+        if near.size:
+            margins.append(registration - near[-1])
+    if not margins:
+        raise BenchError("no comparator output changed near a registration")
+    return counts, times, min(margins)
+
+
+def corner_supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None or not re.fullmatch(logs.NUMBER, value):
+        raise BenchError("SIGNOFF_VDD is not set to a number")
+    return float(value)
+
+
+def main():
+    try:
+        runner = Runner()
+
+        # Trim as at test, on this corner's process
+        trim = delay_trim.search(runner)
+        print(f"trim_code = {trim.code}")
+        print(f"t3_test_ns = {trim.t3_test_ns:.3f}")
+        print(f"t3_corner_ns = {trim.t3_corner_ns:.3f}")
+        sys.stdout.flush()
+
+        # Settle the 256-unit pair at the corner
+        text = runner.simulate("benches/dac_settling.sp", "dac_settling")
+        settle = printed(text, "settle_time_ns", "dac_settling")
+        print(f"settle_time_ns = {settle:.3f}")
+        print(f"t3_margin_ns = {trim.t3_corner_ns - settle:.3f}")
+        sys.stdout.flush()
+
+        # Convert at the corner's own supply and temperature with that code
+        text = runner.simulate("benches/adc_dc.sp", "converter", {"async_en": 1, "trim": trim.code})
+        read = logs.records(text, "conversion", 2, CONVERSIONS)
+        overruns = logs.records(text, "overrun", 1, CONVERSIONS + 1)
+        volts = [values[0] for values in read.values()]
+        codes = [values[1] for values in read.values()]
+        fit = linearity.best_fit(volts, codes)
+        for (index, (vin, code)), error in zip(read.items(), fit.errors_lsb):
+            print(f"conversion {index}: {vin * 1e3:9.2f} mV  code {code:5.0f}  error {error:+.3f} LSB", file=sys.stderr)
+        supply = corner_supply()
+        time_ns, signals = read_loop(runner.folder / "converter" / "loop.txt")
+        counts, times, margin = loop_figures(time_ns, signals, supply / 2)
+        print(f"registrations of each conversion: {counts}", file=sys.stderr)
+
+        print(f"code_error_lsb = {fit.code_error_lsb:.4f}")
+        print(f"offset_lsb = {fit.offset_lsb:.4f}")
+        print(f"gain_error_pct = {fit.gain_error_pct:.4f}")
+        print(f"repeat_code_difference = {printed(text, 'repeat_code_difference', 'converter'):g}")
+        print(f"conversion_time_ns = {max(times):.2f}")
+        print(f"registration_errors = {sum(count != DECISIONS for count in counts)}")
+        print(f"ovr_count = {sum(values[0] > supply / 2 for values in overruns.values())}")
+        print(f"valid_margin_ns = {margin:.3f}")
+    except (BenchError, logs.LogError, linearity.RecordError) as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
