@@ -284,3 +284,27 @@ same open rule as at fast_hot, and were not mended further. They stand in signof
 worst code error was 0.56 LSB and the offset ranged from -1.81 to +0.68 LSB. Seed 1 gave the
 same eight codes as the run without mismatch, which a spread of 1.3 LSB sigma in the
 comparator offset allows for one seed in a few.
+
+## Delay cell trim range and energy
+
+The first sar_delay tripped when its ramp turned on an nfet against a pfet keeper. At 1.8 V and
+27 C, code 0 gave 23.3 ns at ff and 50.6 ns at ss, a spread of 2.17 times, while eight linear
+steps of at most 15% span 2.05 times at most. Its steps reached 24%, and at tt one firing took
+250 to 450 fJ (2.5 to 4.6 uW), half of it the keeper fighting the ramp's nfet. At slow_cold the
+output of code 4 did not fall within the bench's window and the search stopped. The trip now
+comes where the ramp turns off a pfet, near vdd less a pfet threshold. A slow pfet then charges
+the ramp slowly but also trips it early, and the ss to ff spread fell to 1.55 to 1.7 times. The
+pull-down that takes the sense node low runs through two 8 um nfets, so the pfet carries about
+1 uA while the ramp passes, and an nfet on the shared enable snaps the node once it falls.
+
+With the regenerating nfet tied straight to ground, it held the sense node low against the set
+pfet, and the output never rose. It now shares the enable of the pull-down, which is off while
+in is high.
+
+With the trim switches on the ramp side, each closed switch added about 0.8 fF of its own, so
+the one-unit leg weighed 1.3 units and the first step was 19.7% at tt, the next 12.4%. The switches now sit
+between the capacitors and ground, where an open leg adds only its junction in series.
+
+pfet_01v8_hvt at l = 8 um stops ngspice at ss (Pclm negative in BSIM4 parameter checking). The
+standard-threshold pfet ran at l = 8 and at l = 16 at ss, tt and ff. Two 8 um segments were kept
+because they gave more trim margin at ss and ff than one 16 um device.
