@@ -259,6 +259,12 @@ the tighter step. The benches that read decisions keep the 1e-4 of the sign-off 
 adc_dc, with its own step, took the same decision as the tighter replica at this input. Only this
 one decision was compared.
 
+adc_dc itself was then run at tt with reltol 1e-5 (`signoff sim` with the sign-off configuration
+copied and only its reltol changed, 17.8 minutes against 9.9 at 1e-4, extracted array). It gave
+the same eight codes as at 1e-4 (21, 835, 287, 548, 1002, 141, 699, 449), the same repeat
+difference of 0 and the same code error of 0.285 LSB. No code moved, so the benches that read
+decisions keep reltol 1e-4 and their own step limits.
+
 ## Tie cell output left open by the flow
 
 The netlist from the flow's synthesis left the spare output of its conb_1 tie cell unconnected,
