@@ -117,8 +117,8 @@ while k <= 9
     end
     let bit = bit - 1
   end
-  meas tran overrun find v(ovr) at=$&teoc
-  echo overrun $&k $&overrun
+  meas tran ovr_level find v(ovr) at=$&teoc
+  echo overrun $&k $&ovr_level
   if k = 4
     let repeated = code
   end

@@ -90,6 +90,36 @@ def corner_supply():
     return float(value)
 
 
+def converter_figures(text, loop_path, supply):
+    """Return the converter's figures from its log and the loop's waveform file."""
+    read = logs.records(text, "conversion", 2, CONVERSIONS)
+    overruns = logs.records(text, "overrun", 1, CONVERSIONS + 1)
+    volts = [values[0] for values in read.values()]
+    codes = [values[1] for values in read.values()]
+    fit = linearity.best_fit(volts, codes)
+    for (index, (vin, code)), error in zip(read.items(), fit.errors_lsb):
+        print(f"conversion {index}: {vin * 1e3:9.2f} mV  code {code:5.0f}  error {error:+.3f} LSB", file=sys.stderr)
+    time_ns, signals = read_loop(loop_path)
+    counts, times, margin = loop_figures(time_ns, signals, supply / 2)
+
+    # Drop the first conversion after reset, which may track short and raises no eoc
+    counts, times = counts[1:], times[1:]
+    if len(counts) != CONVERSIONS + 1:
+        raise BenchError(f"the waveform holds {len(counts)} whole conversions after the first, not {CONVERSIONS + 1}")
+    print(f"registrations of each conversion: {counts}", file=sys.stderr)
+    print(f"hold edge to the last registration (ns): {[round(value, 1) for value in times]}", file=sys.stderr)
+    return {
+        "code_error_lsb": fit.code_error_lsb,
+        "offset_lsb": fit.offset_lsb,
+        "gain_error_pct": fit.gain_error_pct,
+        "repeat_code_difference": printed(text, "repeat_code_difference", "converter"),
+        "conversion_time_ns": max(times),
+        "registration_errors": sum(count != DECISIONS for count in counts),
+        "ovr_count": sum(values[0] > supply / 2 for values in overruns.values()),
+        "valid_margin_ns": margin,
+    }
+
+
 def main():
     try:
         runner = Runner()
@@ -110,26 +140,9 @@ def main():
 
         # Convert at the corner's own supply and temperature with that code
         text = runner.simulate("benches/adc_dc.sp", "converter", {"async_en": 1, "trim": trim.code})
-        read = logs.records(text, "conversion", 2, CONVERSIONS)
-        overruns = logs.records(text, "overrun", 1, CONVERSIONS + 1)
-        volts = [values[0] for values in read.values()]
-        codes = [values[1] for values in read.values()]
-        fit = linearity.best_fit(volts, codes)
-        for (index, (vin, code)), error in zip(read.items(), fit.errors_lsb):
-            print(f"conversion {index}: {vin * 1e3:9.2f} mV  code {code:5.0f}  error {error:+.3f} LSB", file=sys.stderr)
-        supply = corner_supply()
-        time_ns, signals = read_loop(runner.folder / "converter" / "loop.txt")
-        counts, times, margin = loop_figures(time_ns, signals, supply / 2)
-        print(f"registrations of each conversion: {counts}", file=sys.stderr)
-
-        print(f"code_error_lsb = {fit.code_error_lsb:.4f}")
-        print(f"offset_lsb = {fit.offset_lsb:.4f}")
-        print(f"gain_error_pct = {fit.gain_error_pct:.4f}")
-        print(f"repeat_code_difference = {printed(text, 'repeat_code_difference', 'converter'):g}")
-        print(f"conversion_time_ns = {max(times):.2f}")
-        print(f"registration_errors = {sum(count != DECISIONS for count in counts)}")
-        print(f"ovr_count = {sum(values[0] > supply / 2 for values in overruns.values())}")
-        print(f"valid_margin_ns = {margin:.3f}")
+        figures = converter_figures(text, runner.folder / "converter" / "loop.txt", corner_supply())
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
     except (BenchError, logs.LogError, linearity.RecordError) as error:
         print(f"Error: {error}")
         return 1

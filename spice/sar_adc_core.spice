@@ -25,11 +25,11 @@ cwdelayed delayed vss 5f
 
 * bit loop
 * valid is passed on only in the asynchronous mode, so the delay and the registering copy
-* stay still in the synchronous one. The registering copy passes two more buffers than the
-* delay's input, so it reaches the controller after the SR latch and its buffers have settled.
+* stay still in the synchronous one. The registering copy runs through a delay gate, because
+* through two buffers it reached the controller only 0.12 ns after comp_p and comp_n at tt.
 xvalgate cmp_valid async_en vss vss vdd vdd valid_i sky130_fd_sc_hd__and2_1
 xdelay valid_i trim2 trim1 trim0 delayed vdd_dly vss sar_delay
-xvalreg1 valid_i vss vss vdd vdd valid_d sky130_fd_sc_hd__buf_2
+xvalreg1 valid_i vss vss vdd vdd valid_d sky130_fd_sc_hd__dlygate4sd3_1
 xvalreg2 valid_d vss vss vdd vdd valid_reg sky130_fd_sc_hd__buf_2
 cwvalid valid_i vss 5f
 cwvalreg valid_reg vss 10f
