@@ -314,3 +314,30 @@ between the capacitors and ground, where an open leg adds only its junction in s
 pfet_01v8_hvt at l = 8 um stops ngspice at ss (Pclm negative in BSIM4 parameter checking). The
 standard-threshold pfet ran at l = 8 and at l = 16 at ss, tt and ff. Two 8 um segments were kept
 because they gave more trim margin at ss and ff than one 16 um device.
+
+## Registering copy of valid too close to the decision
+
+With valid copied to the controller through an and2_1 and two buf_2, the copy rose only 0.12 to
+0.13 ns after the later of comp_p and comp_n at tt (benches/model/loop_timing.sp and adc_async's
+waveform), and 0.24 ns at slow_cold. The comparator's SR latch and its output buffer take about
+as long as its valid gate and the copy's buffers. The first buffer of the copy is now a kit
+delay gate (dlygate4sd3_1), which raised the margin to 0.44 ns at tt, 0.33 ns at fast_hot and
+0.43 ns at ss, 1.62 V, 85 C in adc_async. The project row async_valid_margin holds it to at
+least 0.2 ns.
+
+## A measurement named like a record
+
+adc_dc's first asynchronous run stopped in its Python post with "a garbled overrun record",
+because `meas tran overrun` prints a line that begins with the same word as the deck's
+`echo overrun k level` records. The measurement is now named ovr_level. The parser did what it
+should: it refused a line that it could not read.
+
+## First conversion after reset in co-simulation
+
+In adc_dc's asynchronous runs the first conversion after reset registered one decision and
+stopped, while every later conversion registered ten. The loop's flip-flops reset on a falling
+edge of their reset, and in Verilator a reset that is already low at time zero has no falling
+edge, so they start from their initial values until the edge that starts cycle 13 resets them.
+The first conversion is discarded by the interface and raises no eoc, so no code is lost, and
+adc_async leaves it out of its counts. A flip-flop in silicon resets on the level, and
+logic_reset checks every output after reset in Icarus.
