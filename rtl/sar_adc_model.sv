@@ -9,8 +9,10 @@ module sar_adc_model (
     input  real        vreft,
     input  real        vrefb,
     input  real        vcm,
+    input  logic       async_en,
     output logic [9:0] data,
-    output logic       eoc
+    output logic       eoc,
+    output logic       ovr
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
@@ -28,22 +30,30 @@ module sar_adc_model (
   real temp_c;
   bit  noisy;
 
+  // Asynchronous loop, in ns: read with +async (nominal with +ideal)
+  real t3_ns, delay_rise_ns, gate_ns, valid_copy_ns, precharge_ns;
+  bit  loop_given;
+
   // Controller
   logic       sample, comp_en, comp_p, comp_n;
   logic [8:0] cm, up_p, up_n;
+  logic       valid = 1'b0;
 
   sar_control control (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .comp_p (comp_p),
-      .comp_n (comp_n),
-      .sample (sample),
-      .comp_en(comp_en),
-      .cm     (cm),
-      .up_p   (up_p),
-      .up_n   (up_n),
-      .data   (data),
-      .eoc    (eoc)
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .comp_p  (comp_p),
+      .comp_n  (comp_n),
+      .valid   (valid),
+      .async_en(async_en),
+      .sample  (sample),
+      .comp_en (comp_en),
+      .cm      (cm),
+      .up_p    (up_p),
+      .up_n    (up_n),
+      .data    (data),
+      .eoc     (eoc),
+      .ovr     (ovr)
   );
 
   // Fixed-seed normal numbers: xorshift64* and Box-Muller
@@ -91,6 +101,14 @@ module sar_adc_model (
     tau_ns          = parameter_value("comparator_tau", 0.0, is_ideal);
     temp_c          = parameter_value("temperature", 27.0, is_ideal);
     noisy           = $test$plusargs("noise");
+    loop_given      = is_ideal || $test$plusargs("async");
+    if (loop_given) begin
+      t3_ns         = parameter_value("t3_ns", 22.0, is_ideal);
+      delay_rise_ns = parameter_value("delay_rise_ns", 0.5, is_ideal);
+      gate_ns       = parameter_value("gate_ns", 0.2, is_ideal);
+      valid_copy_ns = parameter_value("valid_copy_ns", 1.0, is_ideal);
+      precharge_ns  = parameter_value("precharge_ns", 0.7, is_ideal);
+    end
     if ($value$plusargs("seed=%d", seed)) state ^= 64'(seed) * 64'hbf58476d1ce4e5b9;
   end
 
@@ -140,23 +158,35 @@ module sar_adc_model (
     return held_n + moved / total_n();
   endfunction
 
-  // Comparator: offset and noise at the input, decision time growing as the log of the overdrive.
-  // A decision slower than the low half never reaches the SR latch, which keeps the last one.
+  // Comparator: offset and noise at the input, decision time growing as the log of the overdrive
+  function automatic real decision_time_ns(real overdrive);
+    real magnitude, decision_ns;
+    magnitude = overdrive > 0.0 ? overdrive : -overdrive;
+    decision_ns = delay_ns + tau_ns * $ln(1e-3 / (magnitude + 1e-30));
+    return decision_ns < 0.0 ? 0.0 : decision_ns;
+  endfunction
+
+  function automatic real comparator_input();
+    real overdrive;
+    overdrive = top_p() - top_n() + offset_v;
+    if (noisy) overdrive += noise_v * normal();
+    return overdrive;
+  endfunction
+
+  // Synchronous mode: a decision slower than the low half never reaches the SR latch, which
+  // keeps the last one.
   initial begin
     comp_p = 1'b0;
     comp_n = 1'b1;
   end
 
   always @(negedge clk) begin
-    if (comp_en) begin
-      real overdrive, magnitude, decision_ns;
+    if (comp_en && !async_en) begin
+      real overdrive, decision_ns;
       logic decision;
-      overdrive = top_p() - top_n() + offset_v;
-      if (noisy) overdrive += noise_v * normal();
+      overdrive = comparator_input();
       decision = overdrive > 0.0;
-      magnitude = overdrive > 0.0 ? overdrive : -overdrive;
-      decision_ns = delay_ns + tau_ns * $ln(1e-3 / (magnitude + 1e-30));
-      if (decision_ns < 0.0) decision_ns = 0.0;
+      decision_ns = decision_time_ns(overdrive);
       if (decision_ns < HALF_PERIOD_NS) begin
         #(decision_ns);
         comp_p = decision;
@@ -164,5 +194,137 @@ module sar_adc_model (
       end
     end
   end
+
+  // Asynchronous mode: the loop of clock gate, comparator, registering copy of valid and delay
+  // cell. Each node is an inertial delay: a change lands only if its inputs have not moved
+  // again meanwhile, which each node's ticket tracks.
+  logic        comp_clk = 1'b0;
+  logic        flag = 1'b0;
+  logic        delayed = 1'b0;
+  int unsigned clock_ticket, flag_ticket, copy_ticket, delay_ticket;
+
+  // Test hooks for the logic bench: the evaluation (0 is b9) whose valid edge is lost, because
+  // the comparator decides and never raises its flag, or doubled by a low pulse inside the
+  // registering copy, which the delay cell filters. The next track disarms both.
+  localparam real GLITCH_NS = 0.25;
+  int evaluations;
+  int suppress_evaluation = -1;
+  int double_evaluation = -1;
+  bit double_pending;
+
+  always @(posedge sample) begin
+    suppress_evaluation = -1;
+    double_evaluation = -1;
+  end
+
+  always @(posedge comp_en)
+    if (async_en) begin
+      if (!loop_given) $fatal(1, "the asynchronous loop needs +async with its parameters, or +ideal");
+      evaluations = 0;
+    end
+
+  // Clock gate: comp_clk = run and not delayed
+  task automatic settle_comp_clk(logic level, int unsigned ticket);
+    #(gate_ns);
+    if (ticket == clock_ticket) comp_clk = level;
+  endtask
+
+  always @(comp_en or delayed or async_en) begin
+    clock_ticket++;
+    fork
+      settle_comp_clk(async_en && comp_en && !delayed, clock_ticket);
+    join_none
+  end
+
+  // Decide on the rising comparator clock, unless the clock falls first
+  task automatic decide(int unsigned ticket, int index);
+    real  overdrive;
+    logic decision;
+    overdrive = comparator_input();
+    decision = overdrive > 0.0;
+    #(decision_time_ns(overdrive));
+    if (ticket != clock_ticket || !comp_clk) return;
+    comp_p = decision;
+    comp_n = !decision;
+    if (index == suppress_evaluation) return;
+    double_pending = index == double_evaluation;
+    flag_ticket++;
+    flag = 1'b1;
+  endtask
+
+  always @(posedge comp_clk) begin
+    int index;
+    index = evaluations++;
+    fork
+      decide(clock_ticket, index);
+    join_none
+  end
+
+  // Precharge clears the flag
+  task automatic precharge(int unsigned ticket);
+    #(precharge_ns);
+    if (ticket == flag_ticket) flag = 1'b0;
+  endtask
+
+  always @(negedge comp_clk) begin
+    flag_ticket++;
+    fork
+      precharge(flag_ticket);
+    join_none
+  end
+
+  // Registering copy of the flag, which trails comp_p and comp_n
+  task automatic copy_flag(logic level, bit doubled, int unsigned ticket);
+    #(valid_copy_ns);
+    if (ticket != copy_ticket) return;
+    valid = level;
+    if (!doubled) return;
+    #(GLITCH_NS);
+    if (ticket != copy_ticket) return;
+    valid = 1'b0;
+    #(GLITCH_NS);
+    if (ticket != copy_ticket) return;
+    valid = 1'b1;
+  endtask
+
+  always @(flag) begin
+    copy_ticket++;
+    fork
+      copy_flag(flag, flag && double_pending, copy_ticket);
+    join_none
+  end
+
+  // Delay cell: a rising edge passes quickly, a falling one after T3
+  task automatic settle_delayed(logic level, int unsigned ticket);
+    #(level ? delay_rise_ns : t3_ns);
+    if (ticket == delay_ticket) delayed = level;
+  endtask
+
+  always @(valid) begin
+    delay_ticket++;
+    fork
+      settle_delayed(valid, delay_ticket);
+    join_none
+  end
+
+  // Conversion time from the hold edge to the tenth registration, worst over the run
+  realtime hold_ns;
+  int      valid_edges;
+  real     worst_conversion_ns = 0.0;
+  int      timed_conversions = 0;
+
+  always @(negedge sample) begin
+    hold_ns = $realtime;
+    valid_edges = 0;
+  end
+
+  always @(posedge valid)
+    if (async_en && rst_n) begin
+      valid_edges++;
+      if (valid_edges == 10) begin
+        timed_conversions++;
+        if ($realtime - hold_ns > worst_conversion_ns) worst_conversion_ns = $realtime - hold_ns;
+      end
+    end
 
 endmodule

@@ -47,8 +47,21 @@ metrics = json.load(open(sys.argv[1]))
 print(f"route_violations = {int(metrics['detailedroute__route__drc_errors'])}")
 PY
 
-# Print each figure exactly once
-for name in route_violations setup_slack_slow_ns setup_slack_fast_ns hold_slack_slow_ns hold_slack_fast_ns; do
+# Print each figure exactly once: the worst of both clocks, then each clock's own
+names="route_violations"
+for check in setup hold; do
+  for corner in slow fast; do
+    names="$names ${check}_slack_${corner}_ns"
+  done
+done
+for check in setup hold; do
+  for clock in clk valid; do
+    for corner in slow fast; do
+      names="$names ${check}_slack_${clock}_${corner}_ns"
+    done
+  done
+done
+for name in $names; do
   line=$(grep -E "^$name = -?[0-9]+(\.[0-9]+)?$" "$reports/routed_figures.txt" || true)
   if [ "$(printf '%s' "$line" | grep -c .)" != 1 ]; then
     echo "figure $name missing from $reports/routed_figures.txt"

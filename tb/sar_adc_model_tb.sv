@@ -12,27 +12,32 @@ module sar_adc_model_tb;
   real        vin = 0.0;
   logic [9:0] data;
   logic       eoc;
+  logic       ovr;
+  logic       async_en = 1'b0;
 
   sar_adc_model adc (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .vin  (vin),
-      .vreft(1.5),
-      .vrefb(0.3),
-      .vcm  (0.9),
-      .data (data),
-      .eoc  (eoc)
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .vin     (vin),
+      .vreft   (1.5),
+      .vrefb   (0.3),
+      .vcm     (0.9),
+      .async_en(async_en),
+      .data    (data),
+      .eoc     (eoc),
+      .ovr     (ovr)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
   real    inputs[$];
-  int     count, cycles, file, codes_file, started, converted;
+  int     count, cycles, file, codes_file, started, converted, overruns;
   real    level_dbfs, span, amplitude, value;
   string  path;
 
   // Build the input record
   initial begin
+    async_en = $test$plusargs("async");
     if (!$value$plusargs("codes=%s", path)) $fatal(1, "no +codes=FILE for the output");
     codes_file = $fopen(path, "w");
     if (codes_file == 0) $fatal(1, "can't write %s", path);
@@ -72,13 +77,23 @@ module sar_adc_model_tb;
     end
   end
 
+  // Print the loop's figures of an asynchronous run
+  task automatic report_loop();
+    $display("ovr_count = %0d", overruns);
+    $display("%0d conversions reached their tenth registration", adc.timed_conversions);
+    if (adc.timed_conversions == 0) $fatal(1, "no conversion time to report");
+    $display("conversion_time_ns = %.3f", adc.worst_conversion_ns);
+  endtask
+
   // Write each code, which belongs to the input given one conversion earlier
   always @(posedge eoc) begin
     $fdisplay(codes_file, "%0d", data);
     converted++;
+    if (ovr) overruns++;
     if (converted % 262144 == 0) $display("%0d codes", converted);
     if (converted == inputs.size()) begin
       $fclose(codes_file);
+      if (async_en) report_loop();
       $display("wrote %0d codes", converted);
       $finish;
     end

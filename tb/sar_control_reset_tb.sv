@@ -8,7 +8,9 @@ module sar_control_reset_tb;
   localparam real SETTLE_NS = 1.0;
   localparam int  CONVERSION_CYCLES = 14;
   localparam int  SYNC_CYCLES = 2;
-  localparam int  OUTPUT_BITS = 40;
+  localparam int  OUTPUT_BITS = 41;
+  localparam real VALID_PERIOD_NS = 23.3;
+  localparam real VALID_HIGH_NS = 1.5;
   localparam int  REPORTED_CHECKS = 10;
 
   // The clock is a 2-state bit, so its start at 0 is no edge
@@ -16,7 +18,9 @@ module sar_control_reset_tb;
   logic       rst_n = 1'b0;
   logic       comp_p = 1'b1;
   logic       comp_n = 1'b0;
-  logic       sample, comp_en, eoc;
+  logic       valid = 1'b0;
+  logic       async_en = 1'b0;
+  logic       sample, comp_en, eoc, ovr;
   logic [8:0] cm, up_p, up_n;
   logic [9:0] data;
 
@@ -28,17 +32,20 @@ module sar_control_reset_tb;
   int seed = 17;
 
   sar_control dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .comp_p (comp_p),
-      .comp_n (comp_n),
-      .sample (sample),
-      .comp_en(comp_en),
-      .cm     (cm),
-      .up_p   (up_p),
-      .up_n   (up_n),
-      .data   (data),
-      .eoc    (eoc)
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .comp_p  (comp_p),
+      .comp_n  (comp_n),
+      .valid   (valid),
+      .async_en(async_en),
+      .sample  (sample),
+      .comp_en (comp_en),
+      .cm      (cm),
+      .up_p    (up_p),
+      .up_n    (up_n),
+      .data    (data),
+      .eoc     (eoc),
+      .ovr     (ovr)
   );
 
   always #(HALF_PERIOD_NS) clk = ~clk;
@@ -49,13 +56,26 @@ module sar_control_reset_tb;
     {comp_p, comp_n} = 2'($random(seed));
   end
 
+  // Pulse valid on its own period while run is high in the asynchronous mode, with a new
+  // decision ahead of each pulse, and now and then outside run, which the loop counts as extra
+  always begin
+    #(VALID_PERIOD_NS - VALID_HIGH_NS);
+    if (async_en && (comp_en || $urandom(seed) % 16 == 0)) begin
+      {comp_p, comp_n} = 2'($random(seed));
+      #(0.5);
+      valid = 1'b1;
+    end else #(0.5);
+    #(VALID_HIGH_NS - 0.5);
+    valid = 1'b0;
+  end
+
   // Count the unknown output bits after every edge
   always @(posedge clk or negedge clk) begin
     logic [OUTPUT_BITS-1:0] outputs;
     int unknown;
 
     #(SETTLE_NS);
-    outputs = {sample, comp_en, cm, up_p, up_n, data, eoc};
+    outputs = {sample, comp_en, cm, up_p, up_n, data, eoc, ovr};
     unknown = 0;
     for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
       if ($isunknown(outputs[bit_index])) unknown++;
@@ -65,8 +85,8 @@ module sar_control_reset_tb;
     if (unknown > 0) begin
       failed_checks++;
       if (failed_checks <= REPORTED_CHECKS)
-        $display("%0.1f ns: %0d unknown output bits (sample %b comp_en %b cm %b up_p %b up_n %b data %b eoc %b)",
-                 $realtime, unknown, sample, comp_en, cm, up_p, up_n, data, eoc);
+        $display("%0.1f ns: %0d unknown output bits (sample %b comp_en %b cm %b up_p %b up_n %b data %b eoc %b ovr %b)",
+                 $realtime, unknown, sample, comp_en, cm, up_p, up_n, data, eoc, ovr);
     end
   end
 
@@ -74,7 +94,7 @@ module sar_control_reset_tb;
   always @(posedge clk)
     if (eoc === 1'b1) begin
       conversions++;
-      $display("%0.1f ns: eoc, code %0d", $realtime, data);
+      $display("%0.1f ns: eoc, code %0d, ovr %b", $realtime, data, ovr);
     end
 
   task automatic run_cycles(input int count);
@@ -82,7 +102,21 @@ module sar_control_reset_tb;
     cycles += count;
   endtask
 
-  initial #(20_000) $fatal(1, "time-out after %0d of the checks", checks);
+  initial #(50_000) $fatal(1, "time-out after %0d of the checks", checks);
+
+  // Change the mode under reset, away from any edge
+  task automatic change_mode(input logic mode);
+    #(20.0);
+    rst_n = 1'b0;
+    $display("%0.1f ns: reset asserted to set async_en to %b", $realtime, mode);
+    run_cycles(2);
+    #(11.0);
+    async_en = mode;
+    run_cycles(2);
+    #(9.0);
+    rst_n = 1'b1;
+    $display("%0.1f ns: reset released with async_en at %b", $realtime, async_en);
+  endtask
 
   initial begin
     $display("reset asserted, comparator driven");
@@ -102,6 +136,22 @@ module sar_control_reset_tb;
     #(9.0);
     rst_n = 1'b1;
     $display("%0.1f ns: reset released", $realtime);
+    run_cycles(SYNC_CYCLES + 3 * CONVERSION_CYCLES + 4);
+
+    // Repeat both in the asynchronous mode, with the reset asserted while the loop runs
+    change_mode(1'b1);
+    run_cycles(SYNC_CYCLES + 4 * CONVERSION_CYCLES + 4);
+    #(50.0);
+    rst_n = 1'b0;
+    $display("%0.1f ns: reset asserted in the middle of a conversion, comp_en %b", $realtime, comp_en);
+    run_cycles(3);
+    #(9.0);
+    rst_n = 1'b1;
+    $display("%0.1f ns: reset released", $realtime);
+    run_cycles(SYNC_CYCLES + 3 * CONVERSION_CYCLES + 7);
+
+    // Return to the synchronous mode
+    change_mode(1'b0);
     run_cycles(SYNC_CYCLES + 3 * CONVERSION_CYCLES);
 
     // Wait for the check after the last falling edge

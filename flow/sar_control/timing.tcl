@@ -24,7 +24,20 @@ foreach corner $::env(CORNERS) {
   }
 }
 
-# Write the figures
+# Worst slack of the paths that one clock captures, at one corner
+proc domain_slack {clock corner side} {
+  set slacks {}
+  foreach path_end [find_timing_paths -corner $corner -path_delay $side -to [get_clocks $clock] \
+      -group_path_count 1000 -sort_by_slack] {
+    lappend slacks [get_property $path_end slack]
+  }
+  if {![llength $slacks]} {
+    error "no constrained path of $clock at the $corner corner"
+  }
+  return [tcl::mathfunc::min {*}$slacks]
+}
+
+# Write the figures, the worst of both clocks and each clock's own
 # An unconstrained design reports an infinite slack, which must not read as a pass.
 set figures [open $::env(REPORTS_DIR)/routed_figures.txt w]
 foreach corner $::env(CORNERS) {
@@ -34,6 +47,9 @@ foreach corner $::env(CORNERS) {
       error "no constrained $name path at the $corner corner"
     }
     puts $figures [format "%s_slack_%s_ns = %.3f" $name $corner $slack]
+    foreach clock {clk valid} {
+      puts $figures [format "%s_slack_%s_%s_ns = %.3f" $name $clock $corner [domain_slack $clock $corner $side]]
+    }
   }
 }
 close $figures
