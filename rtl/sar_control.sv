@@ -110,10 +110,14 @@ module sar_control (
   // Hold the loop in reset from the edge that starts cycle 13 to the hold edge.
   // The release comes half a cycle before run rises, clear of the first valid edge. The reset
   // also toggles in the synchronous mode, where loop_clk is still, so the loop is at its reset
-  // values whenever async_en is set.
+  // values whenever async_en is set. It is a twin of window, which synthesis merges, so that no
+  // net serves as both a reset and data.
   logic loop_reset_n;
 
-  assign loop_reset_n = window;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) loop_reset_n <= 1'b0;
+    else loop_reset_n <= next_cycle >= 4'(HOLD_CYCLE) && next_cycle < 4'(LAST_CYCLE);
+  end
 
   // Register one decision on each rising edge of valid.
   // loop_cm doubles as the step count: its zeros fill in from pair 8, and the pair that moves
@@ -167,23 +171,37 @@ module sar_control (
   // The first conversion after reset may have tracked for less than three cycles, so it
   // loads nothing and raises no eoc. In the asynchronous mode the bits come from the loop,
   // which has stood still since run fell, and late is the first of two stages for ovr.
+  // The load takes only the edge into cycle 13, through a gate enabled on the falling edge.
+  logic load_enable;
+  logic load_clk;
   logic late;
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) load_enable <= 1'b0;
+    else load_enable <= next_cycle == 4'(LAST_CYCLE);
+  end
+
+  assign load_clk = clk & load_enable;
+
+  always_ff @(posedge load_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       data   <= '0;
-      eoc    <= 1'b0;
       primed <= 1'b0;
       fresh  <= 1'b0;
       late   <= 1'b0;
-      ovr    <= 1'b0;
     end else begin
-      if (next_cycle == 4'(LAST_CYCLE)) begin
-        if (primed) data <= async_en ? {loop_up_n, loop_b0} : {sync_bits, decision};
-        fresh  <= primed;
-        primed <= 1'b1;
-        late   <= async_en & (~done | extra);
-      end
+      if (primed) data <= async_en ? {loop_up_n, loop_b0} : {sync_bits, decision};
+      fresh  <= primed;
+      primed <= 1'b1;
+      late   <= async_en & (~done | extra);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      eoc <= 1'b0;
+      ovr <= 1'b0;
+    end else begin
       eoc <= next_cycle == 4'd0 && fresh;
       ovr <= next_cycle == 4'd0 && fresh && late;
     end
