@@ -173,8 +173,15 @@ module sar_adc_model (
     return overdrive;
   endfunction
 
+  // Comparator clock and valid flag, the delay cell's output, and the tickets of their changes
+  logic        comp_clk = 1'b0;
+  logic        flag = 1'b0;
+  logic        delayed = 1'b0;
+  int unsigned clock_ticket, flag_ticket, copy_ticket, delay_ticket;
+
   // Synchronous mode: a decision slower than the low half never reaches the SR latch, which
-  // keeps the last one.
+  // keeps the last one. With the loop's parameters given, the comparator's valid fires here
+  // too, as the drawn comparator's does, so that the logic bench sees the loop stay still.
   initial begin
     comp_p = 1'b0;
     comp_n = 1'b1;
@@ -191,18 +198,26 @@ module sar_adc_model (
         #(decision_ns);
         comp_p = decision;
         comp_n = !decision;
+        if (loop_given) begin
+          double_pending = 1'b0;
+          flag_ticket++;
+          flag = 1'b1;
+        end
       end
     end
   end
 
+  always @(posedge clk)
+    if (!async_en && flag) begin
+      flag_ticket++;
+      fork
+        precharge(flag_ticket);
+      join_none
+    end
+
   // Asynchronous mode: the loop of clock gate, comparator, registering copy of valid and delay
   // cell. Each node is an inertial delay: a change lands only if its inputs have not moved
   // again meanwhile, which each node's ticket tracks.
-  logic        comp_clk = 1'b0;
-  logic        flag = 1'b0;
-  logic        delayed = 1'b0;
-  int unsigned clock_ticket, flag_ticket, copy_ticket, delay_ticket;
-
   // Test hooks for the logic bench: the evaluation (0 is b9) whose valid edge is lost, because
   // the comparator decides and never raises its flag, or doubled by a low pulse inside the
   // registering copy, which the delay cell filters. The next track disarms both.

@@ -32,15 +32,15 @@ module sar_control (
   logic       decision;
 
   // Gate the clock of each mode's own flip-flops.
-  // The mode is taken on every falling edge, so each gate is one AND whose enable moves only
-  // while clk is low, and the tree is built after the gate. async_en changes only while rst_n is
-  // low, when every flip-flop behind these gates is held in reset, so a pulse cut by a gate is
-  // never taken. The unused mode's flip-flops see no edge.
+  // The mode is taken on every falling edge, so each gate of clk is one AND whose enable moves
+  // only while clk is low, and the tree is built after the gate. The loop's gates of valid take
+  // async_mode in their enables. async_en changes only while rst_n is low, when every flip-flop
+  // behind these gates is held in reset, so a pulse cut by a gate is never taken. The unused
+  // mode's flip-flops see no edge.
   logic sync_mode;
   logic async_mode;
   logic sync_clk;
   logic fall_clk;
-  logic loop_clk;
 
   always_ff @(negedge clk) begin
     sync_mode  <= ~async_en;
@@ -49,7 +49,6 @@ module sar_control (
 
   assign sync_clk = clk & sync_mode;
   assign fall_clk = ~clk & async_mode;
-  assign loop_clk = valid & async_mode;
 
   // Assert reset at once, release it on a clock edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -109,9 +108,9 @@ module sar_control (
 
   // Hold the loop in reset from the edge that starts cycle 13 to the hold edge.
   // The release comes half a cycle before run rises, clear of the first valid edge. The reset
-  // also toggles in the synchronous mode, where loop_clk is still, so the loop is at its reset
-  // values whenever async_en is set. It is a twin of window, which synthesis merges, so that no
-  // net serves as both a reset and data.
+  // also toggles in the synchronous mode, where valid reaches no loop flip-flop, so the loop is
+  // at its reset values whenever async_en is set. It is a twin of window, which synthesis
+  // merges, so that no net serves as both a reset and data.
   logic loop_reset_n;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -120,37 +119,66 @@ module sar_control (
   end
 
   // Register one decision on each rising edge of valid.
-  // loop_cm doubles as the step count: its zeros fill in from pair 8, and the pair that moves
-  // is the highest one still at VCM. The tenth edge registers b0, any later one is extra.
-  logic [8:0] loop_cm, loop_up_p, loop_up_n;
-  logic [8:0] step;
-  logic       loop_b0;
-  logic       done;
-  logic       extra;
+  // A count of the edges, moved on valid's falling edge and held at 10, picks the group that the
+  // next rising edge clocks: pair 8 down to pair 0, then b0 with done, then extra for any edge
+  // after the tenth. Each group takes valid through a gate of its own whose enable moves only while valid
+  // is low, so a registration clocks only the flip-flops that change.
+  logic [3:0]  count;
+  logic [10:0] step;
+  logic [10:0] step_clk;
+  logic        count_clk;
+  logic [8:0]  loop_cm, loop_up_p, loop_up_n;
+  logic        loop_b0;
+  logic        done;
+  logic        extra;
 
-  assign step = loop_cm & ~{1'b0, loop_cm[8:1]};
+  assign count_clk = ~valid & async_mode;
 
-  always_ff @(posedge loop_clk or negedge loop_reset_n) begin
+  always_ff @(posedge count_clk or negedge loop_reset_n) begin
+    if (!loop_reset_n) count <= 4'd0;
+    else if (count != 4'd10) count <= count + 4'd1;
+  end
+
+  for (genvar group = 0; group < 11; group++) begin : groups
+    assign step[group] = async_mode && count == 4'(group < 9 ? 8 - group : group);
+  end
+
+  assign step_clk = {11{valid}} & step;
+
+  // Keep each pair's cm in a flip-flop that resets to 0, which is faster than one that sets
+  for (genvar pair = 0; pair < 9; pair++) begin : pairs
+    logic moved, up_p_bit, up_n_bit;
+
+    always_ff @(posedge step_clk[pair] or negedge loop_reset_n) begin
+      if (!loop_reset_n) begin
+        moved    <= 1'b0;
+        up_p_bit <= 1'b0;
+        up_n_bit <= 1'b0;
+      end else begin
+        moved    <= 1'b1;
+        up_p_bit <= ~decision;
+        up_n_bit <= decision;
+      end
+    end
+
+    assign loop_cm[pair]   = ~moved;
+    assign loop_up_p[pair] = up_p_bit;
+    assign loop_up_n[pair] = up_n_bit;
+  end
+
+  always_ff @(posedge step_clk[9] or negedge loop_reset_n) begin
     if (!loop_reset_n) begin
-      loop_cm   <= '1;
-      loop_up_p <= '0;
-      loop_up_n <= '0;
-      loop_b0   <= 1'b0;
-      done      <= 1'b0;
-      extra     <= 1'b0;
-    end else if (done) begin
-      extra <= 1'b1;
-    end else if (loop_cm == '0) begin
+      loop_b0 <= 1'b0;
+      done    <= 1'b0;
+    end else begin
       loop_b0 <= decision;
       done    <= 1'b1;
-    end else begin
-      for (int pair = 0; pair < 9; pair++)
-        if (step[pair]) begin
-          loop_up_p[pair] <= ~decision;
-          loop_up_n[pair] <= decision;
-        end
-      loop_cm <= {1'b0, loop_cm[8:1]};
     end
+  end
+
+  always_ff @(posedge step_clk[10] or negedge loop_reset_n) begin
+    if (!loop_reset_n) extra <= 1'b0;
+    else extra <= 1'b1;
   end
 
   // Run from the falling edge in cycle 3 to the tenth registration or the edge into cycle 13.
@@ -172,6 +200,9 @@ module sar_control (
   // loads nothing and raises no eoc. In the asynchronous mode the bits come from the loop,
   // which has stood still since run fell, and late is the first of two stages for ovr.
   // The load takes only the edge into cycle 13, through a gate enabled on the falling edge.
+  // The loop is reset on that same edge, which races data's hold: the reset reaches the loop's
+  // outputs only through loop_reset_n's clock-to-Q, its buffers and a reset-to-Q, which the
+  // flow does not time.
   logic load_enable;
   logic load_clk;
   logic late;

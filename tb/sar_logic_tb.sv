@@ -409,13 +409,22 @@ module sar_logic_tb;
     if (rst_n && async_en) fail("the synchronous pairs were clocked in the asynchronous mode");
   end
 
-  always @(posedge adc.control.fall_clk or posedge adc.control.loop_clk) begin
+  always @(posedge adc.control.fall_clk or posedge adc.control.count_clk or posedge (|adc.control.step_clk)) begin
     checks++;
     if (rst_n && !async_en) fail("a flip-flop of the loop was clocked in the synchronous mode");
   end
 
-  // Count the loop's registrations from the hold edge
-  always @(negedge adc.sample) registrations = 0;
+  // Count the loop's registrations from the hold edge, and the edges of each group's own clock
+  int group_edges[11];
+
+  always @(negedge adc.sample) begin
+    registrations = 0;
+    group_edges = '{default: 0};
+  end
+
+  for (genvar group = 0; group < 11; group++) begin : group_clocks
+    always @(posedge adc.control.step_clk[group]) group_edges[group]++;
+  end
 
   // Follow each registration: the pairs moved so far, and run until the tenth
   always @(posedge adc.valid) begin
@@ -441,6 +450,14 @@ module sar_logic_tb;
         fail($sformatf("%0d registrations before cycle 13, expected %0d (%s at evaluation %0d)", registrations,
                        expected_registrations(current), current.hook.name(), current.evaluation));
       expect_bit("run before cycle 13", adc.comp_en, registrations < 10);
+
+      // Give each pair and the b0 group one clock edge in a clean conversion
+      if (current.hook == NO_HOOK)
+        for (int group = 0; group < 10; group++) begin
+          checks++;
+          if (group_edges[group] != 1)
+            fail($sformatf("group %0d of the loop took %0d clock edges in one conversion", group, group_edges[group]));
+        end
     end
   end
 

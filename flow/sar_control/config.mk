@@ -27,6 +27,10 @@ export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export CORE_MARGIN = 2
 
+# Build a tree for clk only. The loop's flip-flops take valid through a gate for each pair,
+# and a tree built before or after those gates would only delay the pairs.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+
 # Repair after the clock tree
 # The port delays count from the clock tree's mean arrival, so the SDC is read again once the
 # tree is built and the repair runs there. ORFS unsets SDC_FILE before that point.

@@ -70,12 +70,6 @@ set_input_delay -clock valid -add_delay -min $valid_hold_ns $decision_ports
 set_output_delay -clock valid -add_delay -max [expr {$valid_period - $loop_ready_ns}] $loop_ports
 set_output_delay -clock valid -add_delay -min 0 $loop_ports
 
-# Time the paths through the flip-flops' resets, because the loop is reset on the edge into
-# cycle 13 on which data takes its bits. The synchronised reset reaches those paths only
-# when rst_n asserts, which no edge of clk launches.
-set ::sta_preset_clear_arcs_enabled 1
-set_false_path -fall_through [get_nets {reset_sync[1]}]
-
 # rst_n asserts asynchronously and is released through the two-stage reset synchroniser, so no
 # edge of clk times it. async_en changes only while rst_n is low, and it reaches the clock gates
 # only through the mode flip-flops. Their zero delays only mark the ports as constrained.

@@ -4,7 +4,40 @@
 set ::clock_tree_built 1
 source $::env(SAR_CONTROL_SDC)
 
-# Repair and legalise
+# Size up the gates on the clock path of the loop's pairs, back from each pair's clock to valid.
+# valid gets no tree, and the resizer leaves a clock net's cells at the size that synthesis
+# gave them, which is the smallest.
+proc size_up {gate} {
+  set master [get_property $gate ref_name]
+  regsub {_[0-9]+$} $master _4 stronger
+  set cells [get_lib_cells -quiet */$stronger]
+  if {$stronger eq $master || ![llength $cells]} return
+  puts "sizing [get_full_name $gate] from $master to $stronger"
+  replace_cell $gate [lindex $cells 0]
+}
+
+set pending [get_nets -quiet {step_clk*}]
+if {![llength $pending]} {
+  error "no step_clk net of the loop to size"
+}
+set seen {}
+while {[llength $pending]} {
+  set net [lindex $pending 0]
+  set pending [lrange $pending 1 end]
+  foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
+    set gate [get_cells -of_objects $pin]
+    set name [get_full_name $gate]
+    if {$name in $seen || [regexp {__(df|dl)} [get_property $gate ref_name]]} continue
+    lappend seen $name
+    size_up $gate
+    foreach input [get_pins -of_objects $gate -filter "direction == input"] {
+      if {[sta::is_clock $input]} { lappend pending [get_nets -of_objects $input] }
+    }
+  }
+}
+
+# Repair and legalise, with the parasitics of the new sizes
+estimate_parasitics -placement
 repair_timing_helper
 detailed_placement
 check_placement -verbose

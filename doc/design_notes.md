@@ -284,3 +284,51 @@ same open rule as at fast_hot, and were not mended further. They stand in signof
 worst code error was 0.56 LSB and the offset ranged from -1.81 to +0.68 LSB. Seed 1 gave the
 same eight codes as the run without mismatch, which a spread of 1.3 LSB sigma in the
 comparator offset allows for one seed in a few.
+
+## Asynchronous loop of the controller
+
+The logic bench found every pair off VCM after async_en was set under reset, while the loop's
+reset was gated by async_en. Verilator applies an asynchronous reset only on an edge of the
+reset or of the clock, and that reset had been low since time 0. The loop's reset now follows
+window in both modes, so it falls at every edge into cycle 13, and the bench's clock starts
+high, so the mode flip-flops take a falling edge before the first gated rising one. A hardware
+reset needs neither.
+
+The first bench counted a doubled valid edge before the tenth decision as a listed miss and
+skipped its code. That edge is a real second registration of the same decision, so the bench
+now runs the ideal loop with the repeated decision and expects exactly that code with no ovr.
+The doubled edge planted on code 204 at evaluation 4 repeated a decision that was right anyway
+and left no trace, so it moved to code 341, and the bench rejects a planted fault whose code
+and ovr match a clean conversion.
+
+With the gate written as clk & ~async_en, abc mapped it as an inverter on clk followed by a
+NOR. Clock tree synthesis did not trace through the two cells, so the 27 synchronous
+flip-flops hung on one nor2_1 and the flow added 52 hold buffers. The mode is now held in
+flip-flops on the falling edge of clk, so each gate of clk is one NAND whose inverter the flow
+clones to the flip-flops, and the flow adds 7 hold buffers in all.
+
+OpenSTA hung for more than 10 CPU minutes in the flow's metrics report in three cases: when
+async_en, the start of a false path, fed the clock gates directly; when latches were used as
+gate enables; and with paths through the flip-flops' resets enabled
+(sta_preset_clear_arcs_enabled) on the per-pair loop below. The gates are fed by flip-flops, the
+design has no latch, and reset arcs are not timed. The race that those arcs would have timed is
+the loop's reset on the edge into cycle 13, on which data takes the loop's bits. It is a
+clock-to-Q, a reset buffer and a reset-to-Q against data's hold, 0.87 ns of slack at the fast
+corner when the arcs were timed on an earlier netlist, and the flow does not check it now.
+
+The first budget for the valid domain, comp_p and comp_n 0.3 ns ahead of valid and the pairs
+out in 1.5 ns, gave -1.19 ns and -0.19 ns at the slow corner before the clock tree. The pairs
+may move until T3's 2 ns margin and valid's 1.3 ns high time are used up, so the constraints
+now ask for 1 ns of lead and 3 ns to the outputs, and the model's nominal copy of valid lags
+comp_p and comp_n by 1 ns.
+
+The first loop clocked all 30 of its flip-flops on every edge of valid. Scaled by the measured
+17.6 uW of the synchronous controller against the same Liberty clock-pin estimate, that gave
+about 13 uW in the asynchronous mode against a budget of 8 uW. Each pair, the b0 group and
+the extra flag now take valid through a gate of their own, enabled by a count that moves on
+valid's falling edge, and the code register takes only the edge into cycle 13. The same
+estimate gives about 7 uW. A tree built for valid put clock buffers before and after those
+gates, and the pairs missed their 3 ns by 1.6 ns. The flow now builds the tree of clk only
+(CTS_ARGS in config.mk), and post_cts.tcl sizes the gates on the loop's clock path to drive
+strength 4, because the resizer leaves a clock net's cells at the size that synthesis gave
+them. The pairs then meet their budget by 0.18 ns at the slow corner.
