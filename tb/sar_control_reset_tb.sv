@@ -56,11 +56,12 @@ module sar_control_reset_tb;
     {comp_p, comp_n} = 2'($random(seed));
   end
 
-  // Pulse valid on its own period while run is high in the asynchronous mode, with a new
-  // decision ahead of each pulse, and now and then outside run, which the loop counts as extra
+  // Pulse valid on its own period while comp_en is high, as the comparator does in both modes,
+  // with a new decision ahead of each pulse. In the asynchronous mode it also pulses now and
+  // then outside run, which the loop counts as extra.
   always begin
     #(VALID_PERIOD_NS - VALID_HIGH_NS);
-    if (async_en && (comp_en || $urandom(seed) % 16 == 0)) begin
+    if (comp_en || (async_en && $urandom(seed) % 16 == 0)) begin
       {comp_p, comp_n} = 2'($random(seed));
       #(0.5);
       valid = 1'b1;

@@ -396,7 +396,7 @@ module sar_logic_tb;
   end
 
   // Keep every pair at VCM while the input is sampled, once each change has settled. A reset
-  // raises sample one flip-flop ahead of the loop's reset, which comes through window.
+  // raises sample one flip-flop ahead of the loop's reset, which comes through loop_reset_n.
   always @(adc.sample or adc.cm) begin
     #(SAMPLE_SETTLE_NS);
     checks++;

@@ -22,7 +22,6 @@ create_clock -name valid -period $valid_period -waveform {0 1.3} [get_ports vali
 set_input_transition 0.13 [get_ports valid]
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks valid]
 
-
 # Derates
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -60,7 +59,7 @@ set_false_path -fall_from [get_clocks clk] -rise_to [get_clocks clk] -through $r
 # valid stays high for about 1.3 ns and T3 keeps 2 ns over the DAC's settling, so the pairs may
 # reach the switch cells up to 3.3 ns after valid rises. The controller's outputs are due in
 # 3 ns, which leaves 0.3 ns to the core's buf_2. These budgets hold at the pins, so they count
-# from valid at its port and charge the loop's clock tree to the controller.
+# from valid at its port and charge the loop's clock gates to the controller.
 set valid_lead_ns 1.0
 set valid_hold_ns 8.5
 set loop_ready_ns 3.0
