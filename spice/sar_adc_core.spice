@@ -25,12 +25,17 @@ cwdelayed delayed vss 5f
 
 * bit loop
 * valid is passed on only in the asynchronous mode, so the delay and the registering copy
-* stay still in the synchronous one. The registering copy runs through a delay gate, because
-* through two buffers it reached the controller only 0.12 ns after comp_p and comp_n at tt.
+* stay still in the synchronous one. The registering copy runs through five delay gates, so
+* it reaches the controller at least 1 ns after comp_p and comp_n at every corner, the lead
+* that the controller's constraints take. Through two buffers it led by only 0.12 ns at tt.
 xvalgate cmp_valid async_en vss vss vdd vdd valid_i sky130_fd_sc_hd__and2_1
 xdelay valid_i trim2 trim1 trim0 delayed vdd_dly vss sar_delay
-xvalreg1 valid_i vss vss vdd vdd valid_d sky130_fd_sc_hd__dlygate4sd3_1
-xvalreg2 valid_d vss vss vdd vdd valid_reg sky130_fd_sc_hd__buf_2
+xvalcopy1 valid_i vss vss vdd vdd valid_c1 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy2 valid_c1 vss vss vdd vdd valid_c2 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy3 valid_c2 vss vss vdd vdd valid_c3 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy4 valid_c3 vss vss vdd vdd valid_c4 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy5 valid_c4 vss vss vdd vdd valid_d sky130_fd_sc_hd__dlygate4sd3_1
+xvalreg valid_d vss vss vdd vdd valid_reg sky130_fd_sc_hd__buf_2
 cwvalid valid_i vss 5f
 cwvalreg valid_reg vss 10f
 

@@ -42,8 +42,12 @@ xbufn outn vss vss vdd vdd comp_n sky130_fd_sc_hd__buf_2
 cwcmpp comp_p vss 10f
 cwcmpn comp_n vss 10f
 xvalgate valid vdd vss vss vdd vdd valid_i sky130_fd_sc_hd__and2_1
-xvalreg1 valid_i vss vss vdd vdd valid_d sky130_fd_sc_hd__dlygate4sd3_1
-xvalreg2 valid_d vss vss vdd vdd valid_reg sky130_fd_sc_hd__buf_2
+xvalcopy1 valid_i vss vss vdd vdd valid_c1 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy2 valid_c1 vss vss vdd vdd valid_c2 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy3 valid_c2 vss vss vdd vdd valid_c3 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy4 valid_c3 vss vss vdd vdd valid_c4 sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy5 valid_c4 vss vss vdd vdd valid_d sky130_fd_sc_hd__dlygate4sd3_1
+xvalreg valid_d vss vss vdd vdd valid_reg sky130_fd_sc_hd__buf_2
 cwvalid valid_i vss 5f
 cwvalreg valid_reg vss 10f
 xdelay_load valid_i vss vss vdd vdd delay_load sky130_fd_sc_hd__buf_2

@@ -320,10 +320,13 @@ because they gave more trim margin at ss and ff than one 16 um device.
 With valid copied to the controller through an and2_1 and two buf_2, the copy rose only 0.12 to
 0.13 ns after the later of comp_p and comp_n at tt (benches/model/loop_timing.sp and adc_async's
 waveform), and 0.24 ns at slow_cold. The comparator's SR latch and its output buffer take about
-as long as its valid gate and the copy's buffers. The first buffer of the copy is now a kit
-delay gate (dlygate4sd3_1), which raised the margin to 0.44 ns at tt, 0.33 ns at fast_hot and
-0.43 ns at ss, 1.62 V, 85 C in adc_async. The project row async_valid_margin holds it to at
-least 0.2 ns.
+as long as its valid gate and the copy's buffers. One kit delay gate (dlygate4sd3_1) raised the
+margin to 0.33 to 0.44 ns in adc_async at tt, fast_hot and ss, 1.62 V, 85 C, but the
+controller's flow times the valid domain with comp_p and comp_n 1 ns ahead of valid at its
+pins, because 0.3 ns left its loop paths 1.19 ns short at the slow corner. In loop_timing a
+chain of four delay gates gave 1.14 ns at fast_hot and five gave 1.41 ns at fast_hot and
+1.53 ns at slow_cold, so the copy now runs through five. The project row async_valid_margin
+holds the margin to at least 1 ns in adc_async.
 
 ## A measurement named like a record
 
