@@ -33,8 +33,8 @@ def main():
             return 0
 
         # Corner: every block, then the model with its noise
-        parameters = block_parameters(runner)
-        report(parameters)
+        parameters, trips = block_parameters(runner)
+        report(parameters, trips)
         linearity(runner, parameters, noise=True, seed=1)
         stimulus = [f"+sine={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}", "+level=-1"]
         codes = run_model(runner.folder, "sine", parameters, stimulus, noise=True, seed=1)

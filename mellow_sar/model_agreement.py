@@ -22,8 +22,8 @@ def code_difference(model_codes, transistor_codes):
 def main():
     try:
         runner = Runner()
-        parameters = block_parameters(runner, noise=False)
-        report(parameters)
+        parameters, trips = block_parameters(runner, noise=False)
+        report(parameters, trips)
 
         # convert on transistors
         text = runner.simulate("benches/adc_dc.sp", "transistors")

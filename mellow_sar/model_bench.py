@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,13 @@ SINE_CYCLES = 2003
 # short sampler run: 16 held samples of a coherent sine after two settling conversions
 SAMPLER_CONVERSIONS = 18
 SAMPLER_FREQUENCY = "437.5k"
+
+# trip-point searches on the DAC load: every pair towards -full-scale, at VCM, towards +full-scale
+TRIP_CONFIGURATIONS = {-1: "minus", 0: "vcm", 1: "plus"}
+TRIP_TRIALS = 12
+
+# block runs in flight at once
+SIMULATIONS_AT_ONCE = 2
 
 
 class BenchError(RuntimeError):
@@ -187,21 +195,78 @@ def comparator_figures(runner, noise=True):
     return offset, level, delays["1m"], tau
 
 
-def block_parameters(runner, noise=True):
-    """Run every block and return the model's parameters as {name: value}."""
+def trip_search(text, run):
+    """Return the trip point and the bracket around it, in V, from one search's trial records.
+
+    Each record is 'trial k plates decision decided', with the plate difference in uV that the
+    comparator saw in the precharge before its decision. Every trial must have decided, and every
+    difference that gave 0 must lie below every one that gave 1.
+    """
+    failed = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if failed:
+        raise BenchError(f"{run} printed an error: {failed[0]!r}")
+    try:
+        trials = logs.records(text, "trial", 3, TRIP_TRIALS)
+    except logs.LogError as error:
+        raise BenchError(f"{run}: {error}") from error
+    zeros, ones = [], []
+    for index, (plates, one, decided) in trials.items():
+        if decided != 1 or one not in (0, 1):
+            raise BenchError(f"{run} trial {index} ended without a decision")
+        (ones if one else zeros).append(plates * 1e-6)
+    if not zeros or not ones:
+        raise BenchError(f"{run} never decided {0 if not zeros else 1}, so the trip point is outside its range")
+    low, high = max(zeros), min(ones)
+    if low >= high:
+        raise BenchError(f"{run} decided 0 at {low * 1e3:.4f} mV but 1 at {high * 1e3:.4f} mV")
+    return (low + high) / 2, high - low
+
+
+def trip_point(runner, configuration):
+    """Return the comparator's trip point on its DAC load in one configuration, in V."""
+    name = f"trip_point_{TRIP_CONFIGURATIONS[configuration]}"
+    text = runner.simulate("benches/model/trip_point.sp", name, {"configuration": configuration})
+    trip, bracket = trip_search(text, name)
+    print(f"{name}: {trip * 1e3:.4f} mV within {bracket * 1e6:.1f} uV", file=sys.stderr, flush=True)
+    return trip
+
+
+def trip_shift(trips):
+    """Return the model's trip shift, half the move of the trip point from the -full-scale end to the +full-scale end."""
+    return (trips[1] - trips[-1]) / 2
+
+
+def other_blocks(runner, noise):
+    """Return the arrays' capacitance, the outside capacitance, the sampler's gains and the comparator's figures."""
     capacitance = array_capacitance(runner)
     outside = outside_capacitance(runner, capacitance)
     gains, residual = sampler_transfer(runner)
     print(f"sampler fit residual {residual * 1e6:.1f} uV rms", file=sys.stderr)
-    offset, level, delay, tau = comparator_figures(runner, noise)
+    return capacitance, outside, gains, comparator_figures(runner, noise)
+
+
+def block_parameters(runner, noise=True):
+    """Run every block and return the model's parameters as {name: value} and the trip points as {configuration: V}."""
+
+    # Search the trip points, the longest runs, beside the other blocks, which run one after another
+    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
+        blocks = pool.submit(other_blocks, runner, noise)
+        searches = {configuration: pool.submit(trip_point, runner, configuration) for configuration in (-1, 1, 0)}
+        try:
+            capacitance, outside, gains, (offset, level, delay, tau) = blocks.result()
+            trips = {configuration: searches[configuration].result() for configuration in TRIP_CONFIGURATIONS}
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     parameters = capacitor_parameters(capacitance)
     parameters.update({
         "cap_outside": outside,
         "sampler_gain0": gains[0], "sampler_gain1": gains[1], "sampler_gain2": gains[2], "sampler_gain3": gains[3],
         "comparator_offset": -offset, "comparator_noise": level or 0.0,
         "comparator_delay": delay, "comparator_tau": tau,
+        "comparator_trip_shift": trip_shift(trips),
     })
-    return parameters
+    return parameters, trips
 
 
 def capacitor_parameters(capacitance):
@@ -215,6 +280,7 @@ def capacitor_parameters(capacitance):
     parameters.update({
         "cap_outside": 0.0, "sampler_gain0": 0.0, "sampler_gain1": 1.0, "sampler_gain2": 0.0, "sampler_gain3": 0.0,
         "comparator_offset": 0.0, "comparator_noise": 0.0, "comparator_delay": 0.0, "comparator_tau": 0.0,
+        "comparator_trip_shift": 0.0,
     })
     return parameters
 
@@ -263,8 +329,8 @@ def temperature():
     return float(value)
 
 
-def report(parameters):
-    """Print the model's parameters as figures."""
+def report(parameters, trips):
+    """Print the model's parameters and the trip points behind its trip shift as figures."""
     print(f"cap_outside_ff = {parameters['cap_outside']:.3f}")
     for side in "pn":
         print(f"top_plate_{side}_ff = {array_sum(parameters, side)[1] + parameters['cap_outside']:.3f}")
@@ -274,5 +340,8 @@ def report(parameters):
     print(f"comparator_noise_uv = {parameters['comparator_noise'] * 1e6:.2f}")
     print(f"comparator_delay_ns = {parameters['comparator_delay']:.4f}")
     print(f"comparator_tau_ns = {parameters['comparator_tau']:.4f}")
+    for configuration, name in TRIP_CONFIGURATIONS.items():
+        print(f"trip_{name}_mv = {trips[configuration] * 1e3:.4f}")
+    print(f"trip_shift_mv = {parameters['comparator_trip_shift'] * 1e3:.4f}")
     print(f"gain_error_pct = {implied_gain_error_pct(parameters):.4f}")
     sys.stdout.flush()

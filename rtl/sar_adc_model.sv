@@ -140,6 +140,24 @@ module sar_adc_model (
     return held_n + moved / total_n();
   endfunction
 
+  // Trip shift with the DAC state
+  // Kickback reaches the plates through bottom plates driven by a pfet on one side and an nfet
+  // on the other, so the trip point moves by comparator_trip_shift from every pair at VCM to
+  // every pair towards +full-scale. The state runs from -1 to +1, each pair weighted by its
+  // capacitors.
+  real trip_shift_v;
+
+  initial trip_shift_v = parameter_value("comparator_trip_shift", 0.0, $test$plusargs("ideal"));
+
+  function automatic real dac_state();
+    real moved = 0.0, total = 0.0;
+    for (int k = 0; k < 9; k++) begin
+      total += cap_p[k] + cap_n[k];
+      if (!cm[k]) moved += (up_n[k] ? 1.0 : -1.0) * (cap_p[k] + cap_n[k]);
+    end
+    return moved / total;
+  endfunction
+
   // Comparator: offset and noise at the input, decision time growing as the log of the overdrive.
   // A decision slower than the low half never reaches the SR latch, which keeps the last one.
   initial begin
@@ -151,7 +169,7 @@ module sar_adc_model (
     if (comp_en) begin
       real overdrive, magnitude, decision_ns;
       logic decision;
-      overdrive = top_p() - top_n() + offset_v;
+      overdrive = top_p() - top_n() + offset_v - trip_shift_v * dac_state();
       if (noisy) overdrive += noise_v * normal();
       decision = overdrive > 0.0;
       magnitude = overdrive > 0.0 ? overdrive : -overdrive;

@@ -1,5 +1,7 @@
 """Parameter extraction of the converter model on block-run logs written here"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -107,3 +109,49 @@ def test_code_difference_needs_matching_records():
         model_agreement.code_difference([1, 2], [1, 2, 3])
     with pytest.raises(model_bench.BenchError):
         model_agreement.code_difference([], [])
+
+
+def trip_log(trip_uv, start_uv=15000.0, garble=None, undecided=None, count=model_bench.TRIP_TRIALS):
+    """Trial records of a bisection towards trip_uv, as the trip_point deck prints them."""
+    lines = ["Circuit: comparator trip point on its DAC load"]
+    low, high = -start_uv, start_uv
+    plates = start_uv
+    for index in range(count):
+        one = int(plates > trip_uv)
+        decided = 0 if index == undecided else 1
+        value = "1.2.3" if index == garble else f"{plates:.6g}"
+        lines.append(f"trial {index} {value} {one} {decided}")
+        if one:
+            high = plates
+        else:
+            low = plates
+        plates = (low + high) / 2
+    return "\n".join(lines) + "\n"
+
+
+def test_trip_search_closes_on_a_known_trip_point():
+    trip, bracket = model_bench.trip_search(trip_log(-1830.0), "trip_point_plus")
+    assert trip == pytest.approx(-1.830e-3, abs=bracket)
+    assert 0 < bracket < 20e-6
+
+
+@pytest.mark.parametrize("log", [
+    trip_log(-1830.0, garble=4),
+    trip_log(-1830.0, undecided=7),
+    re.sub(r"(?m)^trial 11 .*$", "trial 11 -9000 1 1", trip_log(-1830.0)),
+    trip_log(-1830.0, count=model_bench.TRIP_TRIALS - 1),
+    trip_log(-20000.0),
+    trip_log(-1830.0) + "Error: measure top_p find(AT) : out of interval\n",
+    "",
+])
+def test_trip_search_rejects_a_garbled_or_failed_search(log):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trip_search(log, "trip_point_plus")
+
+
+def test_trip_shift_is_half_the_difference_of_the_ends():
+    logs = {f"trip_point_{name}": trip_log(trip) for name, trip in (("minus", 1900.0), ("vcm", 30.0), ("plus", -1700.0))}
+    trips = {configuration: model_bench.trip_point(CannedRunner(logs), configuration) for configuration in (-1, 0, 1)}
+    assert trips[1] == pytest.approx(-1.7e-3, abs=10e-6)
+    assert trips[0] == pytest.approx(0.03e-3, abs=10e-6)
+    assert model_bench.trip_shift(trips) == pytest.approx(-1.8e-3, abs=10e-6)
