@@ -284,3 +284,77 @@ same open rule as at fast_hot, and were not mended further. They stand in signof
 worst code error was 0.56 LSB and the offset ranged from -1.81 to +0.68 LSB. Seed 1 gave the
 same eight codes as the run without mismatch, which a spread of 1.3 LSB sigma in the
 comparator offset allows for one seed in a few.
+
+## Comparator trip point on the DAC load
+
+benches/model/trip_point.sp finds the comparator's trip point in the core, with the samplers
+held open and the controller's outputs as sources. The trial difference is set on the floating
+plates at the operating point, and the comparator decides once with every pair at VCM. Every
+pair then moves to one end or stays at VCM, and the second decision is bisected on the plate
+difference read 2 ns before it. A search takes 12 trials and closes to 16 uV.
+mellow_sar.model_bench runs the three searches at the bench's corner for adc_model and
+model_agreement, beside the other block runs and never more than two simulations at once.
+
+| Corner | Every pair towards -full-scale | Every pair at VCM | Every pair towards +full-scale | model_agreement without the shift | model_agreement with the shift |
+|---|---|---|---|---|---|
+| tt | +1.821 mV | -0.006 mV | -1.820 mV | 1 LSB at -1128, +744, -516, +1128 and -852 mV | 0 LSB |
+| slow_cold | +1.229 mV | -0.005 mV | -1.226 mV | 1 LSB at -1128, +744 and +1128 mV | 1 LSB at +432 mV |
+| fast_hot | +2.117 mV | -0.006 mV | -2.117 mV | 1 LSB at -1128, +744, +1128 and -852 mV | 1 LSB at -516 mV |
+
+The trip point moves against the sign of the input. With every pair towards +full-scale the
+comparator decides 1 on plates 1.8 mV below zero at tt, 0.8 LSB at the plates, so codes near
+either end of the range move outwards. The kickback at the start of evaluation reaches the
+plates through bottom plates driven by an nfet on one side and a pfet on the other. With every
+pair at VCM both sides are driven alike, and the trip point stays within 7 uV of zero, as
+comparator_offset reads without the arrays.
+
+The model carries the move as comparator_trip_shift, half the difference of the two ends in
+the run at the same corner. Its trip point follows the pairs' state, each pair weighted by its
+capacitors, and its offset still comes from comparator_offset. Both columns of model_agreement
+above use the same block runs, and the codes without the shift come from the model run again
+with comparator_trip_shift at 0. The weighting is exact at the ends and at VCM only. Single
+pairs moved towards +full-scale at tt gave less than their capacitors' share, and together
+less than the 1.82 mV of all nine:
+
+| Pair alone | 8 | 7 | 6 | 5 | 4 |
+|---|---|---|---|---|---|
+| Trip point at tt | -0.616 mV | -0.427 mV | -0.208 mV | -0.068 mV | -0.021 mV |
+| Capacitor share of the end's -1.82 mV | -0.912 mV | -0.456 mV | -0.228 mV | -0.114 mV | -0.057 mV |
+
+The model can therefore set its trip point up to 0.3 mV (0.13 LSB) too far out between the
+ends. The remaining 1 LSB at slow_cold and fast_hot is at a mid-range input, where the model
+gives the code one further out than the transistors, as that error allows.
+
+## Time step of the trip-point search
+
+The common offset that a trip-point search reads on the core comes from the simulator's step
+limit, and the search needs 50 ps through the whole transient. With every pair at VCM the
+circuit is symmetric, so a trip point away from zero there can only come from the integration.
+
+| Search at tt | Every pair at VCM | Every pair towards +full-scale |
+|---|---|---|
+| 2 ns step limit, as in adc_dc | not monotonic, 1 at 0 mV and 0 at +0.35 mV | |
+| 0.2 ns | -0.73 mV | -2.607 mV |
+| 0.2 ns without the first decision | -0.07 mV | |
+| 0.2 ns with reltol 1e-3 | not monotonic, near +1.0 mV | |
+| 0.2 ns, breakpoints every 50 ps from 1 ns before to 8 ns after each clock edge | | -2.607 mV |
+| 0.05 ns | within 8 uV of zero | -1.827 mV |
+| 0.02 ns | | -1.827 mV |
+
+At 0.2 ns the error followed the comparator's last decision, and breakpoints around the clock
+edges did not remove it, so the limit must hold through the precharge too. The same 0.2 ns
+search read 0 to +8 uV at slow_cold. With the samplers tracking the pins and opening as in a
+conversion, 0 V at the pins held 0 V on the plates and -8 mV held -7.991 mV, which is the
+sampler's gain and no offset.
+
+A search with a single decision from the operating point read -2.129 mV towards +full-scale at
+0.05 ns, 0.3 mV beyond the -1.827 mV after a first decision, so the block run keeps a first
+decision. Cutting that decision to 5 ns moved no trip point at tt or slow_cold by more than the
+search's bracket.
+
+The common -9.3 mV of the first search on the arrays was not reproduced. Its deck was not
+kept, and no run on the core came near it. Held plates set through .ic, the samplers' charge
+injection and the comparator's own offset each gave less than 0.01 mV at a converged step,
+leaving out the first decision gave -0.07 mV, and a coarse step gave at most 0.73 mV. adc_dc
+runs with a 2 ns limit, where decisions within 0.35 mV of the trip point were not repeatable in
+this search.
