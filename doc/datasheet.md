@@ -22,8 +22,11 @@ reported below so that you can calibrate them in the digital domain.
 | vcm | in | 0.9 V common mode |
 | clk | in | 14 MHz clock |
 | rst_n | in | reset, asserted low asynchronously, released on a clock edge |
+| async_en | in | static bit timing select: 0 synchronous, 1 asynchronous; change it only while rst_n is low |
+| trim[2:0] | in | static trim of the asynchronous mode's delay, set once a die at test |
 | data[9:0] | out | offset-binary code, 512 at zero differential input |
 | eoc | out | end of conversion, high for one clock cycle |
+| ovr | out | high with eoc when the conversion ran out of time in the asynchronous mode |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
 ## Timing
