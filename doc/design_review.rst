@@ -6,7 +6,9 @@ worked as a concrete failing case, the plan was changed as stated, and the last 
 the test or run that now covers it. Finding S1 came from a second reading of the plan, after
 the first cut of the converter was built. Findings T1 to T6 came from a review of the landed
 converter and of the plan for the drawn array and the model, with waveforms of a conversion at
-slow_cold.
+slow_cold. Findings U1 to U11 came from a review of the plan for the asynchronous mode and for
+the drawn comparator and samplers. U3 and U9 belong to the drawn comparator and samplers, which
+are not built yet, so they stand open.
 Results quoted here name the run that produced them.
 
 .. list-table::
@@ -172,3 +174,100 @@ Results quoted here name the run that produced them.
        plates driven by a pfet on one side and an nfet on the other. It accounts for the 1 LSB
        that the model differs at the ±94% inputs (design notes, "Model against transistors at
        the ends of the range"), which stays within model_agreement's 1 LSB.
+   * - U1
+     - Of the 41.2 uW measured at tt only the controller's clocking changes in the
+       asynchronous mode, so with a 6 uW controller about 30 uW stayed before sar_delay, and the
+       plan's 25 uW could not be met.
+     - serious
+     - The budget is 32 uW at tt, with the controller at most 8 uW and sar_delay at most 2 uW.
+       The comparator and the clock and control buffers are the next levers.
+     - ``make power-async`` (adc_power_async at tt, the flow's controller netlist, supply split
+       by block). Its run of 2026-12-24 read 42.9 uW, over the budget: controller 15.9 uW,
+       comparator 9.0 uW, clock, gate, control buffers and the copy of valid 8.9 uW, switch
+       cells 3.6 uW, references 2.6 uW, sar_delay 1.9 uW, samplers 1.0 uW. The README records
+       it as missed. The stretch row power_async_budget prints it and gates nothing.
+   * - U2
+     - A die is trimmed once, but the benches searched a code at each corner. A starved delay
+       spreads 2 to 3 times over supply and temperature against a 1.3 times window, and its
+       slowest point, ss at 1.62 V and 85 C, was in neither the corners nor the crossings.
+     - serious
+     - The trim is set at test (1.8 V, 27 C) on each corner's process and kept at the corner's
+       own supply and temperature. The rows are T3 at least the DAC's settling plus 2 ns, and
+       ten decisions within 600 ns.
+     - delay_trim and adc_async at every corner, and both at ss, 1.62 V, 85 C in
+       ``make crossings``. In the ``signoff sim`` runs of 2026-12-24 the trimmed T3 exceeded the
+       256-unit pair's settling by 12.9, 18.1 and 12.7 ns at tt, slow_cold and fast_hot and by
+       16.5 ns at the crossing, and ten decisions took 344, 480, 292 and 457 ns.
+   * - U3
+     - Benches read nets inside the comparator and the sampler, and an unlabelled extracted net
+       takes a name of Magic's choosing while LVS still matches. A missing vector in ngspice
+       prints an error, keeps the old value and exits 0.
+     - serious
+     - Each drawing script labels every net that a bench reads, and each bench fails when a
+       vector that it reads is missing.
+     - Not built yet. It belongs to the drawn comparator and samplers, which are still
+       schematics.
+   * - U4
+     - A small residue cannot hold the loop until cycle 13, so only a lost or extra valid edge
+       or a slow loop reaches it, and nothing stopped run there, so a late loop could move a
+       pair while the next input was tracked.
+     - serious
+     - At the edge that starts cycle 13 run falls and the asynchronous domain's bit and
+       DAC-state flip-flops reset until run rises again. The output ovr flags the conversion.
+     - logic_bench in both modes: a suppressed valid edge and a doubled one at the tenth
+       decision each give ovr and a clean next conversion, and a doubled edge earlier gives the
+       code of the repeated decision. Its run of 2026-12-24 read 0 failures over 954 codes, 4
+       of them with ovr. adc_async's ovr_count and registration_errors at every corner.
+   * - U5
+     - 111 CPU minutes took 23.5 minutes of wall time, so the plan's 156 CPU minutes were about
+       30 minutes, not 27, before the drawn blocks.
+     - minor
+     - adc_power_async is a make target outside CI, and CI aims at 33 minutes on 8 cores.
+     - The clean-clone CI wall time in the README.
+   * - U6
+     - The hold edge to the edge that starts cycle 13 is 714 ns, not 750, and valid falls
+       about 1.3 ns after it rises.
+     - minor
+     - Corrected in the plan. T3 counts from valid falling.
+     - adc_async's conversion time at every corner (figures under U2).
+   * - U7
+     - The plan's detect-and-skip section cited a review finding that did not exist yet.
+     - minor
+     - The plan cites U8.
+     - A correction of the plan's text. No part of the project depends on it.
+   * - U8
+     - A charge model of the half-split detect-and-skip gave the same reference charge on
+       average as the joined CMCR array.
+     - none
+     - The sub-DAC mode waits for a charge model of the project's own.
+     - Nothing yet. The mode is not planned.
+   * - U9
+     - sampler_sfdr loads each top plate with two 2 um nfets, about 8 fF, while the
+       comparator's input pair presents 17.5 fF in precharge.
+     - minor
+     - The bench loads each plate with the comparator's own input devices in their precharge
+       bias.
+     - Not built yet. It belongs to the drawn comparator and samplers.
+   * - U10
+     - model_agreement read 1 LSB against 1 LSB at every corner, the model one code nearer
+       mid-scale at the ±94% inputs, with no term for the trip point's move with the DAC state
+       and an unexplained common -9.3 mV.
+     - serious
+     - benches/model/trip_point.sp finds the comparator's trip point on its DAC load at each
+       corner with every pair towards either end and at VCM. The model carries half the
+       difference of the two ends as comparator_trip_shift, weighted by the pairs' state, from
+       that run and never fitted to transistor codes.
+     - model_agreement at every corner, with its margin in the README. The block runs of
+       2026-12-24 read ±1.82, ±1.23 and ±2.12 mV at the ends and within 7 uV of zero at VCM at
+       tt, slow_cold and fast_hot. With the shift, model_agreement read 0 LSB at tt and 1 LSB at
+       slow_cold and fast_hot, at a mid-range input. The -9.3 mV was not reproduced, and a
+       coarse time step gave at most 0.73 mV of common shift (design notes, "Time step of the
+       trip-point search").
+   * - U11
+     - A replica decided a bit 0.6 LSB from its trip point differently with a 0.2 ns step at
+       reltol 1e-4 than at 0.05 ns or reltol 1e-5.
+     - minor
+     - adc_dc at tt is run once at reltol 1e-5 and compared with the sign-off's 1e-4.
+     - That run of 2026-12-24 gave the same eight codes, the same repeat difference of 0 and
+       the same 0.285 LSB code error as at 1e-4, so no bench was tightened (design notes,
+       "Replica decision changed with the time step").

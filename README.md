@@ -34,8 +34,11 @@ controller sequences the fourteen clock cycles of a conversion.
 | vcm | in | 0.9 V common mode |
 | clk | in | 14 MHz clock |
 | rst_n | in | reset, asserted low asynchronously, released on a clock edge |
+| async_en | in | static bit timing select, 0 synchronous and 1 asynchronous; change it only while rst_n is low |
+| trim[2:0] | in | static trim of the asynchronous mode's delay, set once a die at test |
 | data[9:0] | out | offset-binary code, 512 at zero input |
 | eoc | out | end of conversion, high for one cycle; sample data on its rising edge |
+| ovr | out | high with eoc when the conversion ran out of time in the asynchronous mode |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
 A conversion takes fourteen cycles of the 71.4 ns clock. The inputs are tracked for cycles 0
@@ -43,6 +46,64 @@ to 2, the sampling switches open on the edge that starts cycle 3, and the compar
 in the low half of cycle 3 and one bit in each cycle after it. data[9:0] changes on the edge
 that starts cycle 13 and eoc rises one cycle later, so data is stable whenever eoc rises. The
 first conversion after reset raises no eoc. LSB is 2.344 mV.
+
+## Asynchronous mode
+
+With async_en high the bit decisions run off the clock, as in the converter of *A Low Power
+12-Bit 20 MS/s Asynchronously Controlled SAR ADC for WAVE ITS Sensor Based Applications*
+(section 3.4). The frame stays the same: track in cycles 0 to 2, hold on the edge that starts
+cycle 3, data on the edge that starts cycle 13 and eoc in cycle 0. Half a cycle after the hold
+edge the controller raises run, and the core's clock gate then gives the comparator
+comp_clk = run and not delayed, where delayed is the output of sar_delay, a trimmed delay cell
+driven by the comparator's valid.
+
+| Step | Event |
+|---|---|
+| 1 | comp_clk rises and the comparator evaluates |
+| 2 | valid rises once one side of the StrongARM has fallen |
+| 3 | a copy of valid, delayed by five kit delay gates so that it follows comp_p and comp_n by at least 1 ns, registers the bit in the controller, which moves the pair |
+| 4 | delayed rises within 0.5 ns, comp_clk falls, the comparator precharges and valid falls |
+| 5 | T3 after valid falls, delayed falls and comp_clk rises for the next bit |
+
+The tenth registration ends run. At the edge that starts cycle 13 run falls whatever the state
+of the loop, and the loop's bit and DAC-state flip-flops reset, pairs back to VCM, until run
+rises in the next conversion. data then loads the bits decided, and ovr rises with eoc when the
+tenth registration was not reached or a registration came after it. Such a code is not to be
+trusted. A slow comparator alone cannot cause it, so ovr points to a lost or extra valid edge
+or to a delay far out of trim.
+
+sar_delay (spice/sar_delay.spice) charges a MIM ramp through a starved pfet and trips when the
+ramp turns off a pfet, so a slow process both charges slowly and trips early, which narrows its
+spread. trim[2:0] switches 1, 2 and 4 units of capacitance onto a base capacitor, in steps of
+at most 15% of T3. A rising edge passes in under 0.5 ns.
+
+### Trimming a die
+
+Trim each die once, at 1.8 V and 27 C, to the lowest code whose T3 is at least 22 ns there,
+and keep that code over the whole supply and temperature range. The IP has no pin that shows
+T3, so the code follows from the die's process, read from a process monitor of the test chip,
+and the table below. The table comes from delay_trim (sar_delay alone with its driver and load)
+in the `signoff sim` runs of 2026-12-24, schematic.
+
+| Process | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Code to use |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 20.2 ns | 22.8 | 25.8 | 28.5 | 31.8 | 34.5 | 37.5 | 40.2 | 1 |
+| tt | 16.1 ns | 18.0 | 20.1 | 22.0 | 24.5 | 26.4 | 28.6 | 30.5 | 4 |
+| ff | 13.1 ns | 14.3 | 15.9 | 17.2 | 19.0 | 20.4 | 22.0 | 23.4 | 6 |
+
+At tt code 3 gives 21.998 ns, just short of 22 ns, so the search takes code 4. At the corners
+the trimmed code gives the T3 below (delay_trim and adc_async, same runs). T3 must exceed the
+256-unit pair's settling to 0.1 LSB by at least 2 ns, and ten decisions must fit 600 ns.
+
+| Corner | Code | T3 at the corner | Pair settling | Margin | Hold edge to the tenth registration |
+|---|---|---|---|---|---|
+| tt | 4 | 24.5 ns | 11.6 ns | 12.9 ns | 344 ns |
+| slow_cold | 1 | 35.6 ns | 17.4 ns | 18.1 ns | 480 ns |
+| fast_hot | 6 | 21.2 ns | 8.5 ns | 12.7 ns | 292 ns |
+| ss, 1.62 V, 85 C (crossing) | 1 | 31.9 ns | 15.5 ns | 16.5 ns | 457 ns |
+
+The plan expected the starved delay's slowest point at ss, 1.62 V and 85 C. This cell trips on
+a pfet threshold, which rises in the cold, so its slowest point is slow_cold.
 
 ## Results
 
@@ -121,6 +182,7 @@ project. In the CI run above every one was caught.
 | latch_on_strongarm | the SR latch on the StrongARM outputs, without its buffers | comparator_memory, 1.30 to 3.05 mV against 0.25 mV |
 | boot_cap_tenth | the sampler's boot capacitor drawn 16 x 1.6 um, a tenth of its value | model_sndr, 51.5 dB at tt and 22.2 dB at slow_cold against 57 dB (60.7 dB at fast_hot) |
 | eoc_one_cycle_late | eoc registered from the present cycle count, one clock late | logic_bench, 909 failed checks |
+| delay_trim_weights_swapped | sar_delay's 1-unit and 4-unit trim legs switched by each other's trim bit | delay_monotonic |
 | lsb_track_on_bot1 | the array's bot0 track drawn onto bot1 (signoff/sar_cdac.toml) | lvs |
 
 ### Capacitor array
@@ -213,6 +275,7 @@ signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 | `make dac-settling` | settling of the 256-unit pair at slow_cold, both sides and both directions |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make mismatch` | adc_dc on three fixed mismatch seeds at tt, outside CI |
+| `make power-async` | adc_power_async, the power split by block in the asynchronous mode at tt with the flow's controller netlist, outside CI |
 | `make check` | build, tests and the whole sign-off |
 
 ## Layout of the project

@@ -49,6 +49,39 @@ so the first eoc comes on the 30th rising clock edge after reset is released. In
 full scale give 0 or 1023, never a wrapped code. Code c covers inputs from (c - 512) to
 (c - 511) LSB, and 1 LSB is 2.4 V / 1024 = 2.344 mV.
 
+## Asynchronous bit timing
+
+Set async_en high, while rst_n is low, to run the ten decisions of each conversion off the
+clock. The frame and the interface stay as above: track in cycles 0 to 2, hold on the edge that
+starts cycle 3, data on the edge that starts cycle 13 and eoc in the cycle after. Half a cycle
+after the hold edge the controller raises run. The comparator then evaluates, raises valid once
+it has decided, and a copy of valid that trails comp_p and comp_n by at least 1 ns registers
+the bit and moves the pair. valid also ends the evaluation through sar_delay, whose output rises
+within 0.5 ns and falls T3 after valid falls, which starts the next evaluation. The DAC settles
+within T3. The tenth registration ends run.
+
+At the edge that starts cycle 13 run falls in any case, the loop's flip-flops reset with every
+pair back to VCM, and data loads the bits decided. ovr is then high with eoc if the tenth
+registration was not reached or a registration came after it. Discard such a code. The
+comparator's decision time alone cannot cause it, so ovr means a lost or extra valid edge or a
+delay far out of trim.
+
+### Trim
+
+Trim each die once at test, at 1.8 V and 27 C, to the lowest code whose T3 is at least 22 ns,
+and keep that code at every supply and temperature. The IP has no pin that shows T3, so take
+the code from the die's process, read from a process monitor of the test chip, and this table
+(delay_trim, sar_delay alone with its driver and load, schematic, `signoff sim` runs of
+2026-12-24):
+
+| Process | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Code to use |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 20.2 ns | 22.8 | 25.8 | 28.5 | 31.8 | 34.5 | 37.5 | 40.2 | 1 |
+| tt | 16.1 ns | 18.0 | 20.1 | 22.0 | 24.5 | 26.4 | 28.6 | 30.5 | 4 |
+| ff | 13.1 ns | 14.3 | 15.9 | 17.2 | 19.0 | 20.4 | 22.0 | 23.4 | 6 |
+
+Each step is at most 15% of T3, and T3 rises with every code at test and at every corner.
+
 ## Operating conditions
 
 | Parameter | Range |

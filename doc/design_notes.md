@@ -465,3 +465,20 @@ injection and the comparator's own offset each gave less than 0.01 mV at a conve
 leaving out the first decision gave -0.07 mV, and a coarse step gave at most 0.73 mV. adc_dc
 runs with a 2 ns limit, where decisions within 0.35 mV of the trip point were not repeatable in
 this search.
+
+## Asynchronous mode over its power budget
+
+`make power-async` read 42.9 uW at tt in the asynchronous mode against the plan's 32 uW, and
+adc_power read 41.6 uW in the synchronous mode, so the mode saves nothing yet. By block
+(asynchronous, then synchronous): controller 15.9 and 19.7 uW, comparator 9.0 and 9.5 uW,
+clock buffer, clock gate, control buffers and the copy of valid 8.9 and 5.7 uW, switch cells
+3.6 and 3.4 uW, references 2.6 and 2.5 uW, sar_delay 1.9 and 0 uW, samplers 1.0 and 1.0 uW.
+The controller grew from 206 to 362 cells for the loop's own gates, its count and the
+flip-flops of both modes, so the synchronous mode now draws 2.1 uW more than the 17.6 uW
+before, and the asynchronous one saves 3.8 uW of it. Its loop gates cut the bit and DAC-state
+flip-flops to about ten clock edges a conversion, but the frame counter, the mode and reset
+flip-flops and the gates of clk still run at 14 MHz. The copy of valid through five delay gates
+and the clock gate's mux add about 3 uW. Not fixed yet. The next levers are the flip-flops
+and gates that the controller still clocks at 14 MHz, a copy of valid with less switched
+capacitance for the same 1 ns lead, and the comparator (9 uW for 0.18 mV against a 0.25 mV
+noise budget).
