@@ -91,6 +91,11 @@ in the `signoff sim` runs of 2026-12-24, schematic.
 | tt | 16.1 ns | 18.0 | 20.1 | 22.0 | 24.5 | 26.4 | 28.6 | 30.5 | 4 |
 | ff | 13.1 ns | 14.3 | 15.9 | 17.2 | 19.0 | 20.4 | 22.0 | 23.4 | 6 |
 
+The ss row has its capacitors high and the ff row its capacitors low, as the corners do. The
+MIM capacitors move T3 as much as the transistors: ff with capacitors high takes code 2 and ss
+with capacitors low code 6 (doc/crossings.md), so the process reading must cover the MIM
+capacitance as well as the transistors.
+
 At tt code 3 gives 21.998 ns, just short of 22 ns, so the search takes code 4. At the corners
 the trimmed code gives the T3 below (delay_trim and adc_async, same runs). T3 must exceed the
 256-unit pair's settling to 0.1 LSB by at least 2 ns, and ten decisions must fit 600 ns.

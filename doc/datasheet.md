@@ -80,6 +80,11 @@ the code from the die's process, read from a process monitor of the test chip, a
 | tt | 16.1 ns | 18.0 | 20.1 | 22.0 | 24.5 | 26.4 | 28.6 | 30.5 | 4 |
 | ff | 13.1 ns | 14.3 | 15.9 | 17.2 | 19.0 | 20.4 | 22.0 | 23.4 | 6 |
 
+The ss row has its capacitors high and the ff row its capacitors low, as the corners do. The
+MIM capacitors move T3 as much as the transistors: ff with capacitors high takes code 2 and ss
+with capacitors low code 6 (doc/crossings.md), so the process reading must cover the MIM
+capacitance as well as the transistors.
+
 Each step is at most 15% of T3, and T3 rises with every code at test and at every corner.
 
 ## Operating conditions
