@@ -223,7 +223,9 @@ Results quoted here name the run that produced them.
        30 minutes, not 27, before the drawn blocks.
      - minor
      - adc_power_async is a make target outside CI, and CI aims at 33 minutes on 8 cores.
-     - The clean-clone CI wall time in the README.
+     - The clean-clone CI wall time in the README. The run of 2026-12-24 took 56.1 minutes
+       and 302 CPU minutes, over the 33-minute aim, mostly for the trip-point searches that
+       U10 added and the asynchronous runs (README, "Run time").
    * - U6
      - The hold edge to the edge that starts cycle 13 is 714 ns, not 750, and valid falls
        about 1.3 ns after it rises.

@@ -119,7 +119,8 @@ areas and estimated wire loads. Rows marked schematic contain no array. Rows mar
 from the real-number SystemVerilog model (rtl/sar_adc_model.sv), whose parameters the same
 bench takes from block simulations at the same corner on the extracted array. The figures were
 produced by `signoff run signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in
-the clean-clone CI run of 2026-12-24 on this machine. Corners are tt (1.8 V, 27 C), slow_cold
+the clean-clone CI run of 2026-12-24 (commit "Record the crossings with the starved delay's
+slowest point") on this machine, unless a row names another run. Corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -20 C, cap and res high) and fast_hot (ff, 1.98 V, 85 C, cap and res low).
 doc/datasheet.md gives the same figures as a user guide, with plots.
 
@@ -129,15 +130,30 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | Offset, untrimmed | adc_dc | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
 | Gain error, untrimmed | adc_dc | extracted | +1.91% | +1.48% | +2.27% | reported |
 | Code difference on a repeated input | adc_dc | extracted | 0 | 0 | 0 | 0 |
-| Total power from supply and references at 1 MS/s | adc_power | extracted | 41.2 uW | | | at most 200 uW |
+| Asynchronous mode: worst code error after a best-fit line, eight DC inputs | adc_async | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
+| Asynchronous mode: code difference on a repeated input | adc_async | extracted | 0 | 0 | 0 | 0 |
+| Asynchronous mode: hold edge to the tenth registration | adc_async | extracted | 344 ns | 480 ns | 292 ns | at most 600 ns |
+| Asynchronous mode: T3 less the 256-unit pair's settling | adc_async | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
+| Asynchronous mode: conversions with ovr, conversions without ten registrations | adc_async | extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Asynchronous mode: copy of valid after comp_p and comp_n | adc_async | extracted | 1.94 ns | 1.55 ns | 1.42 ns | at least 1 ns |
+| Trim code found at 1.8 V, 27 C on the corner's process | delay_trim | schematic | 4 | 1 | 6 | |
+| T3 at that code, at test and at the corner | delay_trim | schematic | 24.5, 24.5 ns | 22.8, 35.6 ns | 22.0, 21.2 ns | at least 22 ns at test |
+| Largest trim step, T3 rising with every code | delay_trim | schematic | 12.0%, yes | 13.0%, yes | 10.8%, yes | at most 15%, yes |
+| Rising edge through sar_delay | delay_trim | schematic | 0.21 ns | 0.32 ns | 0.18 ns | at most 0.5 ns |
+| sar_delay power at the trimmed code, 1 MS/s | delay_trim | schematic | 1.85 uW | 1.05 uW | 4.06 uW | plan: at most 2 uW at tt |
+| Total power from supply and references at 1 MS/s | adc_power | extracted | 41.6 uW | | | at most 200 uW |
 | eoc pulses of the synthesised controller | adc_power | extracted | 2 | | | exactly 2 |
 | Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 5 LSB | | | at most 12 LSB |
-| SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.7 dB | 60.9 dB | 60.7 dB | at least 57 dB (stretch 59 dB) |
-| SFDR near Nyquist | adc_model | model | 81.7 dB | 81.8 dB | 82.1 dB | |
+| SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.8 dB | 60.7 dB | 60.8 dB | at least 57 dB (stretch 59 dB) |
+| SFDR near Nyquist | adc_model | model | 81.7 dB | 81.5 dB | 79.4 dB | |
+| ENOB from that SNDR, both modes | adc_model | model | 9.81 | 9.79 | 9.81 | |
+| SNDR near Nyquist, asynchronous mode | adc_model | model | 60.8 dB | 60.7 dB | 60.8 dB | |
+| Hold edge to the tenth registration, asynchronous mode | adc_model | model | 322 ns | 430 ns | 275 ns | |
+| Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +1.82, -0.01, -1.82 mV | +1.21, -0.01, -1.21 mV | +2.12, -0.01, -2.12 mV | |
 | Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB | | | at most 0.5 LSB (stretch 0.3 LSB) |
 | Gain error that the model's capacitances and sampler imply | adc_model | model | +1.69% | +1.39% | +2.04% | |
 | Top-plate capacitance outside the array, one side | adc_model | extracted | 29.3 fF | 29.8 fF | 28.8 fF | |
-| Largest code difference, model against transistors, eight DC inputs | model_agreement | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| Largest code difference, model against transistors, eight DC inputs | model_agreement | model and extracted | 0 LSB (margin 1) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
 | Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 2.00, 1.87, 1.87 V | 1.88, 1.71, 1.68 V | 2.07, 2.06, 2.06 V | at most 1.98 V (open) |
 | Hold droop over 764 ns | sampler_sfdr | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
@@ -151,11 +167,16 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | Failed checks of the controller around the ideal model | logic_bench | RTL | 0 | | | 0 |
 | Unknown controller outputs after reset, Icarus | logic_reset | RTL | 0 | | | 0 |
 | Router violations of the placed controller | logic_flow | routed | 0 | | | 0 |
-| Controller setup slack, slow and fast Liberty, 5% derate | logic_flow | routed |  | 3.41 ns (slow Liberty) | 4.52 ns (fast Liberty) | at least 0 |
-| Controller hold slack, slow and fast Liberty, 5% derate | logic_flow | routed |  | 0.27 ns (slow Liberty) | 0.14 ns (fast Liberty) | at least 0 |
+| Controller setup slack, worst of both clocks, slow and fast Liberty, 5% derate | logic_flow | routed |  | 0.18 ns (slow Liberty) | 0.84 ns (fast Liberty) | at least 0 |
+| Controller hold slack, worst of both clocks, slow and fast Liberty, 5% derate | logic_flow | routed |  | 0.44 ns (slow Liberty) | 0.08 ns (fast Liberty) | at least 0 |
+| Setup slack of the clk and valid domains | logic_flow | routed |  | 2.39, 0.18 ns | 4.38, 0.84 ns | at least 0 |
+| Hold slack of the clk and valid domains | logic_flow | routed |  | 0.44, 0.75 ns | 0.08, 0.21 ns | at least 0 |
 
-The power at tt splits into 38.8 uW from the supply and 2.5 uW from the references and
-VCM, with the controller as the cells of the flow's synthesis at transistor level. The gain
+The power at tt splits into 39.1 uW from the supply and 2.5 uW from the references and
+VCM, with the controller as the cells of the flow's synthesis at transistor level. The
+asynchronous mode's figures come from adc_async, which runs its own trim search at the
+corner's process and then converts adc_dc's inputs at the corner's own supply and temperature
+with that code. They match the synchronous codes at every corner. The gain
 error is positive because the top-plate capacitance outside the switched units (the terminating
 unit, the array's own wiring, the sampler drains and the comparator gates) makes each DAC step
 smaller than the sampled input. The model measures that capacitance in a block run of the core
@@ -163,19 +184,49 @@ smaller than the sampled input. The model measures that capacitance in a block r
 usable range that the gain error leaves is about 98% of 2.4 V. The model's SNDR holds
 quantisation, kT/C, the comparator's noise, offset and decision time, the sampler's transfer and
 every capacitor group, with its noise from fixed seeds. Its DNL row runs on ten seeds of the
-kit's capacitor mismatch with the capacitors alone, because only DNL is judged on a seed. Where
-the model and the transistors differ, at the larger inputs, the model's code sits one code
-nearer mid-scale at every corner, which the
-design notes trace to the comparator's kickback through the DAC's switch cells. The comparator
+kit's capacitor mismatch with the capacitors alone, because only DNL is judged on a seed. The
+model carries the comparator's trip point on the DAC load from a block run at each corner
+(benches/model/trip_point.sp), which moves by ±1.2 to ±2.1 mV between the two ends of the
+range because the kickback reaches the plates through pfet- and nfet-driven bottom plates.
+With it, model_agreement reads 0 LSB at tt, a margin of 1 LSB, and 1 LSB at slow_cold and
+fast_hot, a margin of 0, each at one mid-range input where the model's pair weighting of the
+trip point is up to 0.13 LSB off (design notes, "Comparator trip point on the DAC load"). The comparator
 noise is an estimate from .noise of the latch linearised at the end of its integration phase
 (benches/comparator_noise.sp gives the method). The comparator offset over the 20 seeds has a
 sigma of 3.1 mV, and its limit is the range that the ±94% test inputs keep before 0 or 1023
 under the plan's worst gain error, less 2 LSB. The sampler SFDR is read from 64 held samples,
 so its noise floor is the simulator's, not kT/C. The controller's slack is timed in one routed run
 at the slow Liberty corner (ss, 1.60 V, 100 C), given under slow_cold, and at the fast one (ff,
-1.95 V, -40 C), given under fast_hot. The sampler's terminal voltages exceed 1.98 V at tt and fast_hot
+1.95 V, -40 C), given under fast_hot. The valid domain is timed as a clock of its own, 12 ns,
+asynchronous to clk, with comp_p and comp_n 1 ns ahead of valid at the pins, which adc_async's
+copy margin shows at every corner. The sampler's terminal voltages exceed 1.98 V at tt and fast_hot
 after five recorded attempts, so those three rows stand in signoff/pending with the analysis in
 doc/design_notes.md. Every other row is met.
+
+### Power in both modes
+
+| Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) |
+|---|---|---|
+| Controller, the flow's cells at transistor level | 19.7 uW | 15.9 uW |
+| Comparator | 9.5 uW | 9.0 uW |
+| Clock input buffer, clock gate, control buffers and the copy of valid | 5.7 uW | 8.9 uW |
+| DAC switch cells | 3.4 uW | 3.6 uW |
+| References and VCM | 2.5 uW | 2.6 uW |
+| sar_delay | 0.0 uW | 1.9 uW |
+| Samplers | 1.0 uW | 1.0 uW |
+| Total | 41.6 uW | 42.9 uW |
+| eoc pulses, largest gate-level code error | 2, 5 LSB | 2, 5 LSB |
+| Walden figure of merit, P / (2^ENOB fs), ENOB 9.81 from adc_model at tt | 46.4 fJ | 47.9 fJ |
+
+The synchronous column is the CI run above. The asynchronous one is `make power-async`
+(sweeps/power_async.toml, adc_power_async at tt, outside CI) in its run of 2026-12-24 on the
+same sources, which found trim code 4 and passed its rows of 200 uW, two eoc pulses and codes
+within 12 LSB. Both figures of merit take the model's ENOB at -1 dBFS near Nyquist, which is
+the same in both modes because the loop leaves every decision its time. The asynchronous mode
+misses the plan's 32 uW budget (printed by the stretch row power_async_budget), and its
+controller misses its 8 uW. It saves 3.8 uW in the controller and spends 1.9 uW in sar_delay
+and about 3 uW in the copy of valid and the clock gate, so it does not yet save power. The
+design notes ("Asynchronous mode over its power budget") give the levers.
 
 ### Planted faults
 
@@ -185,9 +236,9 @@ project. In the CI run above every one was caught.
 | Fault | Slip | Caught by |
 |---|---|---|
 | latch_on_strongarm | the SR latch on the StrongARM outputs, without its buffers | comparator_memory, 1.30 to 3.05 mV against 0.25 mV |
-| boot_cap_tenth | the sampler's boot capacitor drawn 16 x 1.6 um, a tenth of its value | model_sndr, 51.5 dB at tt and 22.2 dB at slow_cold against 57 dB (60.7 dB at fast_hot) |
-| eoc_one_cycle_late | eoc registered from the present cycle count, one clock late | logic_bench, 909 failed checks |
-| delay_trim_weights_swapped | sar_delay's 1-unit and 4-unit trim legs switched by each other's trim bit | delay_monotonic |
+| boot_cap_tenth | the sampler's boot capacitor drawn 16 x 1.6 um, a tenth of its value | model_sndr, below 57 dB at two of the three corners, 22.2 dB at slow_cold (60.7 dB at the third) |
+| eoc_one_cycle_late | eoc registered from the present cycle count, one clock late | logic_bench, 1906 failed checks |
+| delay_trim_weights_swapped | sar_delay's 1-unit and 4-unit trim legs switched by each other's trim bit | delay_monotonic, T3 falling between codes at all three corners |
 | lsb_track_on_bot1 | the array's bot0 track drawn onto bot1 (signoff/sar_cdac.toml) | lvs |
 
 ### Capacitor array
@@ -237,14 +288,17 @@ and res high (2.12 V).
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-1286 s (21.4 minutes) of wall time on 2026-12-24. The converter's rows took 939 s and its three
-planted faults 312 s, and the array's configuration about 8 s. With every core busy, each
-adc_dc corner took 9.1 to 9.5 minutes, adc_power 8.8 minutes, each model_agreement corner 9.2
-to 10.7 minutes (its own transistor conversion of the eight inputs and its block runs),
-each adc_model corner 2.5 to 2.7 minutes, each of its ten mismatch samples 11 s, and the
-controller's flow 86 s. The plan's CPU table allowed 2.5 minutes for adc_model, 1 minute for
-each mismatch sample and about 9 minutes for a model_agreement corner, so model_agreement is up
-to 1.7 minutes a corner over it, and adc_dc 1.5 minutes a corner over its 8 minutes with KLU.
+3368 s (56.1 minutes) of wall time and 302 CPU minutes on 2026-12-24, measured with
+`/usr/bin/time` around it. The converter's rows took 2713 s, its four planted faults 626 s and
+the array's configuration about 8 s. That misses the plan's aim of 33 minutes by 23 minutes.
+The plan counted about 36 CPU minutes for the asynchronous mode, but the run also gained the
+comparator's trip-point searches (three a corner in adc_model and three more in
+model_agreement, each with a 50 ps step limit), the asynchronous model run and the loop's block
+runs in adc_model, and those again in the boot_cap_tenth fault's three adc_model runs. The
+three adc_async corners, about 17 minutes each in a run of their own, were started 21 minutes
+into the run and took about 25 minutes under load, so they set its end. The levers are one set of trip-point
+searches a corner shared by adc_model and model_agreement, and a planted model fault that
+does not repeat the asynchronous run.
 
 ## Getting started
 

@@ -111,21 +111,30 @@ real-number SystemVerilog model, whose parameters come from block simulations at
 corner (the array's extraction, the sampler, the comparator, and the whole top-plate node in a
 conversion). Unless a row says otherwise, every figure comes from `signoff run
 signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in the clean-clone CI run of
-2026-12-24 whose wall time the README records.
+2026-12-24 whose wall time the README records. Rows marked asynchronous run with async_en high at
+the trim code that the corner's own trim search finds.
 
 | Figure | Source | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
 | Worst code error after a best-fit line, eight DC inputs within 95% of full scale | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
 | Offset, untrimmed | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
 | Gain error, untrimmed | extracted | +1.91% | +1.48% | +2.27% | reported |
-| SNDR, 489 kHz at -1 dBFS | model | 60.7 dB | 60.9 dB | 60.7 dB | at least 57 dB |
-| SFDR, 489 kHz at -1 dBFS | model | 81.7 dB | 81.8 dB | 82.1 dB | |
-| ENOB | model | 9.79 | 9.82 | 9.80 | |
+| Asynchronous: worst code error after a best-fit line, eight DC inputs | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
+| Asynchronous: offset, gain error | extracted | -0.05 LSB, +1.91% | +0.01 LSB, +1.48% | +0.12 LSB, +2.27% | reported |
+| Asynchronous: hold edge to the tenth registration | extracted | 344 ns | 480 ns | 292 ns | at most 600 ns |
+| Asynchronous: trim code, T3 at the corner | schematic | 4, 24.5 ns | 1, 35.6 ns | 6, 21.2 ns | |
+| Asynchronous: T3 less the 256-unit pair's settling | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
+| Asynchronous: conversions with ovr | extracted | 0 | 0 | 0 | 0 |
+| SNDR, 489 kHz at -1 dBFS, both modes | model | 60.8 dB | 60.7 dB | 60.8 dB | at least 57 dB |
+| SFDR, 489 kHz at -1 dBFS | model | 81.7 dB | 81.5 dB | 79.4 dB | |
+| ENOB, both modes | model | 9.81 | 9.79 | 9.81 | |
+| Asynchronous: hold edge to the tenth registration | model | 322 ns | 430 ns | 275 ns | |
 | Peak DNL, ten capacitor mismatch seeds (worst seed) | model | 0.092 LSB | | | at most 0.5 LSB |
 | Peak DNL, no mismatch, with noise | model | 0.058 LSB | 0.054 LSB | 0.063 LSB | |
 | Peak INL, no mismatch, with noise | model | 0.086 LSB | 0.069 LSB | 0.079 LSB | |
-| Largest code difference, model against transistors, eight DC inputs | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| Total power at 1 MS/s | extracted | 41.2 uW | | | at most 200 uW |
+| Largest code difference, model against transistors, eight DC inputs | model and extracted | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| Total power at 1 MS/s, synchronous | extracted | 41.6 uW | | | at most 200 uW |
+| Total power at 1 MS/s, asynchronous (`make power-async`) | extracted | 42.9 uW | | | at most 200 uW |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
 | Hold droop over 764 ns | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
 | Comparator decision time at 1 mV | schematic | 0.91 ns | 1.29 ns | 0.69 ns | at most 5 ns |
@@ -138,8 +147,8 @@ signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in the clean-cl
 | Failed checks of the controller around the ideal model | RTL | 0 | | | 0 |
 | Unknown controller outputs after reset (Icarus) | RTL | 0 | | | 0 |
 | Router violations of the placed controller | routed | 0 | | | 0 |
-| Controller setup slack, slow and fast Liberty, 5% derate | routed | | 3.41 ns (slow Liberty) | 4.52 ns (fast Liberty) | at least 0 |
-| Controller hold slack, slow and fast Liberty, 5% derate | routed | | 0.27 ns (slow Liberty) | 0.14 ns (fast Liberty) | at least 0 |
+| Controller setup slack, worst of clk and valid, slow and fast Liberty, 5% derate | routed | | 0.18 ns (slow Liberty) | 0.84 ns (fast Liberty) | at least 0 |
+| Controller hold slack, worst of clk and valid, slow and fast Liberty, 5% derate | routed | | 0.44 ns (slow Liberty) | 0.08 ns (fast Liberty) | at least 0 |
 
 The model's SNDR holds the quantisation, the kT/C noise of both plates, the comparator's
 input-referred noise and offset, the sampler's transfer and every capacitor group's value. The
@@ -166,10 +175,25 @@ slow_cold and 97.8% at fast_hot. Inputs beyond it saturate at 0 or 1023.
 
 ## Power
 
-At tt and 1 MS/s the converter draws 41.2 uW, of which 38.8 uW come from vdd and 2.5 uW from
-the references and VCM. The figure comes from adc_power, which runs the controller as the
-kit cells of the flow's synthesis at transistor level around the extracted arrays, over two
-whole conversions after the discarded first.
+At tt and 1 MS/s the converter draws 41.6 uW in the synchronous mode, of which 39.1 uW come
+from vdd and 2.5 uW from the references and VCM, and 42.9 uW in the asynchronous mode. The
+figures come from adc_power (CI) and adc_power_async (`make power-async`, run of 2026-12-24),
+which run the controller as the kit cells of the flow's synthesis at transistor level around
+the extracted arrays, over two whole conversions after the discarded first.
+
+| Block | Synchronous | Asynchronous |
+|---|---|---|
+| Controller | 19.7 uW | 15.9 uW |
+| Comparator | 9.5 uW | 9.0 uW |
+| Clock input buffer, clock gate, control buffers and the copy of valid | 5.7 uW | 8.9 uW |
+| DAC switch cells | 3.4 uW | 3.6 uW |
+| References and VCM | 2.5 uW | 2.6 uW |
+| sar_delay | 0.0 uW | 1.9 uW |
+| Samplers | 1.0 uW | 1.0 uW |
+| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB of 9.81 at tt | 46.4 fJ | 47.9 fJ |
+
+The asynchronous mode does not save power yet. It misses the plan's budget of 32 uW, because
+its controller still draws 15.9 uW against 8 uW and the copy of valid adds about 3 uW.
 
 ## Area
 
@@ -202,4 +226,8 @@ The sampler's devices see more than 1.98 V between two terminals in some phase: 
 fast_hot and 2.00 V |Vgs| at tt. Five recorded attempts have not brought them under the
 limit. The overshoot comes from the kit's minimum drivers and delay stages ringing past the
 rails, and from the input device at hold. These rows stand open in signoff/pending, and the
-sign-off's verdict stays SIGNOFF OPEN while they do.
+sign-off's verdict stays SIGNOFF OPEN while they do. The comparator and the sampler are not
+drawn yet, so their locked rows on the extracted blocks stand open there too.
+
+In the asynchronous mode the power misses the plan's 32 uW budget (42.9 uW at tt). That budget
+is a plan figure, printed by a stretch row outside CI, not a row of the specification.

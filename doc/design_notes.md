@@ -482,3 +482,13 @@ and the clock gate's mux add about 3 uW. Not fixed yet. The next levers are the 
 and gates that the controller still clocks at 14 MHz, a copy of valid with less switched
 capacitance for the same 1 ns lead, and the comparator (9 uW for 0.18 mV against a 0.25 mV
 noise budget).
+
+## CI over its time budget
+
+The clean-clone CI run of 2026-12-24 took 56.1 minutes of wall time and 302 CPU minutes on 8
+cores, against the plan's 33 minutes and about 160 CPU minutes. The plan's count left out the
+comparator's trip-point searches, which run three times a corner in adc_model and again in
+model_agreement with a 50 ps step limit, the asynchronous model run with its loop's block runs,
+and the same work inside the boot_cap_tenth fault's three adc_model runs. The adc_async corners
+were scheduled late and finished last. Not fixed yet: sharing one set of trip-point searches a
+corner between adc_model and model_agreement is the first lever.
