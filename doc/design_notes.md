@@ -336,12 +336,13 @@ should: it refused a line that it could not read.
 
 ## First conversion after reset in co-simulation
 
-In adc_dc's asynchronous runs the first conversion after reset registered one decision and
-stopped, while every later conversion registered ten. The loop's flip-flops reset on a falling
+In adc_dc's asynchronous runs with the first cut of the controller, whose loop reset was gated
+by async_en, the first conversion after reset registered one decision and stopped, while every later conversion registered ten. The loop's flip-flops reset on a falling
 edge of their reset, and in Verilator a reset that is already low at time zero has no falling
 edge, so they start from their initial values until the edge that starts cycle 13 resets them.
 The first conversion is discarded by the interface and raises no eoc, so no code is lost, and
-adc_async leaves it out of its counts. A flip-flop in silicon resets on the level, and
+adc_async leaves it out of its counts. The
+loop's reset now follows window in both modes (see "Asynchronous loop of the controller"). A flip-flop in silicon resets on the level, and
 logic_reset checks every output after reset in Icarus.
 
 ## Asynchronous loop of the controller
