@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delay_trim, linearity, logs
+from . import dc_post, delay_trim, linearity, logs
 from .model_bench import BenchError, Runner, printed
 
 CONVERSIONS = 8
@@ -91,14 +91,9 @@ def corner_supply():
 
 
 def converter_figures(text, loop_path, supply):
-    """Return the converter's figures from its log and the loop's waveform file."""
-    read = logs.records(text, "conversion", 2, CONVERSIONS)
+    """Return the converter's figures from its log and the loop's waveform file, with its inputs and codes."""
+    volts, codes, fit = dc_post.dc_figures(text, CONVERSIONS)
     overruns = logs.records(text, "overrun", 1, CONVERSIONS + 1)
-    volts = [values[0] for values in read.values()]
-    codes = [values[1] for values in read.values()]
-    fit = linearity.best_fit(volts, codes)
-    for (index, (vin, code)), error in zip(read.items(), fit.errors_lsb):
-        print(f"conversion {index}: {vin * 1e3:9.2f} mV  code {code:5.0f}  error {error:+.3f} LSB", file=sys.stderr)
     time_ns, signals = read_loop(loop_path)
     counts, times, margin = loop_figures(time_ns, signals, supply / 2)
 
@@ -117,32 +112,63 @@ def converter_figures(text, loop_path, supply):
         "registration_errors": sum(count != DECISIONS for count in counts),
         "ovr_count": sum(values[0] > supply / 2 for values in overruns.values()),
         "valid_margin_ns": margin,
-    }
+    }, volts, codes
+
+
+LOOP_FIGURES = ("gate_ns", "valid_copy_ns", "precharge_ns", "copy_margin_ns")
+
+
+def loop_parameters(runner, trim):
+    """Print the loop's gate timing at the corner and return the model's loop parameters, in ns."""
+    text = runner.simulate("benches/model/loop_timing.sp", "loop_timing")
+    timing = {name: printed(text, name, "loop_timing") for name in LOOP_FIGURES}
+    for name, value in timing.items():
+        print(f"{name} = {value:.4f}")
+    sys.stdout.flush()
+    loop = {name: timing[name] for name in ("gate_ns", "valid_copy_ns", "precharge_ns")}
+    loop["t3_ns"] = trim.t3_corner_ns
+    loop["delay_rise_ns"] = trim.corner[trim.code]["rise_ns"]
+    return loop
+
+
+def trimmed(runner):
+    """Trim as at test on this corner's process, print the code and T3, and return the search."""
+    trim = delay_trim.search(runner)
+    print(f"trim_code = {trim.code}")
+    print(f"t3_test_ns = {trim.t3_test_ns:.3f}")
+    print(f"t3_corner_ns = {trim.t3_corner_ns:.3f}")
+    sys.stdout.flush()
+    return trim
+
+
+def settling_margin(runner, trim):
+    """Settle the 256-unit pair at the corner and print T3's margin over it."""
+    text = runner.simulate("benches/dac_settling.sp", "dac_settling")
+    settle = printed(text, "settle_time_ns", "dac_settling")
+    print(f"settle_time_ns = {settle:.3f}")
+    print(f"t3_margin_ns = {trim.t3_corner_ns - settle:.3f}")
+    sys.stdout.flush()
+
+
+def convert(runner, trim):
+    """Convert the DC bench's inputs at the corner's own supply and temperature with the trim code."""
+    return runner.simulate("benches/adc_dc.sp", "converter", {"async_en": 1, "trim": trim.code})
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    sys.stdout.flush()
 
 
 def main():
     try:
         runner = Runner()
-
-        # Trim as at test, on this corner's process
-        trim = delay_trim.search(runner)
-        print(f"trim_code = {trim.code}")
-        print(f"t3_test_ns = {trim.t3_test_ns:.3f}")
-        print(f"t3_corner_ns = {trim.t3_corner_ns:.3f}")
-        sys.stdout.flush()
-
-        # Settle the 256-unit pair at the corner
-        text = runner.simulate("benches/dac_settling.sp", "dac_settling")
-        settle = printed(text, "settle_time_ns", "dac_settling")
-        print(f"settle_time_ns = {settle:.3f}")
-        print(f"t3_margin_ns = {trim.t3_corner_ns - settle:.3f}")
-        sys.stdout.flush()
-
-        # Convert at the corner's own supply and temperature with that code
-        text = runner.simulate("benches/adc_dc.sp", "converter", {"async_en": 1, "trim": trim.code})
-        figures = converter_figures(text, runner.folder / "converter" / "loop.txt", corner_supply())
-        for name, value in figures.items():
-            print(f"{name} = {value:.4f}")
+        trim = trimmed(runner)
+        settling_margin(runner, trim)
+        text = convert(runner, trim)
+        figures, _, _ = converter_figures(text, runner.folder / "converter" / "loop.txt", corner_supply())
+        print_figures(figures)
     except (BenchError, logs.LogError, linearity.RecordError) as error:
         print(f"Error: {error}")
         return 1

@@ -2,13 +2,12 @@
 
 import os
 import sys
-from pathlib import Path
 
-from . import delay_trim, histogram, logs, spectrum
+from . import histogram, logs, spectrum
 from .model_bench import (RAMP_SAMPLES, SINE_CYCLES, SINE_SAMPLES, BenchError, Runner, array_capacitance,
-                          array_sum, block_parameters, capacitor_parameters, printed, report, run_model)
+                          array_sum, block_parameters, capacitor_parameters, report, run_model)
 
-LOOP_FIGURES = ("gate_ns", "valid_copy_ns", "precharge_ns", "copy_margin_ns")
+SINE = [f"+sine={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}", "+level=-1"]
 
 
 def linearity(runner, parameters, noise, seed):
@@ -20,32 +19,14 @@ def linearity(runner, parameters, noise, seed):
     print(f"worst DNL at code {result.worst_dnl_code}, worst INL at code {result.worst_inl_code}", file=sys.stderr)
 
 
-def loop_parameters(runner):
-    """Return the trim code and the asynchronous loop's parameters at the corner, in ns."""
-    trim = delay_trim.search(runner)
-    text = runner.simulate("benches/model/loop_timing.sp", "loop_timing")
-    timing = {name: printed(text, name, "loop_timing") for name in LOOP_FIGURES}
-    print(f"trim_code = {trim.code}")
-    print(f"t3_corner_ns = {trim.t3_corner_ns:.4f}")
-    for name, value in timing.items():
-        print(f"{name} = {value:.4f}")
-    sys.stdout.flush()
-    loop = {name: timing[name] for name in ("gate_ns", "valid_copy_ns", "precharge_ns")}
-    loop["t3_ns"] = trim.t3_corner_ns
-    loop["delay_rise_ns"] = trim.corner[trim.code]["rise_ns"]
-    return loop
-
-
-def async_sine(runner, parameters, loop, stimulus):
-    """Run the sine in the asynchronous mode and print its spectrum and loop figures."""
-    codes = run_model(runner.folder, "sine_async", {**parameters, **loop}, stimulus + ["+async"], noise=True, seed=1)
-    text = (Path(runner.folder) / "sine_async" / "model.log").read_text()
+def sine(runner, name, parameters, stimulus=(), suffix=""):
+    """Run the -1 dBFS sine near Nyquist in the model with its noise and print its spectrum."""
+    codes = run_model(runner.folder, name, parameters, SINE + list(stimulus), noise=True, seed=1)
     sndr = spectrum.sndr_db(codes)
-    print(f"sndr_async_db = {sndr:.3f}")
-    print(f"sfdr_async_db = {spectrum.sfdr_db(codes):.3f}")
-    print(f"enob_async = {(sndr - 1.76) / 6.02:.3f}")
-    print(f"conversion_time_model_ns = {printed(text, 'conversion_time_ns', 'sine_async'):.3f}")
-    print(f"ovr_model = {printed(text, 'ovr_count', 'sine_async'):g}")
+    print(f"sndr{suffix}_db = {sndr:.3f}")
+    print(f"sfdr{suffix}_db = {spectrum.sfdr_db(codes):.3f}")
+    print(f"enob{suffix} = {(sndr - 1.76) / 6.02:.3f}")
+    sys.stdout.flush()
 
 
 def main():
@@ -67,16 +48,7 @@ def main():
         parameters, trips = block_parameters(runner)
         report(parameters, trips)
         linearity(runner, parameters, noise=True, seed=1)
-        stimulus = [f"+sine={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}", "+level=-1"]
-        codes = run_model(runner.folder, "sine", parameters, stimulus, noise=True, seed=1)
-        sndr = spectrum.sndr_db(codes)
-        print(f"sndr_db = {sndr:.3f}")
-        print(f"sfdr_db = {spectrum.sfdr_db(codes):.3f}")
-        print(f"enob = {(sndr - 1.76) / 6.02:.3f}")
-        sys.stdout.flush()
-
-        # The same sine with asynchronous bit timing at the corner's trim code
-        async_sine(runner, parameters, loop_parameters(runner), stimulus)
+        sine(runner, "sine", parameters)
     except (BenchError, logs.LogError, histogram.RecordError, spectrum.RecordError) as error:
         print(f"Error: {error}")
         return 1

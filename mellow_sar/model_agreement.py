@@ -1,47 +1,47 @@
-"""model_agreement: the DC bench's inputs on transistors and in the model, at the bench's corner"""
+"""model_agreement: the DC bench's inputs with asynchronous bit timing, on transistors and in the model"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-import numpy as np
-
-from . import histogram, logs
-from .model_bench import BenchError, Runner, block_parameters, report, run_model
-
-CONVERSIONS = 8
+from . import adc_async, histogram, linearity, logs, spectrum
+from .adc_model import sine
+from .model_bench import BenchError, Runner, agreement, block_parameters, printed, report
 
 
-def code_difference(model_codes, transistor_codes):
-    """Return the largest difference of two equal-length code lists, in LSB."""
-    model_codes = np.asarray(model_codes, dtype=int)
-    transistor_codes = np.asarray(transistor_codes, dtype=int)
-    if model_codes.shape != transistor_codes.shape or not model_codes.size:
-        raise BenchError(f"{model_codes.size} model codes against {transistor_codes.size} transistor codes")
-    return int(np.max(np.abs(model_codes - transistor_codes)))
+def blocks(runner, trim):
+    """Run the settling run, every block of the model and the loop's gates, one after another."""
+    adc_async.settling_margin(runner, trim)
+    parameters, trips = block_parameters(runner, noise=True, at_once=1)
+    return parameters, trips, adc_async.loop_parameters(runner, trim)
 
 
 def main():
     try:
         runner = Runner()
-        parameters, trips = block_parameters(runner, noise=False)
-        report(parameters, trips)
+        trim = adc_async.trimmed(runner)
 
-        # convert on transistors
-        text = runner.simulate("benches/adc_dc.sp", "transistors")
-        conversions = logs.records(text, "conversion", 2, CONVERSIONS)
-        inputs = [values[0] for values in conversions.values()]
-        transistor_codes = np.array([values[1] for values in conversions.values()], dtype=int)
+        # Convert on transistors while the blocks run beside it
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            converter = pool.submit(adc_async.convert, runner, trim)
+            parts = pool.submit(blocks, runner, trim)
+            text = converter.result()
+            parameters, trips, loop = parts.result()
+        report(parameters, trips, gain_name="implied_gain_error_pct")
+        loop_path = runner.folder / "converter" / "loop.txt"
+        figures, volts, codes = adc_async.converter_figures(text, loop_path, adc_async.corner_supply())
+        adc_async.print_figures(figures)
 
-        # convert the same inputs in the model, without noise
-        listed = runner.folder / "inputs.txt"
-        listed.write_text("".join(f"{value:.9g}\n" for value in inputs))
-        model_codes = run_model(runner.folder, "model", parameters, [f"+inputs={listed}"], noise=False)
-        if len(model_codes) != CONVERSIONS:
-            raise BenchError(f"the model gave {len(model_codes)} codes, not {CONVERSIONS}")
+        # Convert the same inputs in the model's asynchronous loop, without noise
+        parameters = {**parameters, **loop}
+        print(f"code_difference_lsb = {agreement(runner.folder, parameters, volts, codes, ['+async'])}")
 
-        for value, transistor, model in zip(inputs, transistor_codes, model_codes):
-            print(f"input {value * 1e3:9.3f} mV: transistors {transistor:4d}, model {model:4d}", file=sys.stderr)
-        print(f"code_difference_lsb = {code_difference(model_codes, transistor_codes)}")
-    except (BenchError, logs.LogError, histogram.RecordError) as error:
+        # Run the sine in the asynchronous loop with the model's noise
+        sine(runner, "sine_async", parameters, ["+async"], suffix="_async")
+        text = (Path(runner.folder) / "sine_async" / "model.log").read_text()
+        print(f"conversion_time_model_ns = {printed(text, 'conversion_time_ns', 'sine_async'):.3f}")
+        print(f"ovr_model = {printed(text, 'ovr_count', 'sine_async'):g}")
+    except (BenchError, logs.LogError, linearity.RecordError, histogram.RecordError, spectrum.RecordError) as error:
         print(f"Error: {error}")
         return 1
     return 0

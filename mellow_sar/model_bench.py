@@ -83,7 +83,15 @@ class Runner:
         (run / "run.log").write_text(text)
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {run / 'run.log'}")
+        check_log(text, name)
         return text
+
+
+def check_log(text, run):
+    """Raise BenchError where ngspice reported an error, a failed measure among them, and exited 0 all the same."""
+    failed = [line.strip() for line in text.splitlines() if re.match(r"(?i)\s*error\b", line) or line.rstrip().endswith(" failed!")]
+    if failed:
+        raise BenchError(f"{run} printed an error: {failed[0]!r}")
 
 
 def inline(path, lines):
@@ -245,11 +253,11 @@ def other_blocks(runner, noise):
     return capacitance, outside, gains, comparator_figures(runner, noise)
 
 
-def block_parameters(runner, noise=True):
+def block_parameters(runner, noise=True, at_once=SIMULATIONS_AT_ONCE):
     """Run every block and return the model's parameters as {name: value} and the trip points as {configuration: V}."""
 
-    # Search the trip points, the longest runs, beside the other blocks, which run one after another
-    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
+    # Search the trip points beside the other blocks, which run one after another
+    with ThreadPoolExecutor(max_workers=at_once) as pool:
         blocks = pool.submit(other_blocks, runner, noise)
         searches = {configuration: pool.submit(trip_point, runner, configuration) for configuration in (-1, 1, 0)}
         try:
@@ -329,8 +337,11 @@ def temperature():
     return float(value)
 
 
-def report(parameters, trips):
-    """Print the model's parameters and the trip points behind its trip shift as figures."""
+def report(parameters, trips, gain_name="gain_error_pct"):
+    """Print the model's parameters and the trip points behind its trip shift as figures.
+
+    A bench that also fits transistor codes prints the implied gain error under another name.
+    """
     print(f"cap_outside_ff = {parameters['cap_outside']:.3f}")
     for side in "pn":
         print(f"top_plate_{side}_ff = {array_sum(parameters, side)[1] + parameters['cap_outside']:.3f}")
@@ -343,5 +354,29 @@ def report(parameters, trips):
     for configuration, name in TRIP_CONFIGURATIONS.items():
         print(f"trip_{name}_mv = {trips[configuration] * 1e3:.4f}")
     print(f"trip_shift_mv = {parameters['comparator_trip_shift'] * 1e3:.4f}")
-    print(f"gain_error_pct = {implied_gain_error_pct(parameters):.4f}")
+    print(f"{gain_name} = {implied_gain_error_pct(parameters):.4f}")
     sys.stdout.flush()
+
+
+# Model against transistors
+
+def code_difference(model_codes, transistor_codes):
+    """Return the largest difference of two equal-length code lists, in LSB."""
+    model_codes = np.asarray(model_codes, dtype=int)
+    transistor_codes = np.asarray(transistor_codes, dtype=int)
+    if model_codes.shape != transistor_codes.shape or not model_codes.size:
+        raise BenchError(f"{model_codes.size} model codes against {transistor_codes.size} transistor codes")
+    return int(np.max(np.abs(model_codes - transistor_codes)))
+
+
+def agreement(folder, parameters, inputs, transistor_codes, stimulus=()):
+    """Convert the transistors' inputs in the model without noise and return the largest code difference."""
+    listed = Path(folder) / "inputs.txt"
+    listed.write_text("".join(f"{value:.9g}\n" for value in inputs))
+    model_codes = run_model(folder, "model", parameters, [f"+inputs={listed}", *stimulus], noise=False)
+    if len(model_codes) != len(inputs):
+        raise BenchError(f"the model gave {len(model_codes)} codes for {len(inputs)} inputs")
+    for value, transistor, model in zip(inputs, transistor_codes, model_codes):
+        print(f"input {value * 1e3:9.3f} mV: transistors {transistor:4.0f}, model {model:4d}", file=sys.stderr)
+    return code_difference(model_codes, transistor_codes)
+

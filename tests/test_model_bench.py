@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from mellow_sar import model_agreement, model_bench
+from mellow_sar import model_bench
 
 GROUP_FF = {8: 1562.0, 7: 781.0, 6: 390.5, 5: 195.2, 4: 97.6, 3: 48.8, 2: 24.4, 1: 12.2, 0: 6.1}
 
@@ -101,14 +101,14 @@ def test_printed_figure_must_appear_once():
     ([103, 501], [100, 502], 3),
 ])
 def test_code_difference_takes_the_worst_either_way(model, transistor, expected):
-    assert model_agreement.code_difference(model, transistor) == expected
+    assert model_bench.code_difference(model, transistor) == expected
 
 
 def test_code_difference_needs_matching_records():
     with pytest.raises(model_bench.BenchError):
-        model_agreement.code_difference([1, 2], [1, 2, 3])
+        model_bench.code_difference([1, 2], [1, 2, 3])
     with pytest.raises(model_bench.BenchError):
-        model_agreement.code_difference([], [])
+        model_bench.code_difference([], [])
 
 
 def trip_log(trip_uv, start_uv=15000.0, garble=None, undecided=None, count=model_bench.TRIP_TRIALS):
@@ -155,3 +155,15 @@ def test_trip_shift_is_half_the_difference_of_the_ends():
     assert trips[1] == pytest.approx(-1.7e-3, abs=10e-6)
     assert trips[0] == pytest.approx(0.03e-3, abs=10e-6)
     assert model_bench.trip_shift(trips) == pytest.approx(-1.8e-3, abs=10e-6)
+
+
+def test_check_log_passes_a_clean_log():
+    model_bench.check_log("Doing analysis at TEMP = 27.000000\nteoc = 1.2e-06\n", "converter")
+
+
+@pytest.mark.parametrize("line", ["Error: measure  teoc  when(WHEN) : out of interval",
+                                  " meas tran teoc when v(eoc)=0.9 rise=12 failed!",
+                                  "error: no such vector v(xadc.valid_reg)"])
+def test_check_log_rejects_an_error_that_ngspice_survived(line):
+    with pytest.raises(model_bench.BenchError, match="printed an error"):
+        model_bench.check_log(f"Doing analysis at TEMP = 27.000000\n{line}\nteoc = 1.2e-06\n", "converter")
