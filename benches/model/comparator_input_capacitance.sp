@@ -42,6 +42,9 @@ foreach level 300 600 900 1200 1500
 end
 
 * evaluation, tail on, both plates at VCM
+* The operating point is the balanced latch with its drains discharged to about 20 mV, the
+* end of the evaluation, where the pair is in triode. The figure is therefore the largest load
+* of the evaluation, above what the plates see while the drains integrate.
 alter vinp dc = $&vmid
 alter vinn dc = $&vmid
 alter vclock dc = $&supply
