@@ -11,7 +11,7 @@ SYNTH := build/synth/sar_control.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all build cosim synth model plots cdac sim test signoff check dac-settling crossings mismatch power-async layout layout-png clean
+.PHONY: all build cosim synth model plots cdac sim test signoff check dac-settling crossings mismatch power-async das-model layout layout-png clean
 
 all: build
 
@@ -103,6 +103,11 @@ mismatch: build
 # Power in the asynchronous mode with the controller as kit cells at tt, outside CI
 power-async: build
 	$(SIGNOFF) run sweeps/power_async.toml --out build/signoff/power_async
+
+# Weigh the detect-and-skip forms in the charge model at every corner, outside CI
+# One corner at a time, because each corner runs two simulations at once.
+das-model: build
+	$(SIGNOFF) run sweeps/das_model.toml -j 1 --out build/signoff/das_model
 
 test:
 	$(PYTHON) -m pytest -q tests
