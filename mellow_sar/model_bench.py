@@ -29,7 +29,10 @@ SAMPLER_FREQUENCY = "437.5k"
 
 # trip-point searches on the DAC load: every pair towards -full-scale, at VCM, towards +full-scale
 TRIP_CONFIGURATIONS = {-1: "minus", 0: "vcm", 1: "plus"}
-TRIP_TRIALS = 12
+TRIP_TRIALS = 10
+TRIP_BRACKET = 16e-6
+TRIP_LEVELS = 5
+TRIP_LINEAR = 0.05
 
 # block runs in flight at once
 SIMULATIONS_AT_ONCE = 2
@@ -196,39 +199,84 @@ def comparator_figures(runner, noise=True):
 
 
 def trip_search(text, run):
-    """Return the trip point and the bracket around it, in V, from one search's trial records.
+    """Return the trip point, the bracket around it and the plates' offset from the trial, in V.
 
-    Each record is 'trial k plates decision decided', with the plate difference in uV that the
-    comparator saw in the precharge before its decision. Every trial must have decided, and every
-    difference that gave 0 must lie below every one that gave 1.
+    Each record is 'trial k trial plates decision decided read-outs', with the trial and the
+    plate difference that the comparator saw in the precharge before its decision in uV, and
+    the latch difference at each of the deck's levels in mV. Every trial must have decided,
+    every difference that gave 0 must lie below every one that gave 1, and the highest 0 and
+    the lowest 1 must lie within TRIP_BRACKET. The trip point is the zero of the latest
+    read-out that is linear at both ends of the bracket, held inside the bracket.
     """
     failed = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if failed:
         raise BenchError(f"{run} printed an error: {failed[0]!r}")
     try:
-        trials = logs.records(text, "trial", 3, TRIP_TRIALS)
+        trials = logs.records(text, "trial", 4 + TRIP_LEVELS)
     except logs.LogError as error:
         raise BenchError(f"{run}: {error}") from error
+    count = printed(text, "trials_run", run)
+    if count != len(trials) or count > TRIP_TRIALS:
+        raise BenchError(f"{run} ran {count:g} trials and recorded {len(trials)}, at most {TRIP_TRIALS} allowed")
+
+    # decisions
     zeros, ones = [], []
-    for index, (plates, one, decided) in trials.items():
+    for index, (trial, plates, one, decided, *_) in trials.items():
         if decided != 1 or one not in (0, 1):
             raise BenchError(f"{run} trial {index} ended without a decision")
-        (ones if one else zeros).append(plates * 1e-6)
+        (ones if one else zeros).append(index)
     if not zeros or not ones:
         raise BenchError(f"{run} never decided {0 if not zeros else 1}, so the trip point is outside its range")
-    low, high = max(zeros), min(ones)
+
+    # bracket
+    below = max(zeros, key=lambda index: trials[index][1])
+    above = min(ones, key=lambda index: trials[index][1])
+    low, high = trials[below][1] * 1e-6, trials[above][1] * 1e-6
     if low >= high:
         raise BenchError(f"{run} decided 0 at {low * 1e3:.4f} mV but 1 at {high * 1e3:.4f} mV")
-    return (low + high) / 2, high - low
+    if high - low > TRIP_BRACKET:
+        raise BenchError(f"{run} closed only to {(high - low) * 1e6:.1f} uV in {count:g} trials")
+
+    # interpolate on the latest linear read-out
+    reads_low = [value * 1e-3 for value in trials[below][4:]]
+    reads_high = [value * 1e-3 for value in trials[above][4:]]
+    level = max(level for level in range(TRIP_LEVELS)
+                if level == 0 or max(abs(reads_low[level]), abs(reads_high[level])) <= TRIP_LINEAR)
+    slope = (reads_high[level] - reads_low[level]) / (high - low)
+    if slope >= 0:
+        raise BenchError(f"{run}: the latch read-out does not fall across the bracket")
+    trip = min(max(high - reads_high[level] / slope, low), high)
+    offset = (trials[above][1] - trials[above][0]) * 1e-6
+    return trip, high - low, offset
 
 
-def trip_point(runner, configuration):
-    """Return the comparator's trip point on its DAC load in one configuration, in V."""
+def trip_point(runner, configuration, guess=0.0, offset=0.0):
+    """Return the comparator's trip point on its DAC load in one configuration and the plates' offset, in V.
+
+    guess and offset place the first trial, where another configuration's search knows them.
+    """
     name = f"trip_point_{TRIP_CONFIGURATIONS[configuration]}"
-    text = runner.simulate("benches/model/trip_point.sp", name, {"configuration": configuration})
-    trip, bracket = trip_search(text, name)
-    print(f"{name}: {trip * 1e3:.4f} mV within {bracket * 1e6:.1f} uV", file=sys.stderr, flush=True)
-    return trip
+    parameters = {"configuration": configuration, "guess": f"{guess:.9g}", "offset": f"{offset:.9g}",
+                  "trials": TRIP_TRIALS, "linear": TRIP_LINEAR}
+    text = runner.simulate("benches/model/trip_point.sp", name, parameters)
+    trip, bracket, plates_offset = trip_search(text, name)
+    count = printed(text, "trials_run", name)
+    print(f"{name}: {trip * 1e3:.4f} mV within {bracket * 1e6:.1f} uV after {count:g} trials",
+          file=sys.stderr, flush=True)
+    return trip, plates_offset
+
+
+def trip_points(runner):
+    """Return the trip points of every configuration as {configuration: V}.
+
+    The +full-scale search starts from the mirror of the -full-scale one, which the circuit's
+    symmetry puts within a few uV of its own trip point.
+    """
+    trips = {}
+    trips[0], _ = trip_point(runner, 0)
+    trips[-1], offset = trip_point(runner, -1)
+    trips[1], _ = trip_point(runner, 1, guess=-trips[-1], offset=-offset)
+    return trips
 
 
 def trip_shift(trips):
@@ -248,13 +296,13 @@ def other_blocks(runner, noise):
 def block_parameters(runner, noise=True):
     """Run every block and return the model's parameters as {name: value} and the trip points as {configuration: V}."""
 
-    # Search the trip points, the longest runs, beside the other blocks, which run one after another
+    # Search the trip points one after another, beside the other blocks
     with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
         blocks = pool.submit(other_blocks, runner, noise)
-        searches = {configuration: pool.submit(trip_point, runner, configuration) for configuration in (-1, 1, 0)}
+        searches = pool.submit(trip_points, runner)
         try:
             capacitance, outside, gains, (offset, level, delay, tau) = blocks.result()
-            trips = {configuration: searches[configuration].result() for configuration in TRIP_CONFIGURATIONS}
+            trips = searches.result()
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise

@@ -111,47 +111,103 @@ def test_code_difference_needs_matching_records():
         model_agreement.code_difference([], [])
 
 
-def trip_log(trip_uv, start_uv=15000.0, garble=None, undecided=None, count=model_bench.TRIP_TRIALS):
-    """Trial records of a bisection towards trip_uv, as the trip_point deck prints them."""
+READ_GAINS = (6.0, 30.0, 175.0, 740.0, 5000.0)
+
+
+def trip_log(trip_uv, plates_uv, offset_uv=-2889.0, bias_uv=0.0, garble=None, undecided=None, count=None):
+    """Trial records at the given plates around trip_uv, as the trip_point deck prints them.
+
+    Each read-out falls linearly through zero at trip_uv plus bias_uv, with the deck's usual gains.
+    """
     lines = ["Circuit: comparator trip point on its DAC load"]
-    low, high = -start_uv, start_uv
-    plates = start_uv
-    for index in range(count):
+    for index, plates in enumerate(plates_uv):
         one = int(plates > trip_uv)
         decided = 0 if index == undecided else 1
+        reads = " ".join(f"{-gain * (plates - trip_uv - bias_uv) * 1e-3:.6g}" for gain in READ_GAINS)
         value = "1.2.3" if index == garble else f"{plates:.6g}"
-        lines.append(f"trial {index} {value} {one} {decided}")
-        if one:
-            high = plates
-        else:
-            low = plates
-        plates = (low + high) / 2
+        lines.append(f"trial {index} {plates - offset_uv:.6g} {value} {one} {decided} {reads}")
+    lines.append(f"trials_run = {len(plates_uv) if count is None else count}")
     return "\n".join(lines) + "\n"
 
 
-def test_trip_search_closes_on_a_known_trip_point():
-    trip, bracket = model_bench.trip_search(trip_log(-1830.0), "trip_point_plus")
-    assert trip == pytest.approx(-1.830e-3, abs=bracket)
-    assert 0 < bracket < 20e-6
+SEARCH_UV = [-2889.0, -1683.0, -1826.9, -1834.1]
+
+
+@pytest.mark.parametrize("plates", [SEARCH_UV, SEARCH_UV[:2] + SEARCH_UV[:1:-1]])
+def test_trip_search_interpolates_a_known_trip_point_in_its_bracket(plates):
+    trip, bracket, offset = model_bench.trip_search(trip_log(-1830.0, plates), "trip_point_plus")
+    assert trip == pytest.approx(-1.830e-3, abs=0.01e-6)
+    assert bracket == pytest.approx(7.2e-6, abs=0.01e-6)
+    assert offset == pytest.approx(-2.889e-3, abs=0.01e-6)
+
+
+@pytest.mark.parametrize("plates,trip_uv", [([0.0, 10.0], 9.0), ([10.0, 0.0], 9.0), ([0.0, 10.0], 1.0), ([10.0, 0.0], 1.0)])
+def test_trip_search_finds_a_trip_point_off_the_middle_in_either_order(plates, trip_uv):
+    trip, bracket, _ = model_bench.trip_search(trip_log(trip_uv, plates, offset_uv=0.0), "trip_point_vcm")
+    assert trip == pytest.approx(trip_uv * 1e-6, abs=0.01e-6)
+    assert bracket == pytest.approx(10e-6, abs=0.01e-6)
+
+
+def test_trip_search_holds_a_biased_read_out_inside_the_bracket():
+    trip, _, _ = model_bench.trip_search(trip_log(-1830.0, SEARCH_UV, bias_uv=6.0), "trip_point_plus")
+    assert trip == pytest.approx(-1.8269e-3, abs=0.01e-6)
 
 
 @pytest.mark.parametrize("log", [
-    trip_log(-1830.0, garble=4),
-    trip_log(-1830.0, undecided=7),
-    re.sub(r"(?m)^trial 11 .*$", "trial 11 -9000 1 1", trip_log(-1830.0)),
-    trip_log(-1830.0, count=model_bench.TRIP_TRIALS - 1),
-    trip_log(-20000.0),
-    trip_log(-1830.0) + "Error: measure top_p find(AT) : out of interval\n",
+    trip_log(-1830.0, SEARCH_UV, garble=2),
+    trip_log(-1830.0, SEARCH_UV, undecided=3),
+    trip_log(-1830.0, SEARCH_UV, count=5),
+    trip_log(-1830.0, SEARCH_UV).replace("trials_run = 4\n", ""),
+    re.sub(r"(?m)^trial 1 .*\n", "", trip_log(-1830.0, SEARCH_UV)),
+    re.sub(r"(?m)^(trial 3 \S+ \S+) 0 ", r"\1 1 ", trip_log(-1830.0, SEARCH_UV)),
+    re.sub(r"(?m)^(trial 2 \S+ \S+) 1 ", r"\1 0 ", trip_log(-1830.0, SEARCH_UV)),
+    trip_log(-1830.0, SEARCH_UV[:3]),
+    trip_log(-1830.0, [-2889.0, -1683.0, -1826.9, -1850.0]),
+    trip_log(-20000.0, SEARCH_UV),
+    trip_log(-1830.0, SEARCH_UV, bias_uv=float("nan")),
+    trip_log(-1830.0, [-1834.1 - 2000.0 * index for index in range(model_bench.TRIP_TRIALS)] + [-1826.9]),
+    trip_log(-1830.0, SEARCH_UV) + "Error: measure at_level when(WHEN) : out of interval\n",
     "",
 ])
-def test_trip_search_rejects_a_garbled_or_failed_search(log):
+def test_trip_search_rejects_a_garbled_failed_or_open_search(log):
     with pytest.raises(model_bench.BenchError):
         model_bench.trip_search(log, "trip_point_plus")
 
 
-def test_trip_shift_is_half_the_difference_of_the_ends():
-    logs = {f"trip_point_{name}": trip_log(trip) for name, trip in (("minus", 1900.0), ("vcm", 30.0), ("plus", -1700.0))}
-    trips = {configuration: model_bench.trip_point(CannedRunner(logs), configuration) for configuration in (-1, 0, 1)}
-    assert trips[1] == pytest.approx(-1.7e-3, abs=10e-6)
-    assert trips[0] == pytest.approx(0.03e-3, abs=10e-6)
-    assert model_bench.trip_shift(trips) == pytest.approx(-1.8e-3, abs=10e-6)
+def test_trip_search_rejects_a_read_out_that_rises_across_the_bracket():
+    log = trip_log(-1830.0, SEARCH_UV)
+    lines = log.splitlines()
+    for index in (2, 3):
+        words = lines[index + 1].split()
+        words[6:] = [f"{-float(word):.6g}" for word in words[6:]]
+        lines[index + 1] = " ".join(words)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trip_search("\n".join(lines) + "\n", "trip_point_plus")
+
+
+class RecordingRunner(CannedRunner):
+    """Hands back prepared logs and keeps the parameters of every run."""
+
+    def __init__(self, logs):
+        super().__init__(logs)
+        self.parameters = {}
+
+    def simulate(self, deck, name, parameters=None):
+        self.parameters[name] = parameters
+        return super().simulate(deck, name, parameters)
+
+
+def test_trip_points_start_the_plus_search_from_the_mirror_of_the_minus_one():
+    logs = {
+        "trip_point_minus": trip_log(1900.0, [2889.0, 1700.0, 1896.0, 1904.0], offset_uv=2889.0),
+        "trip_point_vcm": trip_log(30.0, [25.0, 35.0], offset_uv=0.0),
+        "trip_point_plus": trip_log(-1700.0, [-1697.0, -1705.0], offset_uv=-2891.0),
+    }
+    runner = RecordingRunner(logs)
+    trips = model_bench.trip_points(runner)
+    assert trips[-1] == pytest.approx(1.9e-3, abs=0.01e-6)
+    assert trips[0] == pytest.approx(0.03e-3, abs=0.01e-6)
+    assert trips[1] == pytest.approx(-1.7e-3, abs=0.01e-6)
+    assert float(runner.parameters["trip_point_plus"]["guess"]) == pytest.approx(-1.9e-3, abs=1e-12)
+    assert float(runner.parameters["trip_point_plus"]["offset"]) == pytest.approx(-2.889e-3, abs=1e-12)
+    assert model_bench.trip_shift(trips) == pytest.approx(-1.8e-3, abs=0.01e-6)

@@ -3,24 +3,44 @@ comparator trip point on its DAC load
 .include ../../spice/sar_adc_core.spice
 
 * timing as in a conversion, controller outputs 0.5 ns after each rising edge
-* The operating point is a settled precharge, so the first decision starts after 5 ns. It is
-* cut to 5 ns, which left the trip point at tt within the search's 20 uV and saves 40% of
-* the run. The precharge before the second decision is a whole half cycle.
+* The operating point is a settled precharge, so the first decision starts after 2 ns, which
+* moved no trip point by more than 0.5 uV from a start at 5 ns. The first decision lasts
+* 5 ns, which left the trip point at tt within 20 uV of a whole half cycle and saves 40% of
+* the run. The precharge before the second decision stays a whole half cycle: the pair's
+* drains keep some 20 uV of the first decision at its end, and a 25 ns precharge moved the
+* trip point by 14 uV at tt and 9 uV at slow_cold. The second decision is over within 4 ns.
 .param tclk=71.4n
 .param lag=0.5n
-.param tfirst=5n
+.param tfirst=2n
 .param tshort=5n
+.param tsettle={tclk/2}
+.param ttail=6n
 .param vfs=1.2 vmid=0.9
-.param tsecond={tfirst+tshort+tclk/2}
+.param tsecond={tfirst+tshort+tsettle}
 .csparam tsecond={tsecond}
+.csparam ttail={ttail}
 
 * configuration of the second decision: 1 every pair towards the +full-scale end, -1 every
 * pair towards the -full-scale end, 0 every pair at VCM
 * The held difference is the trial added to an aim that nearly cancels the configuration's
-* step, so the control section bisects a small number that it passes on in full.
+* step, so the control section searches a small number that it passes on in full.
 .param configuration=0
 .param trial=0
 .param aim={configuration*vfs*511/512*0.98}
+
+* search: the plates that the first trial aims at and their offset from the trial (zero when
+* unknown), the most trials, the bracket aimed at, and the largest latch difference taken as
+* linear in the plates
+.param guess=0
+.param offset=0
+.param trials=10
+.param width=10u
+.param linear=50m
+.csparam guess={guess}
+.csparam offset={offset}
+.csparam trials={trials}
+.csparam width={width}
+.csparam linear={linear}
 
 .options klu
 
@@ -73,38 +93,52 @@ cloadp comp_p 0 5f
 cloadn comp_n 0 5f
 
 .control
-save v(xcore.top_p) v(xcore.top_n) v(xcore.cmp_outp) v(xcore.cmp_valid) v(vdd)
-let tend = tsecond + 8n
+save v(xcore.top_p) v(xcore.top_n) v(xcore.xcmp.ap) v(xcore.xcmp.an) v(xcore.cmp_outp) v(xcore.cmp_valid) v(vdd)
+let tend = tsecond + ttail
 let tplates = tsecond - 2n
 let tsave = tplates - 1n
 
-* bisect on the held difference
-* Each trial reads the plates 2 ns before the second decision and that decision at the end.
-* The first trial aims 8 mV above zero plates and gives the trial that zeroes them, and the
-* rest bisect 16 mV either side of it. Steps are held to 50 ps: at 200 ps the trip point moved
-* by 0.8 mV, and 20 ps took the same decisions as 50 ps.
-let range = 16m
-let steps = 11
-let trial_value = 8m
-let low = 0
-let high = 0
+* read-out levels
+* Besides the plates 2 ns before the second decision and the decision itself, each trial
+* reads the latch difference where the latch's common mode falls through each level (a
+* fraction of vdd). Near the trip point every read-out is linear in the plates, and its zero
+* lies nearer the trip point the later its level, while its linear range shrinks. At the first
+* level the read-out gains about 6 V/V at every corner.
+let levels = vector(5)
+let levels[0] = 0.95
+let levels[1] = 0.9
+let levels[2] = 0.8
+let levels[3] = 0.7
+let levels[4] = 0.6
+let first_gain = 6
+
+* trial records
+let held = vector(trials)
+let values = vector(trials)
+let ones = vector(trials)
+let read0 = vector(trials)
+let read1 = vector(trials)
+let read2 = vector(trials)
+let read3 = vector(trials)
+let read4 = vector(trials)
+let read = vector(5)
+let here = vector(5)
+let there = vector(5)
+
+* Steps are held to 50 ps through the whole run: at 200 ps the trip point moved by 0.8 mV,
+* and 20 ps took the same decisions as 50 ps.
 let k = 0
-let plates_uv = 0
-let one = 0
-let decided = 0
-let half = 0
-let last = 0
-while k <= steps
-  if k > 0
-    let trial_value = (low + high) / 2
-  end
+let trial_value = guess - offset
+let done = 0
+while done = 0
   set trial_text = "$&trial_value"
   alterparam trial = $trial_text
   reset
   tran 50p $&tend $&tsave 50p
+
+  * read the plates and the decision
   meas tran top_p find v(xcore.top_p) at=$&tplates
   meas tran top_n find v(xcore.top_n) at=$&tplates
-  let plates_uv = (top_p - top_n) * 1e6
   let half = v(vdd)[0] / 2
   let last = length(v(xcore.cmp_valid)) - 1
   let decided = 0
@@ -115,19 +149,138 @@ while k <= steps
   if v(xcore.cmp_outp)[last] > half
     let one = 1
   end
-  echo "trial $&k $&plates_uv $&one $&decided"
-  if k = 0
-    let low = trial_value - plates_uv * 1e-6 - range
-    let high = trial_value - plates_uv * 1e-6 + range
-  else
-    if one
-      let high = trial_value
+
+  * read the latch at each level
+  let common = v(xcore.xcmp.ap) + v(xcore.xcmp.an)
+  let latch = v(xcore.xcmp.ap) - v(xcore.xcmp.an)
+  let j = 0
+  while j < 5
+    let crossing = 2 * levels[j] * v(vdd)[0]
+    meas tran at_level when common=$&crossing fall=1 from=$&tsecond
+    meas tran read_level find latch at=$&at_level
+    let read[j] = read_level
+    let j = j + 1
+  end
+
+  * record the trial
+  let held[k] = top_p - top_n
+  let values[k] = trial_value
+  let ones[k] = one
+  let read0[k] = read[0]
+  let read1[k] = read[1]
+  let read2[k] = read[2]
+  let read3[k] = read[3]
+  let read4[k] = read[4]
+  let trial_uv = trial_value * 1e6
+  let plates_uv = held[k] * 1e6
+  let mv0 = read[0] * 1e3
+  let mv1 = read[1] * 1e3
+  let mv2 = read[2] * 1e3
+  let mv3 = read[3] * 1e3
+  let mv4 = read[4] * 1e3
+  echo "trial $&k $&trial_uv $&plates_uv $&one $&decided $&mv0 $&mv1 $&mv2 $&mv3 $&mv4"
+
+  * find the highest 0 and the lowest 1
+  let have_low = 0
+  let have_high = 0
+  let low = 0
+  let high = 0
+  let i = 0
+  while i <= k
+    if ones[i]
+      if (have_high = 0) | (held[i] < high)
+        let high = held[i]
+      end
+      let have_high = 1
     else
-      let low = trial_value
+      if (have_low = 0) | (held[i] > low)
+        let low = held[i]
+      end
+      let have_low = 1
+    end
+    let i = i + 1
+  end
+  let newest = k
+  let k = k + 1
+  if have_low & have_high
+    if high - low < width * 1.001
+      let done = 1
     end
   end
-  let k = k + 1
+  if k >= trials
+    let done = 1
+  end
+
+  if done = 0
+    * estimate the trip point
+    * A trial far from the trip point steps with the first level's usual gain. Once the
+    * earlier trial nearest the trip point reads within a quarter of the linear range at the
+    * first level, a secant through it and the newest trial is taken on the latest level at
+    * which both read linearly.
+    let estimate = held[newest] + read0[newest] / first_gain
+    let other = -1
+    let i = 0
+    while i < newest
+      if abs(read0[i]) <= linear / 4
+        if other < 0
+          let other = i
+        else
+          if abs(read0[i]) < abs(read0[other])
+            let other = i
+          end
+        end
+      end
+      let i = i + 1
+    end
+    if other >= 0
+      let here[0] = read0[newest]
+      let here[1] = read1[newest]
+      let here[2] = read2[newest]
+      let here[3] = read3[newest]
+      let here[4] = read4[newest]
+      let there[0] = read0[other]
+      let there[1] = read1[other]
+      let there[2] = read2[other]
+      let there[3] = read3[other]
+      let there[4] = read4[other]
+      let level = 0
+      let j = 1
+      while j < 5
+        if (abs(here[j]) <= linear) & (abs(there[j]) <= linear)
+          let level = j
+        end
+        let j = j + 1
+      end
+      let slope = (here[level] - there[level]) / (held[newest] - held[other])
+      if slope < 0
+        let estimate = held[newest] - here[level] / slope
+      end
+    end
+
+    * keep the estimate half a bracket inside the decisions so far
+    let margin = width / 4
+    if have_high & (estimate > high - 2 * margin)
+      let estimate = high - 2 * margin
+    end
+    if have_low & (estimate < low + 2 * margin)
+      let estimate = low + 2 * margin
+    end
+
+    * step a quarter bracket past the estimate, towards the nearer decision of the other kind
+    let aim_plates = estimate - margin
+    if have_high & have_low
+      if high - estimate > estimate - low
+        let aim_plates = estimate + margin
+      end
+    else
+      if have_low
+        let aim_plates = estimate + margin
+      end
+    end
+    let trial_value = values[newest] + aim_plates - held[newest]
+  end
 end
+echo "trials_run = $&k"
 .endc
 
 .end
