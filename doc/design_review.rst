@@ -8,7 +8,11 @@ the first cut of the converter was built. Findings T1 to T6 came from a review o
 converter and of the plan for the drawn array and the model, with waveforms of a conversion at
 slow_cold. Findings U1 to U11 came from a review of the plan for the asynchronous mode and for
 the drawn comparator and samplers. U3 and U9 belong to the drawn comparator and samplers, which
-are not built yet, so they stand open.
+are not built yet, so they stand open. Findings V1 to V9 came from a review of the plan for
+low-power clocking, the CI budget and detect-and-skip, after a clean-clone run of the
+asynchronous mode. V3, V4 and V8 are answered here. V1, V2, V5, V6, V7 and V9 belong to the
+low-power clocking of both modes and to the trim by busy, which are not built yet, so they
+stand open.
 Results quoted here name the run that produced them.
 
 .. list-table::
@@ -273,3 +277,85 @@ Results quoted here name the run that produced them.
      - That run of 2026-12-24 gave the same eight codes, the same repeat difference of 0 and
        the same 0.285 LSB code error as at 1e-4, so no bench was tightened (design notes,
        "Replica decision changed with the time step").
+   * - V1
+     - One dfrtp_1 at tt draws about 23 fJ a clock cycle with its clock pin, and the
+       synchronous controller's 19.7 uW is 27.6 fJ over each of about 713 clock events a
+       conversion, so the first 3 uW target lay below the controller's own clocking.
+     - serious
+     - The controller's target is 7 uW, counted from 23 fJ a flip-flop clock cycle with every
+       clock gate's enable.
+     - Not built yet. It belongs to low-power clocking. adc_power's split by block gives 19.7
+       uW for the controller in the CI run that the README records.
+   * - V2
+     - The wire and pin loads of the core (clk_ctl, comp_clk, the cm and up lines) cost 3.6 uW
+       at C V^2 f before any cell's own energy, and the copy of valid charges at least 37 fF ten
+       times a conversion in the asynchronous mode.
+     - serious
+     - The target of the clock input buffer, clock gate, control buffers and copy of valid is
+       4 uW synchronous and 5 uW asynchronous, and the total is 25 and 26 uW.
+     - Not built yet. It belongs to low-power clocking.
+   * - V3
+     - The per-run times of the clean-clone run (adc_async 25 to 27 minutes a corner,
+       model_agreement 22 to 24 with its own converter run, adc_model 7.7 with three
+       trip-point searches at a 50 ps step, adc_power 21) left the budget out of reach with the
+       cuts first listed.
+     - serious
+     - The model's comparison with the transistors runs in the benches that convert the DC
+       inputs: adc_dc in the synchronous mode, and model_agreement, which is now the
+       asynchronous converter bench, because the locked agreement row names that bench. The
+       trip-point search reads the latch and confirms its bracket in fewer trials, the
+       asynchronous model runs where its trim search and loop timing already run, and
+       boot_cap_tenth stays on adc_model, the cheapest model row.
+     - The clean-clone CI run in the README, with its wall time, CPU minutes and five longest
+       runs. FILL_V3
+   * - V4
+     - Every split form rests A's half of groups 8 to 1, so a side needs eight more switch
+       cells, cm lines and two join switches (2 to 4 uW), against a saving of about 1% of the
+       2.5 uW of references and VCM.
+     - serious
+     - A form is judged by the whole converter's power at tt with what it adds, and is built
+       only where the converter draws at least 1 uW less with a peak DNL of at most 0.5 LSB
+       with margin.
+     - ``make das-model`` (sweeps/das_model.toml) and tests/test_das_model.py. In its run of
+       2026-12-24 four forms drew 4.7 to 8.6 uW more at tt, and the sixteen added switch
+       cells alone draw 3.0 uW. The mode stands in signoff/pending with those figures.
+   * - V5
+     - With one clock edge a pair, cm stays 0 after the first conversion, so in the second
+       conversion of adc_dc pair 8 would sit at its end and the code would be off by 256 LSB or
+       more. An enable decoded from the cycle counter also moves while clk is high.
+     - serious
+     - Each pair's flip-flops take their decision edge and the edge into cycle 13, and every
+       gate's enable comes from a falling-edge register or a kit clock-gate cell.
+     - Not built yet. It belongs to low-power clocking, where logic_bench's code checks over
+       consecutive conversions in both modes will cover it.
+   * - V6
+     - comparator_noise reads 196 uV at fast_hot, and cutting the integration capacitance to
+       reach 5 uW gives about 250 to 265 uV there.
+     - minor
+     - The comparator's target is 6.5 uW, sized at fast_hot.
+     - Not built yet. comparator_noise at every corner holds the 250 uV row meanwhile.
+   * - V7
+     - The plan said that the copy of valid keeps a 1 ns lead over comp_p and comp_n, where
+       it must follow them by at least 1 ns.
+     - minor
+     - Worded as a lag.
+     - async_valid_margin at every corner (now a figure of model_agreement). The copy with
+       less switched capacitance belongs to low-power clocking, not built yet.
+   * - V8
+     - The comparator loads a plate with about 17.5 fF in precharge and 24 fF while
+       evaluating, not 40 fF, so the plan's table overstated its load.
+     - minor
+     - The table's last row is the 29 fF that adc_model measures outside the array.
+     - benches/model/comparator_input_capacitance.sp in ``make das-model``, run of 2026-12-24:
+       18.5, 18.2 and 19.0 fF in precharge and 34.8, 34.1 and 35.8 fF in the settled evaluation
+       at tt, slow_cold and fast_hot, and 29.3, 29.8 and 28.8 fF outside the array. The paper's
+       form still gives 3.9 to 5.6 LSB of DNL, so the conclusion stands.
+   * - V9
+     - In the loop, sar_delay's later firings are about a third longer than its first (26.0
+       then about 34.9 ns between registrations at tt), so the trim table's single firing
+       does not describe T3 as the loop fires it.
+     - serious
+     - delay_trim characterises the first firing and the later ones, and the cause is found.
+     - Not built yet. It belongs to the trim by busy. The T3 margin row stays on the first
+       firing meanwhile.
+

@@ -220,6 +220,41 @@ and its own shield under it.
 `make plots` draws the three plots above from the run folder of a whole sign-off
 (build/signoff/mellow_sar by default). The captions name the run that made them.
 
+## Detect-and-skip sub-DACs
+
+The converter has no detect-and-skip mode. In that mode each array is split into two sub-DACs,
+and one of them (B) converts the first eight bits alone while the other (A) rests at VCM. A then
+copies B's bottom plates in one aligned step, the two top plates are joined, and the last two
+bits are converted on both, as in *A Low Power 12-Bit 20 MS/s Asynchronously Controlled SAR ADC
+for WAVE ITS Sensor Based Applications* (section 3.1, Figure 4). The mode was weighed in the
+project's charge model (mellow_sar/das_model.py), which conserves the charge of every floating
+top plate at each event and counts the reference energy both signed and as charge sourced only.
+Its figures come from block runs at each corner: the extracted array's groups, the top-plate
+capacitance outside the array in the core, and the comparator's input capacitance in precharge
+(18.5, 18.2 and 19.0 fF at tt, slow_cold and fast_hot) and in evaluation (34.8, 34.1 and
+35.8 fF), with the comparator and sampler as schematics. `make das-model` runs them, and the
+table comes from its run of 2026-12-24 (build/signoff/das_model).
+
+| Form | Peak DNL, tt / slow_cold / fast_hot | Missing codes | Reference energy against CMCR at tt | Power change at tt |
+|---|---|---|---|---|
+| Joined CMCR array, as built | 0.043 / 0.036 / 0.049 LSB | 0 | 1 | 0 |
+| Paper's split, B alone for eight decisions | 4.65 / 3.85 / 5.64 LSB | 438 / 370 / 494 | 0.991 | +4.7 uW |
+| MIM dummy on A, sized at tt | 0.045 / 0.82 / 1.02 LSB | 0 / 0 / 10 | 0.994 | +4.7 uW |
+| Replica of the comparator's input device and MIM on A | 0.045 / 0.24 / 0.24 LSB | 0 | 0.994 | +4.7 uW |
+| B alone down to pair 3, redundant decision after the join | 0.039 / 0.032 / 0.045 LSB | 0 | 1.014 | +8.6 uW |
+
+The paper's form loses codes because the comparator's gates and the sampler's drain load B
+alone while A rests, so B's steps are smaller than those of the joined array, by about one LSB
+of DNL for each unit of extra capacitance. A dummy load on A that follows the comparator over
+the corners, or a redundant decision after the join, brings the DNL within the specification's
+0.5 LSB. No form saves power, however. Signed and sourced energy agree within 0.1%, and the
+saving is at most 1% of the 2.5 uW that the references and VCM draw at tt. Every form adds
+sixteen switch cells for A's halves of groups 8 to 1 (3.0 uW at 0.19 uW a cell), a cm line,
+two top-plate join switches with their drivers and two controller states, 4.7 uW in all, and
+the redundant form adds an eleventh decision too. A form would be built only where the whole
+converter draws at least 1 uW less at tt with a peak DNL of at most 0.5 LSB with margin, so the
+mode is not built and stands open in signoff/pending.
+
 ## Not met yet
 
 The sampler's devices see more than 1.98 V between two terminals in some phase: 2.07 V at
