@@ -493,3 +493,64 @@ model_agreement with a 50 ps step limit, the asynchronous model run with its loo
 and the same work inside the boot_cap_tenth fault's three adc_model runs. The adc_async corners
 were scheduled late and finished last. Not fixed yet: sharing one set of trip-point searches a
 corner between adc_model and model_agreement is the first lever.
+
+## Trip-point search over its CPU budget
+
+The three trip-point searches each bisected 12 trials of a 53.7 ns transient at a 50 ps step
+limit, 164 to 189 CPU seconds a search and about 9 minutes a corner, against 3 minutes for all
+of the model's block runs. Each trial now also reads the latch difference (ap less an) where
+the latch's common mode falls through 0.95, 0.9, 0.8, 0.7 and 0.6 of vdd. Near the trip point
+each read-out is linear in the plates, its zero within about 10 uV of the trip point at the
+first level and about 1 uV at the last, while its linear range shrinks from several mV to about
+±10 uV. Far from the trip point a trial steps with the first level's gain (about 6 V/V at every
+corner), and near it a secant is taken on the latest level that reads linearly at both trials.
+The search stops once a 0 and a 1 lie within 10 uV, and gives the zero of the latest linear
+read-out between them, held inside that bracket. The VCM search runs first, and the
++full-scale search starts from the mirror of the -full-scale one, so each of those takes two
+trials and the -full-scale one four or five. The first decision now starts 2 ns after the
+operating point instead of 5 ns, which moved no trip point by more than 0.5 uV.
+
+The precharge before the second decision stays a whole half cycle. A 25 ns precharge settles
+the DAC to better than 1 uV even at slow_cold, yet it moved the trip point by 14 uV at tt and
+9 uV at slow_cold, because the input pair's drains still hold about 20 uV of the first decision
+after 35.7 ns.
+
+| Corner | -FS before | -FS now | VCM before | VCM now | +FS before | +FS now | CPU s, three searches, before and now |
+|---|---|---|---|---|---|---|---|
+| tt | +1.8215 mV | +1.8181 mV | -0.0055 mV | 0.0000 mV | -1.8195 mV | -1.8185 mV | 547, 73 |
+| slow_cold | +1.2136 mV | +1.2166 mV | -0.0052 mV | 0.0000 mV | -1.2104 mV | -1.2164 mV | 517, 73 |
+| fast_hot | +2.1174 mV | +2.1114 mV | -0.0061 mV | 0.0000 mV | -2.1165 mV | -2.1114 mV | 527, 65 |
+
+Every new trip point lies inside the 15.6 uV bracket of the bisection that it replaces (the
+before column is the `signoff sim` runs of model_agreement at the previous commit, 2026-12-24).
+The model's codes on the eight DC inputs stay the same at tt and slow_cold in both modes. At
+fast_hot the -1128 mV and +1128 mV inputs move one code towards mid-scale, from 19 and 1004 to
+20 and 1003, against transistor codes of 19 and 1004. A scan of the trip shift in the model
+alone shows why: the +1128 mV input changes code between a shift of -2.1169 mV, the old
+search's value, and -2.1160 mV, so the old midpoint sat within 1 uV of that input's decision
+and any search closing to several uV picks either side. The agreement figure stays 1 LSB at
+fast_hot, where -516 mV already read 1 LSB, and the model's pair weighting of the trip point is
+up to 0.13 LSB off between the ends (see "Comparator trip point on the DAC load"), so neither
+code is more right than the other.
+
+| Input at fast_hot | -1128 | +744 | -516 | +84 | +1128 | -852 | +432 | -144 mV |
+|---|---|---|---|---|---|---|---|---|
+| Transistors | 19 | 836 | 287 | 548 | 1004 | 140 | 700 | 449 |
+| Model with the old search | 19 | 836 | 286 | 548 | 1004 | 140 | 700 | 449 |
+| Model with the new search | 20 | 836 | 286 | 548 | 1003 | 140 | 700 | 449 |
+
+## Model comparison in the benches that convert the DC inputs
+
+model_agreement converted the DC bench's inputs on transistors again, a second 14-minute
+transient a corner beside adc_dc's own. signoff keeps the runs of different benches apart and
+ties each figure to its bench by name, and the locked agreement row reads model_agreement. So
+adc_dc now runs its converter beside the model's block runs and compares the model with its own
+codes in the synchronous mode (project row model_agreement_sync, at most 1 LSB), and the bench
+named model_agreement is the asynchronous converter bench that adc_async was: the trim search,
+the settling run, the converter on transistors, the model's block runs and the loop's gate
+delays, the same inputs in the model's loop without noise, and the model's sine in that loop.
+The asynchronous rows read model_agreement's figures. adc_model keeps the synchronous model rows,
+and adc_async stays as a bench of the crossings sweep. Each corner thus runs two converter
+transients instead of three. With the block runs of the previous commit as canned logs, the
+asynchronous model gave the same eight codes as the synchronous model at every corner, and so
+the same differences from the transistors (0, 1 and 1 LSB at tt, slow_cold and fast_hot).
