@@ -83,6 +83,16 @@ def loop_figures(time_ns, signals, threshold):
     return counts, times, min(margins)
 
 
+def window_points(time_ns, signals, threshold):
+    """Return the accepted time points in each whole conversion's decision window.
+
+    wrdata writes every accepted point, so the count shows where the transient spends its time.
+    """
+    holds = crossings(time_ns, signals["sample"], threshold, rising=False)
+    holds = holds[holds + WINDOW_NS <= time_ns[-1]]
+    return [int(np.count_nonzero((time_ns > hold) & (time_ns <= hold + WINDOW_NS))) for hold in holds]
+
+
 def corner_supply():
     value = os.environ.get("SIGNOFF_VDD")
     if value is None or not re.fullmatch(logs.NUMBER, value):
@@ -101,6 +111,7 @@ def converter_figures(text, loop_path, supply):
         print(f"conversion {index}: {vin * 1e3:9.2f} mV  code {code:5.0f}  error {error:+.3f} LSB", file=sys.stderr)
     time_ns, signals = read_loop(loop_path)
     counts, times, margin = loop_figures(time_ns, signals, supply / 2)
+    points = window_points(time_ns, signals, supply / 2)
 
     # Drop the first conversion after reset, which may track short and raises no eoc
     counts, times = counts[1:], times[1:]
@@ -108,6 +119,7 @@ def converter_figures(text, loop_path, supply):
         raise BenchError(f"the waveform holds {len(counts)} whole conversions after the first, not {CONVERSIONS + 1}")
     print(f"registrations of each conversion: {counts}", file=sys.stderr)
     print(f"hold edge to the last registration (ns): {[round(value, 1) for value in times]}", file=sys.stderr)
+    print(f"time points in the run: {time_ns.size}, in each decision window: {points[1:]}", file=sys.stderr)
     return {
         "code_error_lsb": fit.code_error_lsb,
         "offset_lsb": fit.offset_lsb,

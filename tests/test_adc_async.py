@@ -88,6 +88,13 @@ def test_the_worst_margin_is_taken_in_either_order():
         assert margin == pytest.approx(0.5, abs=0.1)
 
 
+def test_window_points_count_the_points_of_each_whole_conversion():
+    registrations = [40.0 + 30.0 * index for index in range(10)]
+    time_ns, signals = waveform([214.2, 1213.8], registrations)
+    points = adc_async.window_points(time_ns, signals, SUPPLY / 2)
+    assert points == pytest.approx([adc_async.WINDOW_NS / STEP_NS] * 2, abs=2)
+
+
 def test_a_record_without_a_whole_conversion_fails():
     time_ns = np.arange(0.0, 300.0, STEP_NS)
     signals = {name: np.full_like(time_ns, SUPPLY) for name in adc_async.COLUMNS}
