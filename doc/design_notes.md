@@ -554,3 +554,51 @@ and adc_async stays as a bench of the crossings sweep. Each corner thus runs two
 transients instead of three. With the block runs of the previous commit as canned logs, the
 asynchronous model gave the same eight codes as the synchronous model at every corner, and so
 the same differences from the transistors (0, 1 and 1 LSB at tt, slow_cold and fast_hot).
+
+## Asynchronous converter transient slower than the synchronous one
+
+The asynchronous converter transient took about 23 minutes a corner in the clean-clone CI run,
+against 13 to 15 minutes for adc_dc with the same inputs, step limit and reltol. Both modes cost
+the same per Newton iteration (3.83 and 3.77 ms in two three-conversion runs side by side) and
+reject about the same share of their points, so the difference is the number of time points.
+Ten conversions at tt (copies of adc_dc's deck run by hand, trim code 4 in the asynchronous
+mode) gave:
+
+| Mode | Accepted points | Rejected points | Iterations | CPU |
+|---|---|---|---|---|
+| Synchronous | 49,040 | 17,804 | 233,259 | 674 s |
+| Asynchronous, code 4 | 75,856 | 31,250 | 401,101 | 1,337 s |
+
+In a copy cut to three conversions, the tracking cycles and cycle 13 took about as many points
+in both modes, and the ten decision cycles of conversion 1 took 3,866 points in the synchronous
+mode and 6,671 in the asynchronous one. Nearly all of the difference is in steps under 50 ps,
+while steps of 0.2 to 2 ns are as many in both modes, so no slowly moving node steers the step.
+The ramp of sar_delay, with the node between its starved pfets, runs at about one point a
+nanosecond. In the synchronous mode nearly every point of the decision cycles lies within 4 ns
+of a clock edge, where the clock gate, the comparator and the DAC move together. In the
+asynchronous mode the loop's events follow one another, so about 500 points a decision lie in
+the 8 ns around its registration: sar_delay trips, comp_clk rises, the comparator decides,
+sar_delay resets while the comparator precharges, valid passes through five delay gates and a
+buffer, and the pair moves. The frame's clock edges no longer coincide with a decision and add
+about 50 points each.
+
+Three attempts were made at the cut, each in copies of the deck:
+
+| Attempt | Points in conversion 1's decision cycles | Outcome |
+|---|---|---|
+| Asynchronous deck as adc_async runs it | 6,671 | |
+| 1. Save 11 or 36 vectors, and drop the loop's waveform file | 6,671 | no change, the file and its reading take about 4 s of 466 |
+| 2. d_cosim output delay of 10 ps instead of its default 1 ns | 6,217 | 7% fewer (13% in the synchronous mode), but every pair moves 1 ns earlier in both modes |
+| 3. Copy of valid as an ideal 2 ns buffer | 5,319 | the largest single part |
+| 3. sar_delay as an ideal delay | 6,491 | |
+| 3. All three of the above | 5,039 | still 30% over the synchronous 3,866 |
+
+The transient therefore cannot run as fast as the synchronous one while the circuit stays as
+it is. The largest part is the registering copy of valid, whose five delay gates switch twelve
+slow stages on each edge of valid, and the rest is the frame clock running beside the loop. A
+copy with fewer stages for the same 1 ns lag is the lever, and it belongs to low-power
+clocking, which asks for the same copy. The d_cosim delay was left at its default, because it
+would move the pairs' timing in both modes and needs new runs of every converter bench. The
+asynchronous bench now prints the accepted points of each decision window in its log
+("time points in the run"), so a change to the loop shows its cost there. The codes of the
+readout's run at tt were those of the previous commit (21, 835, 287, 548, 1002, 141, 699, 449).
