@@ -113,10 +113,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Judge every row, then print what is still open
+# Runs are started in the order of the locked rows, which puts the asynchronous converter runs
+# after the sampler and adc_dc runs, and signoff counts a command bench as one core while the
+# converter benches run their block runs beside the transient. Half as many runs again as
+# cores start the longest runs within the first minutes.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: build
 	status=0; \
 	$(SIGNOFF) run $(CDAC_CONFIG) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: build test signoff

@@ -156,12 +156,12 @@ Results quoted here name the run that produced them.
        the part outside the array (sampler drains, comparator gates, core wiring). Fed only the
        array, it would be 0.7 to 0.9% low in gain, 3.5 to 4.5 LSB at the ±94% inputs.
      - serious
-     - adc_model and model_agreement run benches/model/top_plate_capacitance.sp at each
+     - adc_model, adc_dc and model_agreement run benches/model/top_plate_capacitance.sp at each
        corner: the core with the extracted arrays, the samplers open and the comparator clocked
        as in a conversion, where pair 8 steps both plates apart. The differential step and the
        group's capacitance from the extracted array give the whole node, and the array's own
-       total is subtracted. Both benches print the gain error that the result implies.
-     - model_agreement at every corner. The node outside the array read 29.3, 29.8 and 28.8 fF
+       total is subtracted. Each bench prints the gain error that the result implies.
+     - adc_dc and model_agreement at every corner. The node outside the array read 29.3, 29.8 and 28.8 fF
        at tt, slow_cold and fast_hot. Steps of pairs 4, 6 and 8 in replicas at tt gave the
        whole node within 0.7 fF of each other, and a step across the whole range gave the same
        value, so the parasitic is close to linear. The implied gain error (+1.69%, +1.39%,
@@ -198,8 +198,8 @@ Results quoted here name the run that produced them.
      - The trim is set at test (1.8 V, 27 C) on each corner's process and kept at the corner's
        own supply and temperature. The rows are T3 at least the DAC's settling plus 2 ns, and
        ten decisions within 600 ns.
-     - delay_trim and adc_async at every corner, and both at ss, 1.62 V, 85 C in
-       ``make crossings``. In the ``signoff sim`` runs of 2026-12-24 the trimmed T3 exceeded the
+     - delay_trim and the asynchronous converter bench at every corner (adc_async until the
+       CI cut, model_agreement since), and both at ss, 1.62 V, 85 C in ``make crossings``. In the ``signoff sim`` runs of 2026-12-24 the trimmed T3 exceeded the
        256-unit pair's settling by 12.9, 18.1 and 12.7 ns at tt, slow_cold and fast_hot and by
        16.5 ns at the crossing, and ten decisions took 344, 480, 292 and 457 ns.
    * - U3
@@ -221,7 +221,8 @@ Results quoted here name the run that produced them.
      - logic_bench in both modes: a suppressed valid edge and a doubled one at the tenth
        decision each give ovr and a clean next conversion, and a doubled edge earlier gives the
        code of the repeated decision. Its run of 2026-12-24 read 0 failures over 954 codes, 4
-       of them with ovr. adc_async's ovr_count and registration_errors at every corner.
+       of them with ovr. The asynchronous converter bench's ovr_count and registration_errors at
+       every corner (model_agreement since the CI cut).
    * - U5
      - 111 CPU minutes took 23.5 minutes of wall time, so the plan's 156 CPU minutes were about
        30 minutes, not 27, before the drawn blocks.
@@ -235,7 +236,7 @@ Results quoted here name the run that produced them.
        about 1.3 ns after it rises.
      - minor
      - Corrected in the plan. T3 counts from valid falling.
-     - adc_async's conversion time at every corner (figures under U2).
+     - The asynchronous converter bench's conversion time at every corner (figures under U2).
    * - U7
      - The plan's detect-and-skip section cited a review finding that did not exist yet.
      - minor

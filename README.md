@@ -97,7 +97,7 @@ with capacitors low code 6 (doc/crossings.md), so the process reading must cover
 capacitance as well as the transistors.
 
 At tt code 3 gives 21.998 ns, just short of 22 ns, so the search takes code 4. At the corners
-the trimmed code gives the T3 below (delay_trim and adc_async, same runs). T3 must exceed the
+the trimmed code gives the T3 below (delay_trim and model_agreement, same runs). T3 must exceed the
 256-unit pair's settling to 0.1 LSB by at least 2 ns, and ten decisions must fit 600 ns.
 
 | Corner | Code | T3 at the corner | Pair settling | Margin | Hold edge to the tenth registration |
@@ -130,12 +130,12 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | Offset, untrimmed | adc_dc | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
 | Gain error, untrimmed | adc_dc | extracted | +1.91% | +1.48% | +2.27% | reported |
 | Code difference on a repeated input | adc_dc | extracted | 0 | 0 | 0 | 0 |
-| Asynchronous mode: worst code error after a best-fit line, eight DC inputs | adc_async | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
-| Asynchronous mode: code difference on a repeated input | adc_async | extracted | 0 | 0 | 0 | 0 |
-| Asynchronous mode: hold edge to the tenth registration | adc_async | extracted | 344 ns | 480 ns | 292 ns | at most 600 ns |
-| Asynchronous mode: T3 less the 256-unit pair's settling | adc_async | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
-| Asynchronous mode: conversions with ovr, conversions without ten registrations | adc_async | extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Asynchronous mode: copy of valid after comp_p and comp_n | adc_async | extracted | 1.94 ns | 1.55 ns | 1.42 ns | at least 1 ns |
+| Asynchronous mode: worst code error after a best-fit line, eight DC inputs | model_agreement | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
+| Asynchronous mode: code difference on a repeated input | model_agreement | extracted | 0 | 0 | 0 | 0 |
+| Asynchronous mode: hold edge to the tenth registration | model_agreement | extracted | 344 ns | 480 ns | 292 ns | at most 600 ns |
+| Asynchronous mode: T3 less the 256-unit pair's settling | model_agreement | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
+| Asynchronous mode: conversions with ovr, conversions without ten registrations | model_agreement | extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Asynchronous mode: copy of valid after comp_p and comp_n | model_agreement | extracted | 1.94 ns | 1.55 ns | 1.42 ns | at least 1 ns |
 | Trim code found at 1.8 V, 27 C on the corner's process | delay_trim | schematic | 4 | 1 | 6 | |
 | T3 at that code, at test and at the corner | delay_trim | schematic | 24.5, 24.5 ns | 22.8, 35.6 ns | 22.0, 21.2 ns | at least 22 ns at test |
 | Largest trim step, T3 rising with every code | delay_trim | schematic | 12.0%, yes | 13.0%, yes | 10.8%, yes | at most 15%, yes |
@@ -147,8 +147,8 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.8 dB | 60.7 dB | 60.8 dB | at least 57 dB (stretch 59 dB) |
 | SFDR near Nyquist | adc_model | model | 81.7 dB | 81.5 dB | 79.4 dB | |
 | ENOB from that SNDR, both modes | adc_model | model | 9.81 | 9.79 | 9.81 | |
-| SNDR near Nyquist, asynchronous mode | adc_model | model | 60.8 dB | 60.7 dB | 60.8 dB | |
-| Hold edge to the tenth registration, asynchronous mode | adc_model | model | 322 ns | 430 ns | 275 ns | |
+| SNDR near Nyquist, asynchronous mode | model_agreement | model | 60.8 dB | 60.7 dB | 60.8 dB | |
+| Hold edge to the tenth registration, asynchronous mode | model_agreement | model | 322 ns | 430 ns | 275 ns | |
 | Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +1.82, -0.01, -1.82 mV | +1.21, -0.01, -1.21 mV | +2.12, -0.01, -2.12 mV | |
 | Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB | | | at most 0.5 LSB (stretch 0.3 LSB) |
 | Gain error that the model's capacitances and sampler imply | adc_model | model | +1.69% | +1.39% | +2.04% | |
@@ -174,9 +174,13 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 
 The power at tt splits into 39.1 uW from the supply and 2.5 uW from the references and
 VCM, with the controller as the cells of the flow's synthesis at transistor level. The
-asynchronous mode's figures come from adc_async, which runs its own trim search at the
+asynchronous mode's figures come from model_agreement, which runs its own trim search at the
 corner's process and then converts adc_dc's inputs at the corner's own supply and temperature
-with that code. They match the synchronous codes at every corner. The gain
+with that code. Its codes match the synchronous ones at every corner. The bench carries the
+locked agreement row's name, so it also converts the same inputs in the model's asynchronous
+loop, while adc_dc compares the synchronous model with its own codes (project row
+model_agreement_sync). Each bench takes the model's parameters from its own block runs at the
+same corner, so the converter transient runs once a corner in each mode. The gain
 error is positive because the top-plate capacitance outside the switched units (the terminating
 unit, the array's own wiring, the sampler drains and the comparator gates) makes each DAC step
 smaller than the sampled input. The model measures that capacitance in a block run of the core
@@ -188,9 +192,11 @@ kit's capacitor mismatch with the capacitors alone, because only DNL is judged o
 model carries the comparator's trip point on the DAC load from a block run at each corner
 (benches/model/trip_point.sp), which moves by ±1.2 to ±2.1 mV between the two ends of the
 range because the kickback reaches the plates through pfet- and nfet-driven bottom plates.
-With it, model_agreement reads 0 LSB at tt, a margin of 1 LSB, and 1 LSB at slow_cold and
-fast_hot, a margin of 0, each at one mid-range input where the model's pair weighting of the
-trip point is up to 0.13 LSB off (design notes, "Comparator trip point on the DAC load"). The comparator
+With it, the model and the transistors differ by 0 LSB at tt, a margin of 1 LSB, and by 1 LSB
+at slow_cold and fast_hot, a margin of 0, in both modes. The 1 LSB falls at mid-range inputs,
+where the model's pair weighting of the trip point is up to 0.13 LSB off, and at fast_hot also
+at the ±94% inputs, whose model codes sit within 1 uV of trip shift of a decision (design
+notes, "Comparator trip point on the DAC load" and "Trip-point search over its CPU budget"). The comparator
 noise is an estimate from .noise of the latch linearised at the end of its integration phase
 (benches/comparator_noise.sp gives the method). The comparator offset over the 20 seeds has a
 sigma of 3.1 mV, and its limit is the range that the ±94% test inputs keep before 0 or 1023
@@ -198,8 +204,8 @@ under the plan's worst gain error, less 2 LSB. The sampler SFDR is read from 64 
 so its noise floor is the simulator's, not kT/C. The controller's slack is timed in one routed run
 at the slow Liberty corner (ss, 1.60 V, 100 C), given under slow_cold, and at the fast one (ff,
 1.95 V, -40 C), given under fast_hot. The valid domain is timed as a clock of its own, 12 ns,
-asynchronous to clk, with comp_p and comp_n 1 ns ahead of valid at the pins, which adc_async's
-copy margin shows at every corner. The sampler's terminal voltages exceed 1.98 V at tt and fast_hot
+asynchronous to clk, with comp_p and comp_n 1 ns ahead of valid at the pins, which
+model_agreement's copy margin shows at every corner. The sampler's terminal voltages exceed 1.98 V at tt and fast_hot
 after five recorded attempts, so those three rows stand in signoff/pending with the analysis in
 doc/design_notes.md. Every other row is met.
 
@@ -285,6 +291,22 @@ size of the comparator's own offset, whose sigma over 20 seeds is 3.1 mV (1.3 LS
 every crossing, and the sampler's terminal voltages miss 1.98 V at ff, 1.98 V, 85 C with cap
 and res high (2.12 V).
 
+### Detect-and-skip sub-DACs
+
+The specification names detect-and-skip sub-DACs as later work, and the mode is not built. The
+project's charge model (mellow_sar/das_model.py, tested on hand-worked 2-, 3- and 4-bit cases in
+tests/cases) weighed four forms on each corner's block runs of the extracted array, the core's
+top plates and the comparator's input capacitance (`make das-model`, run of 2026-12-24). The
+reference paper's split (section 3.1, Figure 4) gives 3.9 to 5.6 LSB of peak DNL and 370 to 494
+missing codes, because the comparator's gates and the sampler's drain load only the converting
+half. A MIM dummy on the resting half sized at tt gives 1.02 LSB at fast_hot, a replica of the
+comparator's input device 0.24 LSB, and a redundant decision after the join 0.05 LSB. Each form
+uses 0.988 to 1.015 of the CMCR reference energy, signed and sourced alike, yet adds sixteen
+switch cells, a cm line, two join switches and controller states, so the whole converter would
+draw 4.7 to 8.6 uW more at tt. No form meets the rule of at least 1 uW less at tt with a peak
+DNL of at most 0.5 LSB with margin, so the mode stands in signoff/pending with these figures,
+and doc/datasheet.md gives the table.
+
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
@@ -335,6 +357,7 @@ signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make mismatch` | adc_dc on three fixed mismatch seeds at tt, outside CI |
 | `make power-async` | adc_power_async, the power split by block in the asynchronous mode at tt with the flow's controller netlist, outside CI |
+| `make das-model` | the detect-and-skip forms in the project's charge model on each corner's block runs, outside CI |
 | `make check` | build, tests and the whole sign-off |
 
 ## Layout of the project
@@ -346,9 +369,9 @@ signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 | tb/ | SystemVerilog testbenches of the model, the controller and its reset |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice testbenches, the two controller views of the converter, and the model's block runs (benches/model) |
-| mellow_sar/ | measurement code that the benches call (FFT, best-fit line, code histogram) and the model's command benches |
+| mellow_sar/ | measurement code that the benches call (FFT, best-fit line, code histogram), the model's command benches and the detect-and-skip charge model |
 | signoff/ | sign-off configurations, locked limits and the list of open items |
 | sweeps/ | configurations of the crossings and mismatch runs, which CI does not run |
 | scripts/ | the array's drawing script, the generators of its netlist and of the controller's cell netlist, the logic benches' scripts and the datasheet's plots |
-| tests/ | unit tests and planted faults |
+| tests/ | unit tests, the charge model's hand-worked cases (tests/cases) and planted faults |
 | doc/ | datasheet and its plots, design review table, design notes, crossings results and the layout picture |
