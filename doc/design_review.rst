@@ -308,7 +308,12 @@ Results quoted here name the run that produced them.
        asynchronous model runs where its trim search and loop timing already run, and
        boot_cap_tenth stays on adc_model, the cheapest model row.
      - The clean-clone CI run in the README, with its wall time, CPU minutes and five longest
-       runs. FILL_V3
+       runs. That run of 2026-12-24 took 37.9 minutes and 232.8 CPU minutes on 8 cores with the
+       same codes and rows as before, so the CPU budget of 200 minutes is still missed. The
+       asynchronous converter transient takes about 23 CPU minutes a corner against 11 for the
+       synchronous one, because its loop needs 1.7 times the time points, and three recorded
+       attempts did not close that without a change to the circuit (design notes,
+       "Asynchronous converter transient slower than the synchronous one").
    * - V4
      - Every split form rests A's half of groups 8 to 1, so a side needs eight more switch
        cells, cm lines and two join switches (2 to 4 uW), against a saving of about 1% of the

@@ -119,8 +119,9 @@ areas and estimated wire loads. Rows marked schematic contain no array. Rows mar
 from the real-number SystemVerilog model (rtl/sar_adc_model.sv), whose parameters the same
 bench takes from block simulations at the same corner on the extracted array. The figures were
 produced by `signoff run signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in
-the clean-clone CI run of 2026-12-24 (commit "Record the crossings with the starved delay's
-slowest point") on this machine, unless a row names another run. Corners are tt (1.8 V, 27 C), slow_cold
+the clean-clone CI run of 2026-12-24 (commit "Start half as many sign-off runs again as cores, so the
+asynchronous converter runs start early") on this machine, unless a row names
+another run. Corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -20 C, cap and res high) and fast_hot (ff, 1.98 V, 85 C, cap and res low).
 doc/datasheet.md gives the same figures as a user guide, with plots.
 
@@ -145,15 +146,16 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | eoc pulses of the synthesised controller | adc_power | extracted | 2 | | | exactly 2 |
 | Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 5 LSB | | | at most 12 LSB |
 | SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.8 dB | 60.7 dB | 60.8 dB | at least 57 dB (stretch 59 dB) |
-| SFDR near Nyquist | adc_model | model | 81.7 dB | 81.5 dB | 79.4 dB | |
+| SFDR near Nyquist | adc_model | model | 81.6 dB | 81.4 dB | 79.3 dB | |
 | ENOB from that SNDR, both modes | adc_model | model | 9.81 | 9.79 | 9.81 | |
 | SNDR near Nyquist, asynchronous mode | model_agreement | model | 60.8 dB | 60.7 dB | 60.8 dB | |
 | Hold edge to the tenth registration, asynchronous mode | model_agreement | model | 322 ns | 430 ns | 275 ns | |
-| Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +1.82, -0.01, -1.82 mV | +1.21, -0.01, -1.21 mV | +2.12, -0.01, -2.12 mV | |
+| Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +1.82, 0.00, -1.82 mV | +1.22, 0.00, -1.22 mV | +2.11, 0.00, -2.11 mV | |
 | Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB | | | at most 0.5 LSB (stretch 0.3 LSB) |
 | Gain error that the model's capacitances and sampler imply | adc_model | model | +1.69% | +1.39% | +2.04% | |
 | Top-plate capacitance outside the array, one side | adc_model | extracted | 29.3 fF | 29.8 fF | 28.8 fF | |
-| Largest code difference, model against transistors, eight DC inputs | model_agreement | model and extracted | 0 LSB (margin 1) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
+| Largest code difference, model against transistors, eight DC inputs, synchronous mode | adc_dc | model and extracted | 0 LSB (margin 1) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
+| Largest code difference, model against transistors, eight DC inputs, asynchronous mode | model_agreement | model and extracted | 0 LSB (margin 1) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
 | Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 2.00, 1.87, 1.87 V | 1.88, 1.71, 1.68 V | 2.07, 2.06, 2.06 V | at most 1.98 V (open) |
 | Hold droop over 764 ns | sampler_sfdr | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
@@ -310,17 +312,35 @@ and doc/datasheet.md gives the table.
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-3368 s (56.1 minutes) of wall time and 302 CPU minutes on 2026-12-24, measured with
-`/usr/bin/time` around it. The converter's rows took 2713 s, its four planted faults 626 s and
-the array's configuration about 8 s. That misses the plan's aim of 33 minutes by 23 minutes.
-The plan counted about 36 CPU minutes for the asynchronous mode, but the run also gained the
-comparator's trip-point searches (three a corner in adc_model and three more in
-model_agreement, each with a 50 ps step limit), the asynchronous model run and the loop's block
-runs in adc_model, and those again in the boot_cap_tenth fault's three adc_model runs. The
-three adc_async corners, about 17 minutes each in a run of their own, were started 21 minutes
-into the run and took about 25 minutes under load, so they set its end. The levers are one set of trip-point
-searches a corner shared by adc_model and model_agreement, and a planted model fault that
-does not repeat the asynchronous run.
+2276 s (37.9 minutes) of wall time and 232.8 CPU minutes on 2026-12-24, measured with
+`/usr/bin/time` around it (commit "Start half as many sign-off runs again as cores, so the
+asynchronous converter runs start early"). The converter's rows took 2062 s, its four planted
+faults 184 s, and the array's configuration a few seconds. The run before these cuts took 56.1
+minutes and 302 CPU minutes. The five longest runs, in wall time under the run's own load:
+
+| Run | Wall time | Started |
+|---|---|---|
+| model_agreement at tt (asynchronous converter, block runs, model) | 31.0 min | after 1.3 min |
+| model_agreement at slow_cold | 29.4 min | after 1.3 min |
+| adc_power at tt (controller as kit cells) | 26.9 min | at once |
+| model_agreement at fast_hot | 25.1 min | after 9.3 min |
+| adc_dc at slow_cold (synchronous converter, block runs, model) | 24.7 min | at once |
+
+The wall time meets the plan's 40 minutes, and the CPU time misses its 200 minutes by 33. The
+comparison of model and transistors now runs in the benches that convert the DC inputs, so
+each corner runs two converter transients instead of three, and the three trip-point searches
+take about 70 CPU seconds a corner instead of about 9 minutes. The model's block runs take
+about 3.1 CPU minutes a corner (adc_model at tt alone: 5.6 CPU minutes with its ramp, sine and
+the sign-off's own work). The rest of the gap is the asynchronous converter transient, which
+takes about 23 CPU minutes a corner against 11 for the synchronous one with the same inputs. Its
+loop needs 1.7 times the time points, most of them where valid passes through the five delay
+gates of its registering copy and where the frame's clock runs beside the loop, and three
+attempts in copies of the deck did not close it without changing the circuit (design notes,
+"Asynchronous converter transient slower than the synchronous one"). A copy of valid with fewer
+stages, which low-power clocking asks for too, is the next lever. The converter runs start
+within the first 10 minutes because `make check` starts half as many sign-off runs again as
+cores, since signoff counts a command bench as one core and the locked rows list the long runs
+late. At 232.8 CPU minutes a machine of this kind with 2 cores would need close to two hours.
 
 ## Getting started
 

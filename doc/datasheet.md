@@ -126,13 +126,13 @@ the trim code that the corner's own trim search finds.
 | Asynchronous: T3 less the 256-unit pair's settling | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
 | Asynchronous: conversions with ovr | extracted | 0 | 0 | 0 | 0 |
 | SNDR, 489 kHz at -1 dBFS, both modes | model | 60.8 dB | 60.7 dB | 60.8 dB | at least 57 dB |
-| SFDR, 489 kHz at -1 dBFS | model | 81.7 dB | 81.5 dB | 79.4 dB | |
+| SFDR, 489 kHz at -1 dBFS | model | 81.6 dB | 81.4 dB | 79.3 dB | |
 | ENOB, both modes | model | 9.81 | 9.79 | 9.81 | |
 | Asynchronous: hold edge to the tenth registration | model | 322 ns | 430 ns | 275 ns | |
 | Peak DNL, ten capacitor mismatch seeds (worst seed) | model | 0.092 LSB | | | at most 0.5 LSB |
-| Peak DNL, no mismatch, with noise | model | 0.058 LSB | 0.054 LSB | 0.063 LSB | |
-| Peak INL, no mismatch, with noise | model | 0.086 LSB | 0.069 LSB | 0.079 LSB | |
-| Largest code difference, model against transistors, eight DC inputs | model and extracted | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| Peak DNL, no mismatch, with noise | model | 0.053 LSB | 0.049 LSB | 0.069 LSB | |
+| Peak INL, no mismatch, with noise | model | 0.085 LSB | 0.057 LSB | 0.082 LSB | |
+| Largest code difference, model against transistors, eight DC inputs, both modes | model and extracted | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
 | Total power at 1 MS/s, synchronous | extracted | 41.6 uW | | | at most 200 uW |
 | Total power at 1 MS/s, asynchronous (`make power-async`) | extracted | 42.9 uW | | | at most 200 uW |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
@@ -263,6 +263,9 @@ limit. The overshoot comes from the kit's minimum drivers and delay stages ringi
 rails, and from the input device at hold. These rows stand open in signoff/pending, and the
 sign-off's verdict stays SIGNOFF OPEN while they do. The comparator and the sampler are not
 drawn yet, so their locked rows on the extracted blocks stand open there too.
+
+The detect-and-skip mode is not built, because no form weighed in the charge model saves power
+(see Detect-and-skip sub-DACs).
 
 In the asynchronous mode the power misses the plan's 32 uW budget (42.9 uW at tt). That budget
 is a plan figure, printed by a stretch row outside CI, not a row of the specification.

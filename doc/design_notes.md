@@ -531,7 +531,11 @@ search's value, and -2.1160 mV, so the old midpoint sat within 1 uV of that inpu
 and any search closing to several uV picks either side. The agreement figure stays 1 LSB at
 fast_hot, where -516 mV already read 1 LSB, and the model's pair weighting of the trip point is
 up to 0.13 LSB off between the ends (see "Comparator trip point on the DAC load"), so neither
-code is more right than the other.
+code is more right than the other. The model's records moved with the trip shift as well. In
+the clean-clone CI run after the change, SNDR read 60.8, 60.7 and 60.8 dB at tt, slow_cold and
+fast_hot as before, SFDR 81.6, 81.4 and 79.3 dB against 81.7, 81.5 and 79.4 dB, and the peak
+DNL and INL without mismatch changed by at most 0.013 LSB, because a few decisions of the noisy
+records lie within microvolts of their trip point.
 
 | Input at fast_hot | -1128 | +744 | -516 | +84 | +1128 | -852 | +432 | -144 mV |
 |---|---|---|---|---|---|---|---|---|
@@ -602,3 +606,28 @@ would move the pairs' timing in both modes and needs new runs of every converter
 asynchronous bench now prints the accepted points of each decision window in its log
 ("time points in the run"), so a change to the loop shows its cost there. The codes of the
 readout's run at tt were those of the previous commit (21, 835, 287, 548, 1002, 141, 699, 449).
+
+## CI over its CPU budget after the cuts
+
+The clean-clone CI run of 2026-12-24 after the model's comparison moved into the converter
+benches and the trip-point search was cut took 41.9 minutes of wall time and 232.7 CPU minutes
+on 8 cores, with every figure of the spec table the same as the run before the cuts. Its
+model_agreement runs started 8 and 13 minutes in, because signoff starts runs in the order of
+the locked rows, which list adc_dc, adc_power and sampler_sfdr first, and counts a command bench
+as one core while the converter benches run their block runs beside the transient. `make check`
+now starts half as many runs again as cores (12 on 8 cores), and the same commit's clean-clone
+run took 37.9 minutes and 232.8 CPU minutes with identical figures, its asynchronous runs
+starting after 1.3 and 9.3 minutes. The CPU time still misses the plan's 200 minutes by 33,
+nearly all of it the asynchronous converter transient (see the note above). Not fixed yet.
+
+The eight codes of every converter run were the same before and after the cuts, in both modes:
+
+| Corner | Codes before (synchronous and asynchronous) | Codes after (synchronous and asynchronous) |
+|---|---|---|
+| tt | 21, 835, 287, 548, 1002, 141, 699, 449 | 21, 835, 287, 548, 1002, 141, 699, 449 |
+| slow_cold | 23, 834, 288, 548, 1000, 143, 698, 449 | 23, 834, 288, 548, 1000, 143, 698, 449 |
+| fast_hot | 19, 836, 287, 548, 1004, 140, 700, 449 | 19, 836, 287, 548, 1004, 140, 700, 449 |
+
+The codes before come from `signoff sim` runs of model_agreement and adc_async at the commit
+before the cuts, and those after from the two clean-clone runs.
+
