@@ -330,8 +330,8 @@ The wall time meets the plan's 40 minutes, and the CPU time misses its 200 minut
 comparison of model and transistors now runs in the benches that convert the DC inputs, so
 each corner runs two converter transients instead of three, and the three trip-point searches
 take about 70 CPU seconds a corner instead of about 9 minutes. The model's block runs take
-about 3.1 CPU minutes a corner (adc_model at tt alone: 5.6 CPU minutes with its ramp, sine and
-the sign-off's own work). The rest of the gap is the asynchronous converter transient, which
+about 3.1 CPU minutes a corner (a `signoff sim` of adc_model at tt alone took 5.6 CPU minutes
+with its ramp, its sine and the sign-off's own extraction and netlisting). The rest of the gap is the asynchronous converter transient, which
 takes about 23 CPU minutes a corner against 11 for the synchronous one with the same inputs. Its
 loop needs 1.7 times the time points, most of them where valid passes through the five delay
 gates of its registering copy and where the frame's clock runs beside the loop, and three
