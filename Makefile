@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/mellow_sar.toml
 CDAC_CONFIG := signoff/sar_cdac.toml
+COMPARATOR_CONFIG := signoff/sar_comparator.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL := rtl/sar_control.sv
 COSIM := build/cosim/sar_control.so
@@ -21,11 +22,12 @@ build: cdac layout cosim synth model
 cdac: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py spice/sar_cdac.spice
 
-# Draw the capacitor array
+# Draw the capacitor array and the comparator
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: scripts/draw_cdac.py
+layout: scripts/draw_cdac.py scripts/draw_comparator.py
 	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds
+	$(LAYOUT_PYTHON) scripts/draw_comparator.py build/gds/sar_comparator.gds
 
 # Draw the datasheet's plots from a sign-off run (default: the last whole run)
 PLOT_RUN ?= build/signoff/mellow_sar
@@ -34,9 +36,10 @@ PLOT_LABEL ?= $(PLOT_RUN)
 plots:
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --label "$(PLOT_LABEL)" --output doc/plots
 
-# Render the capacitor array for the documents
-layout-png: scripts/draw_cdac.py
+# Render the capacitor array and the comparator for the documents
+layout-png: scripts/draw_cdac.py scripts/draw_comparator.py
 	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds --png doc/sar_cdac_layout.png
+	$(LAYOUT_PYTHON) scripts/draw_comparator.py build/gds/sar_comparator.gds --png doc/sar_comparator_layout.png
 
 # Verilate the controller for d_cosim
 cosim: $(COSIM)
@@ -122,6 +125,7 @@ SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 signoff: build
 	status=0; \
 	$(SIGNOFF) run $(CDAC_CONFIG) || status=1; \
+	$(SIGNOFF) run $(COMPARATOR_CONFIG) -j 2 || status=1; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
