@@ -3,21 +3,24 @@
 .subckt sar_comparator inp inn clk outp outn valid vdd vss
 
 * tail
-* 4 um sets the integration current, so the loaded drains integrate for about 0.5 ns at tt
-* and a 1 mV decision takes 1.3 ns at slow_cold.
+* 4 um sets the integration current, so the loaded drains integrate for about 0.23 ns at tt
+* and a 1 mV decision takes 0.77 ns at slow_cold on the schematic.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 24 um is sized for noise. Its area holds the 1/f part near 90 uV a device, and its gate
-* loads each top plate with 17.5 fF in precharge and 24 fF while evaluating.
-xinp xp inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xinn xn inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 28 um is sized with the drain capacitors for 225 uV of noise at fast_hot, a tenth under the
+* budget. The 1/f part dominates there and only gate area lowers it, so the pair grew from
+* 24 um while the capacitors shrank. Its gate loads each top plate with 21.6 fF in precharge
+* and up to 40.5 fF at the end of the evaluation (tt).
+xinp xp inp tail vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xinn xn inn tail vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * integration capacitors on the pair drains
-* A 4 x 4 um MOS capacitor (about 130 fF) lengthens the integration, which cuts the pair's
-* thermal noise. It stays inverted until the drains near threshold at the end of integration.
-xcxp vss xp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcxn vss xn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A 2 x 2 um MOS capacitor (about 34 fF) lengthens the integration enough to hold the pair's
+* thermal noise inside that budget. Every decision discharges it, so it is no larger. It stays
+* inverted until the drains near threshold at the end of integration.
+xcxp vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcxn vss xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch, ap falls when inp is above inn
 * 2 um nfets regenerate in time. At 4 um their own noise at the drains rises by half.
@@ -32,7 +35,7 @@ xlpn an ap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * 1 um brings the latch nodes back within 0.8 ns at slow_cold.
 xrap ap clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xran an clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um resets the loaded drains to 1 mV in 7 ns at slow_cold, inside the 35.7 ns precharge.
+* 1 um resets the drains and their capacitors well inside the 35.7 ns precharge.
 xrxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
