@@ -156,6 +156,7 @@ class Drawing:
         self.cell = layout.create_cell("sar_comparator")
         self.stubs = []
         self.links = []
+        self.written = set()
 
     def box(self, layer, left, bottom, right, top):
         left, right = sorted((left, right))
@@ -171,6 +172,9 @@ class Drawing:
         self.cell.insert(db.DCellInstArray(device.cell.cell_index(), transform))
 
     def label(self, layer, text, x, y):
+        if text not in LABELS:
+            return
+        self.written.add(text)
         self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, nm(x), nm(y)))
 
     # vias with their landing pads
@@ -495,8 +499,7 @@ def draw(devices):
         if net in BALANCE:
             xs = xs + [min(xs) - BALANCE[net]]
         drawing.box(MET3, min(xs) - 0.2, track_y[net] - TRACK_WIDTH / 2, max(xs) + 0.2, track_y[net] + TRACK_WIDTH / 2)
-        if not net.endswith("~"):
-            drawing.label(MET3, net, min(xs), track_y[net])
+        drawing.label(MET3, net, min(xs), track_y[net])
 
     # drain risers from the lower pair track to the channel, as long on both sides
     for side, net in ((-1, "xp"), (1, "xn")):
@@ -514,6 +517,9 @@ def draw(devices):
         drawing.box(MET3, x - 0.2, tail_ring_y - 0.2, x + 0.2, lower_rail + 0.2)
     drawing.label(MET1, "vss", 0, lower_rail)
     drawing.label(MET1, "vdd", 0, upper_rail)
+
+    if drawing.written != set(LABELS):
+        raise SystemExit(f"labels without a net: {sorted(set(LABELS) - drawing.written)}")
 
     # one well over the whole upper row
     cells = [inst.dbbox() for inst in drawing.cell.each_inst()]
