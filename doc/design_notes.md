@@ -631,3 +631,53 @@ The eight codes of every converter run were the same before and after the cuts, 
 The codes before come from `signoff sim` runs of model_agreement and adc_async at the commit
 before the cuts, and those after from the two clean-clone runs.
 
+
+## Comparator sized past its noise budget
+
+The comparator drew 9.6 uW at tt (comparator_delay, schematic, 534 fC a decision at ten
+decisions a conversion), most of it in the 4 x 4 um MOS capacitors on the pair's drains, while
+comparator_noise read 176, 158 and 196 uV at tt, slow_cold and fast_hot against 250 uV. The
+capacitors were cut and the pair grown, because the 1/f part dominates at fast_hot and only
+gate area lowers it. Runs of `signoff sim signoff/mellow_sar.toml comparator_noise
+comparator_delay --corner fast_hot` on the schematic, 2026-12-24:
+
+| Drain capacitor | Pair | Noise at fast_hot | Charge a decision at fast_hot |
+|---|---|---|---|
+| 4 x 4 um | 24 um | 196 uV | 635 fC |
+| 3 x 3 um | 24 um | 215 uV | 450 fC |
+| 2.5 x 2.5 um | 24 um | 227 uV | 377 fC |
+| 2 x 2 um | 24 um | 239 uV | 318 fC |
+| 2 x 2 um | 28 um | 224 uV | 335 fC |
+| 1.5 x 1.5 um | 32 um | 225 uV | 305 fC |
+
+The comparator now has 2 x 2 um capacitors and a 28 um pair, 224 uV at fast_hot with a tenth
+of the budget to spare. It draws 5.0 uW at tt on the schematic (276 fC a decision). The pair's
+gate loads each top plate with 21.6 fF in precharge, 3.1 fF more than before.
+
+## Drawn comparator offset from its wiring
+
+The first extracted comparator decided 1 mV the wrong way in comparator_delay and read 2.59 mV
+in comparator_offset at tt without mismatch, against the 1 mV row on the drawing. The drain
+nets above the pair and the latch nodes could not be mirror images: the common-centroid pair
+puts xp on the outer stripes and xn on the inner ones, so their tracks over the pair lie at
+different heights, and the cross-coupled latch nodes must cross the axis. Extracted wiring gave
+xp 0.31 fF more than xn and ap 0.8 fF more than an. A schematic run with 0.3 fF added to xp
+read 1.61 mV of offset, and one with 0.8 fF added to ap read 0.41 mV, so the drain nets must
+match to about 0.1 fF.
+
+The latch nodes now stay on their own half of the channel and cross only on two short tracks,
+and each lighter net gets a little more track (0.95 um on xn above the pair, 0.55 um on the an
+crossing), set from the extracted capacitance. xp and xn match within 0.02 fF and ap and an
+within 0.01 fF, and the drawn comparator reads 0.05 mV of offset at tt.
+
+## Stubs of one net merged their vias
+
+When the placement let stubs of one net sit next to each other, two via2 cuts 0.1 um apart
+merged into one 0.3 um cut, which KLayout's deck rejects (via2.1a_b). Stubs of one net now
+either coincide or keep the spacing of different nets.
+
+## Input match bench lost its figures
+
+comparator_input_match first failed with "vector precharge_difference_ff is not available",
+because each ac analysis opens a plot of its own and the precharge figures stayed in the first.
+The precharge difference is now carried to the evaluation as a variable.
