@@ -44,8 +44,10 @@ cloadv valid_buffered vss 10f
 save outp outn inp inn vdd
 
 * bisect the trip point
-* Each trial is one transient with one evaluation, which starts near 6 ns and has 3 ns to
-* decide. Only the evaluation is saved, so the first point gives the precharged plate difference.
+* Each trial is one transient with one evaluation, which starts between 6 and 7 ns and has
+* at least 5 ns to decide, the decision time that the delay row allows. The SR latch starts
+* with outn high, so a latch still undecided at the end reads as 0 and is not flagged.
+* Only the evaluation is saved, so the first point gives the precharged plate difference.
 set range = 0.1
 set low = -$range
 set high = $range
@@ -55,7 +57,7 @@ repeat 16
   set trial_value = "$&middle"
   alterparam trial = $trial_value
   reset
-  tran 20p 9n 5n 20p
+  tran 20p 12n 5n 20p
   let half = v(vdd)[0]/2
   let last = length(v(outp)) - 1
   let split = abs(v(outp)[last] - v(outn)[last])
