@@ -26,7 +26,7 @@ LABELS = PORTS + INNER
 DEVICES = {
     "tail": ("nfet", 4, 0.15, 1, {"botc": 0, "viagb": 100}),
     "pair": ("nfet", 7, 0.15, 10, {"viagb": 100}),
-    "cap": ("nfet", 2, 2, 1, {"botc": 0, "viagb": 100}),
+    "cap": ("nfet", 0.5, 0.5, 1, {"botc": 0, "viagb": 100}),
     "latch_n": ("nfet", 2, 0.15, 1, {"botc": 0, "viagb": 100}),
     "latch_p": ("pfet", 2, 0.15, 1, {"topc": 0, "viagt": 100}),
     "reset_p": ("pfet", 1, 0.15, 1, {"topc": 0, "viagt": 100}),
@@ -35,6 +35,11 @@ DEVICES = {
     "buffer2_n": ("nfet", 0.65, 0.15, 1, {"botc": 0, "viagb": 100}),
     "gate_n": ("nfet", 1, 0.15, 1, {"botc": 0, "viagb": 100}),
 }
+
+# Width kept for a device in its row, where more than its cell. The drain capacitors keep the
+# room of their earlier 2 x 2 um cells, because the pins beside them then clear those of the
+# other row without spreading it, and the balanced wiring stays as it was.
+ROOM = {"cap": 3.85}
 
 # Rows beside the pair, left half from the axis outwards: device, gate, inner stripe, outer stripe.
 # The right half is the mirror image with every p and n net exchanged. The valid gate is not
@@ -383,7 +388,8 @@ def draw_row(drawing, devices, row, upper, edge, first_x, track_y):
     rail = []
     for position, (name, gate, inner, outer, side) in enumerate(row_devices(row, "upper" if upper else "lower")):
         device = devices[name]
-        half = device.box.width() / 2
+        width = max(device.box.width(), ROOM.get(name, 0))
+        half = width / 2
         pins = pin_tracks(device, gate, inner, outer, upper, position, track_y)
         while True:
             centre = x[side] + side * half
@@ -392,7 +398,7 @@ def draw_row(drawing, devices, row, upper, edge, first_x, track_y):
             if all(clear(drawing, *span) for span in spans):
                 break
             x[side] += side * 0.05
-        x[side] += side * (device.box.width() + GAP)
+        x[side] += side * (width + GAP)
         shift_y = edge - (device.box.top if upper else device.box.bottom)
         drawing.place(device, centre, shift_y, mirror=side > 0)
         ring = (max if upper else min)(device.ring, key=lambda b: b.center().y)

@@ -10,17 +10,17 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * input pair
 * 28 um is sized with the drain capacitors for 225 uV of noise at fast_hot, a tenth under the
 * budget. The 1/f part dominates there and only gate area lowers it, so the pair grew from
-* 24 um while the capacitors shrank. Its gate loads each top plate with 21.6 fF in precharge
-* and up to 40.5 fF at the end of the evaluation (tt).
+* 24 um while the capacitors shrank. Drawn and extracted, the comparator loads each top plate
+* with 28.1 fF in precharge and 46.8 fF at the end of the evaluation (tt).
 xinp xp inp tail vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xinn xn inn tail vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * integration capacitors on the pair drains
-* A 2 x 2 um MOS capacitor (about 34 fF) lengthens the integration enough to hold the pair's
-* thermal noise inside that budget. Every decision discharges it, so it is no larger. It stays
-* inverted until the drains near threshold at the end of integration.
-xcxp vss xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcxn vss xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The drawn drain nets carry about 16 fF of wiring each, which does most of the capacitors'
+* work. A 0.5 x 0.5 um MOS capacitor (about 2 fF) adds what the extracted block still needs for
+* 221 uV at fast_hot. Every decision discharges both, so it is no larger.
+xcxp vss xp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.14 as=0.14 pd=1.58 ps=1.58
+xcxn vss xn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.14 as=0.14 pd=1.58 ps=1.58
 
 * cross-coupled latch, ap falls when inp is above inn
 * 2 um nfets regenerate in time. At 4 um their own noise at the drains rises by half.

@@ -653,6 +653,8 @@ comparator_delay --corner fast_hot` on the schematic, 2026-12-24:
 The comparator now has 2 x 2 um capacitors and a 28 um pair, 224 uV at fast_hot with a tenth
 of the budget to spare. It draws 5.0 uW at tt on the schematic (276 fC a decision). The pair's
 gate loads each top plate with 21.6 fF in precharge, 3.1 fF more than before.
+These are schematic figures. The drawn block was resized again on its extracted noise, as
+described in the note on the drain capacitors below.
 
 ## Drawn comparator offset from its wiring
 
@@ -681,3 +683,63 @@ either coincide or keep the spacing of different nets.
 comparator_input_match first failed with "vector precharge_difference_ff is not available",
 because each ac analysis opens a plot of its own and the precharge figures stayed in the first.
 The precharge difference is now carried to the evaluation as a variable.
+
+## Drain capacitors resized on the extracted comparator
+
+Drawn, each pair drain carries about 16 fF of wiring, so the extracted comparator had more
+noise margin than the tenth that its sizing rule allows, and it drew 8.5 uW at tt against
+5.0 uW on the schematic. The drain MOS capacitors were cut until fast_hot, the worst corner,
+read just under 225 uV on the extracted block. The pair and every other device are unchanged.
+Runs of `signoff sim signoff/mellow_sar.toml comparator_noise --corner fast_hot` and
+`comparator_delay --corner tt`, extracted, 2026-12-24:
+
+| Drain capacitor | Noise at fast_hot | Charge a decision at tt | Power at tt |
+|---|---|---|---|
+| 2 x 2 um | 205.7 uV | 470 fC | 8.46 uW |
+| 1.5 x 1.5 um | 212.6 uV | 427 fC | 7.69 uW |
+| 1 x 1 um | 215.9 uV | 412 fC | 7.42 uW |
+| 0.5 x 0.5 um, rows spread (see below) | 224.0 uV | 395 fC | 7.12 uW |
+| 0.5 x 0.5 um | 220.8 uV | 383 fC | 6.89 uW |
+
+The power counts ten decisions a conversion at 1 MS/s. The smaller rows were drawn with the
+spread placement described below, so their wiring is a little longer than the final one's.
+The comparator now has 0.5 x 0.5 um capacitors (about 2 fF). Before and after on the extracted
+block, from `signoff sim signoff/mellow_sar.toml comparator_delay comparator_memory
+comparator_noise --corner tt,slow_cold,fast_hot` and `signoff run signoff/sar_comparator.toml`:
+
+| Figure | Corner | 2 x 2 um | 0.5 x 0.5 um |
+|---|---|---|---|
+| comparator_noise | tt | 189.6 uV | 202.8 uV |
+| comparator_noise | slow_cold | 174.4 uV | 179.9 uV |
+| comparator_noise | fast_hot | 205.7 uV | 220.8 uV |
+| comparator_delay at 1 mV | tt | 1.09 ns | 0.96 ns |
+| Charge a decision | tt | 470 fC | 383 fC |
+| Power | tt | 8.46 uW | 6.89 uW |
+| Top-plate capacitance in precharge (inp, inn) | tt | 28.14, 28.24 fF | 28.14, 28.24 fF |
+| Top-plate capacitance in evaluation (inp, inn) | tt | 46.85, 46.86 fF | 46.85, 46.86 fF |
+| layout_offset | tt, slow_cold, fast_hot | 0.047, 0.084, 0.060 mV | 0.127, 0.096, 0.154 mV |
+
+The input capacitance is set by the pair and its wiring, so it did not move, and the two
+inputs still differ by at most 0.11 fF (fast_hot). After the change comparator_delay read 0.96,
+1.64 and 0.69 ns at tt, slow_cold and fast_hot, and comparator_memory at most 0.003 mV. With mismatch, `signoff sim
+signoff/mellow_sar.toml comparator_offset --corner tt --samples 20` read at most 7.36 mV
+(sigma 3.22 mV) against 26.5 mV.
+
+## Offset bench read slow decisions as 0
+
+With capacitors of 1 x 1 um and less, layout_offset gave no figure at slow_cold, because two
+trials ended undecided. At slow_cold the gated clock rises near 6.9 ns and the bench read the
+outputs at 9 ns, while a decision within a few tenths of a millivolt of the trip point takes
+2.0 to 2.5 ns to reach outp. The SR latch starts with outn high, so a late 1 was also read as
+0 without a flag, which moved the bisected trip point (0.78 mV on 0.5 x 0.5 um, against
+0.16 mV from comparator_memory). Each trial now runs to 12 ns, which gives the evaluation at
+least 5 ns, the decision time that the delay row allows. The previous drawing reads 0.047,
+0.084 and 0.060 mV at tt, slow_cold and fast_hot with the longer window.
+
+## Smaller capacitor cells spread the rows
+
+The 0.5 x 0.5 um capacitor cell is 1.5 um narrower than the 2 x 2 um one. The lower row closed
+up, the upper row's pins then had to move outwards to clear its stubs, and the block grew from
+52.6 to 59.1 um wide, with layout_offset at 0.35 mV at slow_cold. The capacitors now keep the
+room of their earlier cells (ROOM in scripts/draw_comparator.py), which restores the placement
+and the balanced wiring, 52.6 um wide with at most 0.15 mV of offset.
