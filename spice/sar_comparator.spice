@@ -3,8 +3,8 @@
 .subckt sar_comparator inp inn clk outp outn valid vdd vss
 
 * tail
-* 4 um sets the integration current, so the loaded drains integrate for about 0.23 ns at tt
-* and a 1 mV decision takes 0.77 ns at slow_cold on the schematic.
+* 4 um sets the integration current. Drawn and extracted, a 1 mV decision takes 1.64 ns at
+* slow_cold, inside the 5 ns row with room for the drain wiring.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
