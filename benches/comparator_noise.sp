@@ -175,6 +175,15 @@ echo "effective integration time $&window s, noise bandwidth $&top Hz"
 alterparam linear_clock = 0
 alterparam drain_hold = $drain_level
 reset
+
+* check that the holding elements reach the copy's own nodes
+* An element on a dotted node name that the netlist lacks makes a new node without an error,
+* and the copy would then rest unheld.
+op
+let hold_current = min(min(abs(i(vlatchp)), abs(i(vlatchn))), min(abs(i(ldrainp)), abs(i(ldrainn))))
+set hold_value = "$&hold_current"
+echo "smallest current through the holding elements $&hold_current A"
+
 ac dec 40 $lowest $top_frequency
 let gain = mag((v(xlin.xn) - v(xlin.xp))/(v(inp_linear) - v(inn_linear)))
 set gain_plot = $curplot
@@ -191,6 +200,10 @@ echo "density at the top of the band $&white nV/sqrt(Hz), $&white_uv uV if the b
 
 * report only when the slices tile the steady response
 let tiling = $tiling_value
+let held = $hold_value
+if held < 1u
+  echo "the holding elements carry no current, so the copy's nodes were not reached and no figure is given"
+else
 if abs(tiling - 1) < 0.1
   let noise_uv = sqrt(variance)*1e6
   let integration_ps = $window_value*1e12
@@ -198,6 +211,7 @@ if abs(tiling - 1) < 0.1
   print noise_uv integration_ps drain_gain
 else
   echo "the slices do not add up to the steady response, so no figure is given"
+end
 end
 .endc
 

@@ -743,3 +743,14 @@ up, the upper row's pins then had to move outwards to clear its stubs, and the b
 52.6 to 59.1 um wide, with layout_offset at 0.35 mV at slow_cold. The capacitors now keep the
 room of their earlier cells (ROOM in scripts/draw_comparator.py), which restores the placement
 and the balanced wiring, 52.6 um wide with at most 0.15 mV of offset.
+
+## Holding elements on a missing comparator node
+
+comparator_noise holds its linearised copy's drains through inductors and its latch nodes
+through sources placed on the dotted names xlin.xp, xlin.xn, xlin.ap and xlin.an. Renaming
+ap in a scratch schematic showed that ngspice then makes a new top-level node for the source
+without an error, so the copy would rest unheld and the estimate would be read from a circuit
+that is not the comparator. The bench now takes an operating point at the evaluation bias
+first and gives no figure unless every holding element carries current (45 uA at tt on the
+extracted block). A scratch copy with the source moved to xlin.apx printed no figure, and
+signoff reported the row as not measured (`signoff sim` at tt, 2026-12-24).
