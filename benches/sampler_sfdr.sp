@@ -3,6 +3,7 @@
 .include ../spice/sar_sampler.spice
 .include ../spice/sar_cdac.spice
 .include ../spice/sar_dac_switch.spice
+.include ../spice/sar_comparator.spice
 
 .param amplitude=0.5348
 .param frequency=484.375k
@@ -72,16 +73,15 @@ xswn2 botn2 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
 xswn1 botn1 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
 xswn0 botn0 vdd vss vreft vrefb vcm vdd vss sar_dac_switch
 
-* comparator input gates, about 8 fF a side
-xloadp1 vss top_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadp2 vss top_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadn1 vss top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadn2 vss top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator on the top plates, clock held low
+* Precharge is the comparator's bias while the samplers track, so its input pair loads each
+* plate as it does in the converter.
+xcomparator top_p top_n vss outp outn valid vdd vss sar_comparator
 
 .control
 save v(top_p) v(top_n) v(vinp) v(vinn) v(sample) v(sample_b) v(vdd) v(vss)
-+ v(xsp.boost) v(xsp.bottom) v(xsp.delay1) v(xsp.delay2) v(xsp.delay3) v(xsp.discharge) v(xsp.gate) v(xsp.middle) v(xsp.pgate) v(xsp.release) v(xsp.stack)
-+ v(xsn.boost) v(xsn.bottom) v(xsn.delay1) v(xsn.delay2) v(xsn.delay3) v(xsn.discharge) v(xsn.gate) v(xsn.middle) v(xsn.pgate) v(xsn.release) v(xsn.stack)
++ v(xsp.boost) v(xsp.bottom) v(xsp.delay1) v(xsp.delay2) v(xsp.delay3) v(xsp.discharge) v(xsp.gate) v(xsp.igate) v(xsp.middle) v(xsp.pgate) v(xsp.release) v(xsp.stack)
++ v(xsn.boost) v(xsn.bottom) v(xsn.delay1) v(xsn.delay2) v(xsn.delay3) v(xsn.discharge) v(xsn.gate) v(xsn.igate) v(xsn.middle) v(xsn.pgate) v(xsn.release) v(xsn.stack)
 
 * run every conversion
 * A print step of one period puts the linearized points 5 ns before each track starts.
@@ -106,10 +106,10 @@ let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(vdd))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3) - v(vdd))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.delay3) - v(xsp.stack))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(vss))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.gate) - v(xsp.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.igate) - v(xsp.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.boost))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(xsp.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(vdd) - v(xsp.middle))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(xsp.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.discharge) - v(xsp.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsp.discharge) - v(vdd))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.gate) - v(top_n))))
@@ -122,10 +122,10 @@ let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay2) - v(vss))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay3) - v(vss))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay3) - v(vdd))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.delay3) - v(xsn.stack))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.gate) - v(xsn.bottom))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.igate) - v(xsn.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.pgate) - v(xsn.boost))))
-let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(xsn.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(vdd) - v(xsn.middle))))
+let vgs_max_v = max(vgs_max_v, vecmax(abs(v(sample) - v(xsn.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.discharge) - v(xsn.bottom))))
 let vgs_max_v = max(vgs_max_v, vecmax(abs(v(xsn.discharge) - v(vdd))))
 
@@ -141,8 +141,11 @@ let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay3) - v(vss))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.release))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.delay3) - v(xsp.release))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.stack))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.igate) - v(vinp))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.gate))))
-let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.gate) - v(xsp.pgate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.igate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(vdd) - v(xsp.igate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.igate) - v(xsp.pgate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsp.pgate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(vdd) - v(xsp.gate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsp.discharge) - v(xsp.middle))))
@@ -159,8 +162,11 @@ let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay3) - v(vss))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsn.release))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.delay3) - v(xsn.release))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsn.stack))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.igate) - v(vinn))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.pgate) - v(xsn.gate))))
-let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.gate) - v(xsn.pgate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.pgate) - v(xsn.igate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(vdd) - v(xsn.igate))))
+let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.igate) - v(xsn.pgate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(sample) - v(xsn.pgate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(vdd) - v(xsn.gate))))
 let vgd_max_v = max(vgd_max_v, vecmax(abs(v(xsn.discharge) - v(xsn.middle))))
@@ -181,6 +187,8 @@ let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.release) - v(xsp.stack))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.stack) - v(vss))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(vinp) - v(xsp.bottom))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.gate) - v(xsp.boost))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.igate) - v(xsp.boost))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.igate) - v(xsp.middle))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.pgate) - v(xsp.bottom))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.pgate) - v(vdd))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsp.gate) - v(xsp.middle))))
@@ -202,6 +210,8 @@ let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.release) - v(xsn.stack))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.stack) - v(vss))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(vinn) - v(xsn.bottom))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.gate) - v(xsn.boost))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.igate) - v(xsn.boost))))
+let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.igate) - v(xsn.middle))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.pgate) - v(xsn.bottom))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.pgate) - v(vdd))))
 let vds_max_v = max(vds_max_v, vecmax(abs(v(xsn.gate) - v(xsn.middle))))

@@ -43,16 +43,24 @@ xreleasec release delay3 stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xreleased stack sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boosted gate drive during track
-* Minimum width: at hold this device joins the input to the grounding plate until the gate has
+* Minimum width: at hold this device joins the input to the grounding plate until its gate has
 * fallen, and a wider one drew a signal-dependent dip from the 2 kOhm source while the switch was on.
-xinput vin gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinput vin igate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpass gate pgate boost boost sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* boosted gate of the input and follower devices
+* The main gate, with 16 um of switch on it, stays above the plate plus vdd for a moment at hold,
+* which put 2.02 V across the input and follower devices. This node carries only their two minimum
+* gates, so a minimum pass device charges it and 1 um of cascode into the discharge node keeps it
+* on the falling plate.
+xipass igate pgate boost boost sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xicascode igate vdd middle vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass gate control
 * The kick device starts track while the gate is still low; the follower then ties pgate to vin
 * so the pass device sees vdd, not vin plus vdd. A minimum kick slows the gate's rise, which the
 * bottom plate would otherwise follow below vss.
-xfollow pgate gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfollow pgate igate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkick pgate sample bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpullup pgate sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -200,9 +200,9 @@ correctly printed no figure. The timing run now lasts 8 ns.
 
 ## Sampler stress above 1.98 V
 
-The plan allows no sampler device more than 1.98 V as |Vgs|, |Vgd| or |Vds|. Five attempts
-were recorded, each judged on a short staircase deck at fast_hot and the kept ones on
-sampler_sfdr at every corner (extracted array, `signoff sim` runs of 2026-12-24).
+The plan allows no sampler device more than 1.98 V as |Vgs|, |Vgd| or |Vds|. Six attempts
+were recorded, each judged on a short deck at fast_hot and the kept ones on sampler_sfdr at
+every corner (extracted array, `signoff sim` runs of 2026-12-24).
 
 | Attempt | Change | Largest figure | SFDR | Verdict |
 |---|---|---|---|---|
@@ -211,6 +211,7 @@ sampler_sfdr at every corner (extracted array, `signoff sim` runs of 2026-12-24)
 | 3 | attempt 2 with a weak discharge and a slower last delay stage | 2.09 V at fast_hot | cubic term -1.4e-3 | rejected |
 | 4 | gate discharge into the bottom plate instead of vss, cascode 16 um, discharge 8 um, plate ground 8 um, release pull-up 1 um | 2.066 V at fast_hot, 2.004 V at tt, 1.88 V at slow_cold | 87.9 dB at tt, 91.5 dB at slow_cold, 100.1 dB at fast_hot | kept |
 | 5 | discharge triggered from release or from the plate through a NOR, or a series pull-up on pgate | 2.13 to 2.15 V on a new stack node | 80 to 87 dB | rejected |
+| 6 | input and follower devices on a small boosted gate of their own (igate), charged from the boosted plate through a minimum pfet and discharged through a 1 um cascode into the discharge node | 2.070 V at fast_hot, 1.873 V at tt, 1.680 V at slow_cold | 86.1 dB at tt, 92.8 dB at slow_cold, 94.8 dB at fast_hot | kept |
 
 Attempt 4 mends the cascode at its cause. With the discharge ending on the bottom plate, the
 cascode's source can't fall below the plate and the gate sits near the plate plus vdd, so the
@@ -219,9 +220,37 @@ causes. The kit drivers ring past their rails (sample reaches 1.996 V and sample
 fast_hot), and every gate they drive and each minimum stage of the release chain adds its own
 Miller bump, so at a 1.98 V supply any such bump exceeds the rule. At tt the input and
 follower devices see 2.00 V at hold, because the gate is left briefly above the plate plus
-vdd while xpass turns off. The fix left untried is structural: give the input device its own
-small boosted gate, or a series device opened before the plate is grounded. The figure stands
-in signoff/pending.
+vdd while xpass turns off.
+
+Attempt 6 gives the input and follower devices their own boosted gate. The node carries two
+minimum gates instead of the 16 um switch, so it follows the grounding plate at hold, and the
+two devices see at most 1.80 V there instead of 2.02 V. Every device now stays within 1.98 V at
+tt and slow_cold. On the bench's earlier nfet loads the change moved SFDR from 87.9 to 86.4 dB
+at tt, from 91.5 to 92.7 dB at slow_cold and from 99.8 to 94.3 dB at fast_hot (scratch copies of
+the same decks). The table gives the figures with the comparator on the plates ("Sampler bench
+under-loaded its top plates" below). A series device opened before the plate is grounded was
+not tried, because the gate of its own already keeps the input device within 1.98 V at hold.
+
+At fast_hot the three rows still miss, and what remains lies outside the gate drive. In a
+scratch copy of the fast_hot deck of `signoff sim signoff/mellow_sar.toml sampler_sfdr`
+(schematic sampler, two conversions at a 20 ps maximum step, 2026-12-24) the largest figures
+are these.
+
+| Figure | Device and terminals | When | Above 1.981 V |
+|---|---|---|---|
+| 2.070 V | xpullup, drain (pgate) to source (vdd) | each track start | 124 ps |
+| 2.062 V | xdelay3p and xdelay3n, gate (delay2) to drain (delay3) | each hold edge | 196 ps |
+| 2.060 V | xload3 and xdelay3n, delay3 to vss | each hold edge | 271 ps |
+| 2.057 V | xground, gate (release) to drain (bottom) | each track start | 480 ps |
+| 2.001 V | xdelay1n, gate (sample_b) to vss | each track start | 140 ps |
+
+The largest one comes from the bottom plate, which the switch gate pulls 83 mV below vss
+through the boot capacitor as it charges at track start. The kick device takes pgate with it
+(to -90 mV), so the pull-up sees vdd plus that dip, and xground sees it between its gate and
+drain. The others are Miller bumps of rail-to-rail nodes (delay3 overshoots to 2.06 V as delay2
+falls) and the kit drivers' overshoot of sample_b. On a 1.98 V supply every such bump exceeds
+the rule, however brief, so the rule can't be met at fast_hot by sizing. The figures stand in
+signoff/pending.
 
 The plate-triggered variants of attempt 5 lost linearity because the remaining distortion is a
 race between the falling plate and the discharging gate. A trigger whose delay depends on vin
@@ -631,3 +660,19 @@ The eight codes of every converter run were the same before and after the cuts, 
 The codes before come from `signoff sim` runs of model_agreement and adc_async at the commit
 before the cuts, and those after from the two clean-clone runs.
 
+
+## Sampler bench under-loaded its top plates
+
+sampler_sfdr stood for the comparator with two 2 um nfets a side (about 8 fF), written before
+the comparator's input pair grew to 24 um (17.5 fF a side in precharge). The bench now puts
+the comparator subcircuit itself on top_p and top_n with its clock held low, which is its bias
+while the samplers track. With the sampler of attempt 6, in scratch copies of the
+`signoff sim` decks (schematic sampler, 2026-12-24), SFDR moved from 86.4 to 86.3 dB at tt,
+from 92.7 to 92.8 dB at slow_cold and from 94.3 to 94.9 dB at fast_hot, and the hold droop at
+tt from 0.0009 to 0.0013 LSB.
+
+## Top-plate track under the metal3 minimum area
+
+The first drawing of the sampler failed DRC in KLayout (m3.6) and Magic (met3.6) on the vout
+track. A track that carries one via was drawn as a 0.4 um square pad, 0.16 um2 against the
+0.24 um2 minimum. Every track is now at least 1 um long.
