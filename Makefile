@@ -24,8 +24,9 @@ cdac: scripts/gen_cdac.py
 # Draw the capacitor array
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: scripts/draw_cdac.py
+layout: scripts/draw_cdac.py scripts/draw_sampler.py
 	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds
+	$(LAYOUT_PYTHON) scripts/draw_sampler.py build/gds/sar_sampler.gds
 
 # Draw the datasheet's plots from a sign-off run (default: the last whole run)
 PLOT_RUN ?= build/signoff/mellow_sar
@@ -34,9 +35,10 @@ PLOT_LABEL ?= $(PLOT_RUN)
 plots:
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --label "$(PLOT_LABEL)" --output doc/plots
 
-# Render the capacitor array for the documents
-layout-png: scripts/draw_cdac.py
+# Render the capacitor array and the sampler for the documents
+layout-png: scripts/draw_cdac.py scripts/draw_sampler.py
 	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds --png doc/sar_cdac_layout.png
+	$(LAYOUT_PYTHON) scripts/draw_sampler.py build/gds/sar_sampler.gds --png doc/sar_sampler_layout.png
 
 # Verilate the controller for d_cosim
 cosim: $(COSIM)
