@@ -676,3 +676,51 @@ tt from 0.0009 to 0.0013 LSB.
 The first drawing of the sampler failed DRC in KLayout (m3.6) and Magic (met3.6) on the vout
 track. A track that carries one via was drawn as a 0.4 um square pad, 0.16 um2 against the
 0.24 um2 minimum. Every track is now at least 1 um long.
+
+## Long tracks coupled the drawn sampler's release chain
+
+The first drawing joined the upper and lower wiring channels of each net on metal2 left of the
+switch, so every net with a gate and a drain ran its metal3 track along the whole row, 0.3 um
+from its neighbours. Magic extracted 20 fF between delay1 and delay2, 21 fF between delay2 and
+delay3 and 7 fF between the bottom plate and delay1. On that netlist sampler_sfdr read 79.9 dB
+at slow_cold and terminal voltages up to 2.31 V at fast_hot. Each net is now joined in the free
+gap between devices nearest its own, the release chain sits beyond the boot capacitor, and
+tracks are 0.6 um apart. The largest coupling between two signal nets fell to 4.3 fF (boost to
+gate), beside the 27 fF that the boot capacitor itself adds between its plates, and the
+extracted SFDR rose to 82.7 dB at slow_cold.
+
+## Drain capacitance over 15 fF at slow_cold
+
+The top plate first reached its track through a metal2 stub 5.7 um long that ran beside the
+two source stubs of the switch. The drain read 15.04 fF at slow_cold (sampler_drain_capacitance,
+extracted), of which 3.9 fF was coupling to vin. The drain now takes its vias straight up to a
+metal3 pad above the switch, the coupling to vin fell to 2.7 fF and the drain to 13.8 fF at
+slow_cold.
+
+## Hold feedthrough through the switch's source and drain stripes
+
+The extracted switch couples 2.7 fF from vin to vout through the metal1 and local-interconnect
+stripes of its fingers, which run beside each other for 16 um. While a side holds, its input
+keeps moving (up to about 1 V over the 764 ns droop window at 484 kHz), and the plate follows
+by about 2.7 fF over 3 pF. sampler_sfdr on the extracted sampler reads a hold droop of 0.70 LSB
+at tt, 0.57 LSB at slow_cold and 0.87 LSB at fast_hot against 0.0013 LSB on the schematic, so the
+hold_droop row (0.1 LSB) will miss once the converter simulates the drawn sampler. The
+feedthrough is linear in the input and moves no harmonic, so SFDR is not affected. Narrower
+stripe metal would add tens of ohms to the switch, which a capacitance-only extraction does not
+show. The usual cure is an equal capacitance from the other side's input to each plate (an off
+dummy switch), which cancels the feedthrough differentially but needs the other input at the
+sampler, a port that sar_sampler does not have. It is open.
+
+## Extracted sampler SFDR more than 3 dB from the schematic
+
+The plan wants the extracted sampler's SFDR within 3 dB of the schematic's. With the final
+drawing, `signoff run signoff/sar_sampler.toml` (2026-12-24) read 91.4 dB at tt, 82.8 dB at
+slow_cold and 98.0 dB at fast_hot, against 86.1, 92.8 and 94.8 dB for the schematic in
+`signoff sim signoff/mellow_sar.toml sampler_sfdr`. Each corner moves by more than 3 dB, up at
+tt and fast_hot and down by 10 dB at slow_cold. The distortion left in this sampler is the race
+between the grounding plate and the discharging gate at the hold edge (attempt 5 above), and a
+few femtofarads of wiring on gate, bottom, middle and release move that race. The first
+drawing, with more coupling, read 79.9 dB at slow_cold. Every corner stays above the 80 dB
+target, but the 3 dB agreement is open, and the next step is to find which node's wiring
+costs the 10 dB at slow_cold by adding its extracted capacitance to the schematic one net at a
+time.
