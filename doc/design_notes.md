@@ -230,6 +230,9 @@ at tt, from 91.5 to 92.7 dB at slow_cold and from 99.8 to 94.3 dB at fast_hot (s
 the same decks). The table gives the figures with the comparator on the plates ("Sampler bench
 under-loaded its top plates" below). A series device opened before the plate is grounded was
 not tried, because the gate of its own already keeps the input device within 1.98 V at hold.
+At the five crossings (`signoff sim sweeps/crossings.toml sampler_sfdr`, schematic sampler,
+2026-12-24) SFDR reads 85.9 to 100.0 dB, and only fast_passives_high misses the rule, with
+2.061 V (Vgs), 2.063 V (Vgd) and 2.069 V (Vds) against 2.119 V before.
 
 At fast_hot the three rows still miss, and what remains lies outside the gate drive. In a
 scratch copy of the fast_hot deck of `signoff sim signoff/mellow_sar.toml sampler_sfdr`
