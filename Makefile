@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mellow_sar.toml
 CDAC_CONFIG := signoff/sar_cdac.toml
 COMPARATOR_CONFIG := signoff/sar_comparator.toml
+SAMPLER_CONFIG := signoff/sar_sampler.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL := rtl/sar_control.sv
 COSIM := build/cosim/sar_control.so
@@ -22,12 +23,13 @@ build: cdac layout cosim synth model
 cdac: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py spice/sar_cdac.spice
 
-# Draw the capacitor array and the comparator
+# Draw the capacitor array, the comparator and the sampler
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: scripts/draw_cdac.py scripts/draw_comparator.py
+layout: scripts/draw_cdac.py scripts/draw_comparator.py scripts/draw_sampler.py
 	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds
 	$(LAYOUT_PYTHON) scripts/draw_comparator.py build/gds/sar_comparator.gds
+	$(LAYOUT_PYTHON) scripts/draw_sampler.py build/gds/sar_sampler.gds
 
 # Draw the datasheet's plots from a sign-off run (default: the last whole run)
 PLOT_RUN ?= build/signoff/mellow_sar
@@ -36,10 +38,11 @@ PLOT_LABEL ?= $(PLOT_RUN)
 plots:
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --label "$(PLOT_LABEL)" --output doc/plots
 
-# Render the capacitor array and the comparator for the documents
-layout-png: scripts/draw_cdac.py scripts/draw_comparator.py
+# Render the drawn blocks for the documents
+layout-png: scripts/draw_cdac.py scripts/draw_comparator.py scripts/draw_sampler.py
 	$(LAYOUT_PYTHON) scripts/draw_cdac.py build/gds/sar_cdac.gds --png doc/sar_cdac_layout.png
 	$(LAYOUT_PYTHON) scripts/draw_comparator.py build/gds/sar_comparator.gds --png doc/sar_comparator_layout.png
+	$(LAYOUT_PYTHON) scripts/draw_sampler.py build/gds/sar_sampler.gds --png doc/sar_sampler_layout.png
 
 # Verilate the controller for d_cosim
 cosim: $(COSIM)
@@ -120,13 +123,16 @@ test:
 # after the sampler and adc_dc runs, and signoff counts a command bench as one core while the
 # converter benches run their block runs beside the transient. Half as many runs again as
 # cores start the longest runs within the first minutes.
+# The sampler's configuration runs beside the converter's, and its log is printed after it.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 signoff: build
 	status=0; \
 	$(SIGNOFF) run $(CDAC_CONFIG) || status=1; \
 	$(SIGNOFF) run $(COMPARATOR_CONFIG) -j 2 || status=1; \
+	$(SIGNOFF) run $(SAMPLER_CONFIG) -j 3 > build/sar_sampler.log 2>&1 & sampler=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	wait $$sampler || status=1; cat build/sar_sampler.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: build test signoff

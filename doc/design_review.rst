@@ -7,8 +7,7 @@ the test or run that now covers it. Finding S1 came from a second reading of the
 the first cut of the converter was built. Findings T1 to T6 came from a review of the landed
 converter and of the plan for the drawn array and the model, with waveforms of a conversion at
 slow_cold. Findings U1 to U11 came from a review of the plan for the asynchronous mode and for
-the drawn comparator and samplers. U3 and U9 belong to the drawn comparator and samplers, which
-are not built yet, so they stand open. Findings V1 to V9 came from a review of the plan for
+the drawn comparator and samplers. Findings V1 to V9 came from a review of the plan for
 low-power clocking, the CI budget and detect-and-skip, after a clean-clone run of the
 asynchronous mode. V3, V4 and V8 are answered here. V1, V2, V5, V6, V7 and V9 belong to the
 low-power clocking of both modes and to the trim by busy, which are not built yet, so they
@@ -209,8 +208,16 @@ Results quoted here name the run that produced them.
      - serious
      - Each drawing script labels every net that a bench reads, and each bench fails when a
        vector that it reads is missing.
-     - Not built yet. It belongs to the drawn comparator and samplers, which are still
-       schematics.
+     - scripts/draw_comparator.py labels all 8 ports and 12 inner nets and
+       scripts/draw_sampler.py all 6 ports and 12 inner nets, and tests/test_comparator_labels.py
+       and tests/test_sampler_labels.py fail when a net that a bench reads inside either block
+       is not among the script's labels. lvs in ``signoff run signoff/sar_comparator.toml`` and
+       ``signoff/sar_sampler.toml`` matches the labelled nets. A scratch copy of comparator_delay
+       that read a missing vector was reported as not measured (``signoff sim`` at tt,
+       2026-12-24). comparator_noise also gives no figure unless the sources and inductors that
+       hold its linearised copy carry current, because an element on a missing dotted node
+       makes a new node without an error (design notes, "Holding elements on a missing
+       comparator node").
    * - U4
      - A small residue cannot hold the loop until cycle 13, so only a lost or extra valid edge
        or a slow loop reaches it, and nothing stopped run there, so a late loop could move a
@@ -254,7 +261,11 @@ Results quoted here name the run that produced them.
      - minor
      - The bench loads each plate with the comparator's own input devices in their precharge
        bias.
-     - Not built yet. It belongs to the drawn comparator and samplers.
+     - sampler_sfdr at every corner, in signoff/mellow_sar.toml and in
+       signoff/sar_sampler.toml, now puts the comparator subcircuit on top_p and top_n with its
+       clock held low, extracted where its layout is listed. Against the old nfet loads the
+       schematic sampler moved by -0.07, +0.11 and +0.57 dB at tt, slow_cold and fast_hot
+       (scratch copies of the ``signoff sim`` decks, 2026-12-24).
    * - U10
      - model_agreement read 1 LSB against 1 LSB at every corner, the model one code nearer
        mid-scale at the ±94% inputs, with no term for the trip point's move with the DAC state

@@ -200,9 +200,9 @@ correctly printed no figure. The timing run now lasts 8 ns.
 
 ## Sampler stress above 1.98 V
 
-The plan allows no sampler device more than 1.98 V as |Vgs|, |Vgd| or |Vds|. Five attempts
-were recorded, each judged on a short staircase deck at fast_hot and the kept ones on
-sampler_sfdr at every corner (extracted array, `signoff sim` runs of 2026-12-24).
+The plan allows no sampler device more than 1.98 V as |Vgs|, |Vgd| or |Vds|. Six attempts
+were recorded, each judged on a short deck at fast_hot and the kept ones on sampler_sfdr at
+every corner (extracted array, `signoff sim` runs of 2026-12-24).
 
 | Attempt | Change | Largest figure | SFDR | Verdict |
 |---|---|---|---|---|
@@ -211,6 +211,7 @@ sampler_sfdr at every corner (extracted array, `signoff sim` runs of 2026-12-24)
 | 3 | attempt 2 with a weak discharge and a slower last delay stage | 2.09 V at fast_hot | cubic term -1.4e-3 | rejected |
 | 4 | gate discharge into the bottom plate instead of vss, cascode 16 um, discharge 8 um, plate ground 8 um, release pull-up 1 um | 2.066 V at fast_hot, 2.004 V at tt, 1.88 V at slow_cold | 87.9 dB at tt, 91.5 dB at slow_cold, 100.1 dB at fast_hot | kept |
 | 5 | discharge triggered from release or from the plate through a NOR, or a series pull-up on pgate | 2.13 to 2.15 V on a new stack node | 80 to 87 dB | rejected |
+| 6 | input and follower devices on a small boosted gate of their own (igate), charged from the boosted plate through a minimum pfet and discharged through a 1 um cascode into the discharge node | 2.070 V at fast_hot, 1.873 V at tt, 1.680 V at slow_cold | 86.1 dB at tt, 92.8 dB at slow_cold, 94.8 dB at fast_hot | kept |
 
 Attempt 4 mends the cascode at its cause. With the discharge ending on the bottom plate, the
 cascode's source can't fall below the plate and the gate sits near the plate plus vdd, so the
@@ -219,9 +220,40 @@ causes. The kit drivers ring past their rails (sample reaches 1.996 V and sample
 fast_hot), and every gate they drive and each minimum stage of the release chain adds its own
 Miller bump, so at a 1.98 V supply any such bump exceeds the rule. At tt the input and
 follower devices see 2.00 V at hold, because the gate is left briefly above the plate plus
-vdd while xpass turns off. The fix left untried is structural: give the input device its own
-small boosted gate, or a series device opened before the plate is grounded. The figure stands
-in signoff/pending.
+vdd while xpass turns off.
+
+Attempt 6 gives the input and follower devices their own boosted gate. The node carries two
+minimum gates instead of the 16 um switch, so it follows the grounding plate at hold, and the
+two devices see at most 1.80 V there instead of 2.02 V. Every device now stays within 1.98 V at
+tt and slow_cold. On the bench's earlier nfet loads the change moved SFDR from 87.9 to 86.4 dB
+at tt, from 91.5 to 92.7 dB at slow_cold and from 99.8 to 94.3 dB at fast_hot (scratch copies of
+the same decks). The table gives the figures with the comparator on the plates ("Sampler bench
+under-loaded its top plates" below). A series device opened before the plate is grounded was
+not tried, because the gate of its own already keeps the input device within 1.98 V at hold.
+At the five crossings (`signoff sim sweeps/crossings.toml sampler_sfdr`, schematic sampler,
+2026-12-24) SFDR reads 85.9 to 100.0 dB, and only fast_passives_high misses the rule, with
+2.061 V (Vgs), 2.063 V (Vgd) and 2.069 V (Vds) against 2.119 V before.
+
+At fast_hot the three rows still miss, and what remains lies outside the gate drive. In a
+scratch copy of the fast_hot deck of `signoff sim signoff/mellow_sar.toml sampler_sfdr`
+(schematic sampler, two conversions at a 20 ps maximum step, 2026-12-24) the largest figures
+are these.
+
+| Figure | Device and terminals | When | Above 1.981 V |
+|---|---|---|---|
+| 2.070 V | xpullup, drain (pgate) to source (vdd) | each track start | 124 ps |
+| 2.062 V | xdelay3p and xdelay3n, gate (delay2) to drain (delay3) | each hold edge | 196 ps |
+| 2.060 V | xload3 and xdelay3n, delay3 to vss | each hold edge | 271 ps |
+| 2.057 V | xground, gate (release) to drain (bottom) | each track start | 480 ps |
+| 2.001 V | xdelay1n, gate (sample_b) to vss | each track start | 140 ps |
+
+The largest one comes from the bottom plate, which the switch gate pulls 83 mV below vss
+through the boot capacitor as it charges at track start. The kick device takes pgate with it
+(to -90 mV), so the pull-up sees vdd plus that dip, and xground sees it between its gate and
+drain. The others are Miller bumps of rail-to-rail nodes (delay3 overshoots to 2.06 V as delay2
+falls) and the kit drivers' overshoot of sample_b. On a 1.98 V supply every such bump exceeds
+the rule, however brief, so the rule can't be met at fast_hot by sizing. The figures stand in
+signoff/pending.
 
 The plate-triggered variants of attempt 5 lost linearity because the remaining distortion is a
 race between the falling plate and the discharging gate. A trigger whose delay depends on vin
@@ -631,7 +663,6 @@ The eight codes of every converter run were the same before and after the cuts, 
 The codes before come from `signoff sim` runs of model_agreement and adc_async at the commit
 before the cuts, and those after from the two clean-clone runs.
 
-
 ## Comparator sized past its noise budget
 
 The comparator drew 9.6 uW at tt (comparator_delay, schematic, 534 fC a decision at ten
@@ -754,3 +785,77 @@ that is not the comparator. The bench now takes an operating point at the evalua
 first and gives no figure unless every holding element carries current (45 uA at tt on the
 extracted block). A scratch copy with the source moved to xlin.apx printed no figure, and
 signoff reported the row as not measured (`signoff sim` at tt, 2026-12-24).
+
+## Sampler bench under-loaded its top plates
+
+sampler_sfdr stood for the comparator with two 2 um nfets a side (about 8 fF), written before
+the comparator's input pair grew to 24 um (17.5 fF a side in precharge). The bench now puts
+the comparator subcircuit itself on top_p and top_n with its clock held low, which is its bias
+while the samplers track. With the sampler of attempt 6, in scratch copies of the
+`signoff sim` decks (schematic sampler, 2026-12-24), SFDR moved from 86.4 to 86.3 dB at tt,
+from 92.7 to 92.8 dB at slow_cold and from 94.3 to 94.9 dB at fast_hot, and the hold droop at
+tt from 0.0009 to 0.0013 LSB.
+
+## Top-plate track under the metal3 minimum area
+
+The first drawing of the sampler failed DRC in KLayout (m3.6) and Magic (met3.6) on the vout
+track. A track that carries one via was drawn as a 0.4 um square pad, 0.16 um2 against the
+0.24 um2 minimum. Every track is now at least 1 um long.
+
+## Long tracks coupled the drawn sampler's release chain
+
+The first drawing joined the upper and lower wiring channels of each net on metal2 left of the
+switch, so every net with a gate and a drain ran its metal3 track along the whole row, 0.3 um
+from its neighbours. Magic extracted 20 fF between delay1 and delay2, 21 fF between delay2 and
+delay3 and 7 fF between the bottom plate and delay1. On that netlist sampler_sfdr read 79.9 dB
+at slow_cold and terminal voltages up to 2.31 V at fast_hot. Each net is now joined in the free
+gap between devices nearest its own, the release chain sits beyond the boot capacitor, and
+tracks are 0.6 um apart. The largest coupling between two signal nets fell to 4.3 fF (boost to
+gate), beside the 27 fF that the boot capacitor itself adds between its plates, and the
+extracted SFDR rose to 82.7 dB at slow_cold.
+
+## Drain capacitance over 15 fF at slow_cold
+
+The top plate first reached its track through a metal2 stub 5.7 um long that ran beside the
+two source stubs of the switch. The drain read 15.04 fF at slow_cold (sampler_drain_capacitance,
+extracted), of which 3.9 fF was coupling to vin. The drain now takes its vias straight up to a
+metal3 pad above the switch, the coupling to vin fell to 2.7 fF and the drain to 13.8 fF at
+slow_cold.
+
+## Hold feedthrough through the switch's source and drain stripes
+
+The extracted switch couples 2.7 fF from vin to vout through the metal1 and local-interconnect
+stripes of its fingers, which run beside each other for 16 um. While a side holds, its input
+keeps moving (up to about 1 V over the 764 ns droop window at 484 kHz), and the plate follows
+by about 2.7 fF over 3 pF. sampler_sfdr on the extracted sampler reads a hold droop of 0.70 LSB
+at tt, 0.57 LSB at slow_cold and 0.87 LSB at fast_hot against 0.0013 LSB on the schematic, so the
+hold_droop row (0.1 LSB) will miss once the converter simulates the drawn sampler. The
+feedthrough is linear in the input and moves no harmonic, so SFDR is not affected. Narrower
+stripe metal would add tens of ohms to the switch, which a capacitance-only extraction does not
+show. The usual cure is an equal capacitance from the other side's input to each plate (an off
+dummy switch), which cancels the feedthrough differentially but needs the other input at the
+sampler, a port that sar_sampler does not have. It is open.
+
+The coupling belongs to the device, not to the wiring. Magic's generator draws the 8 um
+two-finger nfet with local-interconnect stripes over the whole of each source and drain, and
+extracted alone (`magic::gencell` with guard 1, topc 0, botc 1, flattened, 2026-12-24) it
+couples its drain to each source by 1.23 fF, 2.45 fF in all. Shorter contact stripes would put
+kilo-ohms of diffusion in series with part of the channel. A cross-coupled dummy from the
+other input would add about 3 fF to the 13.8 fF drain at slow_cold, over the 15 fF drain row.
+The feedthrough follows the input linearly, so in a conversion it acts as a small shift of the
+sampling instant (about 7.7e-4 of the 700 ns conversion) rather than as distortion. That is an
+estimate, not a run. hold_droop stands in signoff/pending with one recorded attempt.
+
+## Extracted sampler SFDR more than 3 dB from the schematic
+
+The plan wants the extracted sampler's SFDR within 3 dB of the schematic's. With the final
+drawing, `signoff run signoff/sar_sampler.toml` (2026-12-24) read 91.4 dB at tt, 82.8 dB at
+slow_cold and 98.0 dB at fast_hot, against 86.1, 92.8 and 94.8 dB for the schematic in
+`signoff sim signoff/mellow_sar.toml sampler_sfdr`. Each corner moves by more than 3 dB, up at
+tt and fast_hot and down by 10 dB at slow_cold. The distortion left in this sampler is the race
+between the grounding plate and the discharging gate at the hold edge (attempt 5 above), and a
+few femtofarads of wiring on gate, bottom, middle and release move that race. The first
+drawing, with more coupling, read 79.9 dB at slow_cold. Every corner stays above the 80 dB
+target, but the 3 dB agreement is open, and the next step is to find which node's wiring
+costs the 10 dB at slow_cold by adding its extracted capacitance to the schematic one net at a
+time.
