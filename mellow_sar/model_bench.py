@@ -29,7 +29,7 @@ SAMPLER_FREQUENCY = "437.5k"
 
 # trip-point searches on the DAC load: every pair towards -full-scale, at VCM, towards +full-scale
 TRIP_CONFIGURATIONS = {-1: "minus", 0: "vcm", 1: "plus"}
-TRIP_TRIALS = 10
+TRIP_TRIALS = 16
 TRIP_BRACKET = 16e-6
 TRIP_LEVELS = 5
 TRIP_LINEAR = 0.05

@@ -8,13 +8,14 @@ comparator trip point on its DAC load
 * 5 ns, which left the trip point at tt within 20 uV of a whole half cycle and saves 40% of
 * the run. The precharge before the second decision stays a whole half cycle: the pair's
 * drains keep some 20 uV of the first decision at its end, and a 25 ns precharge moved the
-* trip point by 14 uV at tt and 9 uV at slow_cold. The second decision is over within 4 ns.
+* trip point by 14 uV at tt and 9 uV at slow_cold. The second decision gets 12 ns, because the
+* drawn comparator left a trial within a few uV of its trip point undecided after 6 ns at slow_cold.
 .param tclk=71.4n
 .param lag=0.5n
 .param tfirst=2n
 .param tshort=5n
 .param tsettle={tclk/2}
-.param ttail=6n
+.param ttail=12n
 .param vfs=1.2 vmid=0.9
 .param tsecond={tfirst+tshort+tsettle}
 .csparam tsecond={tsecond}
@@ -255,6 +256,13 @@ while done = 0
       if slope < 0
         let estimate = held[newest] - here[level] / slope
       end
+    end
+
+    * bisect once six trials have both decisions
+    * The drawn comparator's read-outs can cross zero tens of uV from the trip point, where the
+    * secant then stalls on one side of the bracket.
+    if have_high & have_low & (k >= 6)
+      let estimate = (low + high) / 2
     end
 
     * keep the estimate half a bracket inside the decisions so far

@@ -113,9 +113,11 @@ a pfet threshold, which rises in the cold, so its slowest point is slow_cold.
 ## Results
 
 Every figure below comes from ngspice at transistor level, from the real-number model, or from
-the controller's own benches and flow. Rows marked extracted simulate the drawn capacitor array
-from its Magic extraction, with the other blocks as hand-written schematics that carry junction
-areas and estimated wire loads. Rows marked schematic contain no array. Rows marked model come
+the controller's own benches and flow. Rows marked extracted simulate every drawn block that
+they contain from its Magic extraction: the capacitor arrays, the comparator and the two
+samplers. The DAC switch cells, sar_delay, the clock and control buffers and the controller are
+hand-written or kit-cell schematics that carry junction areas, and the core's wiring between
+the blocks keeps its estimated loads. Rows marked schematic contain no drawn block. Rows marked model come
 from the real-number SystemVerilog model (rtl/sar_adc_model.sv), whose parameters the same
 bench takes from block simulations at the same corner on the extracted array. The figures were
 produced by `signoff run signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in
@@ -248,6 +250,7 @@ project. In the CI run above every one was caught.
 | eoc_one_cycle_late | eoc registered from the present cycle count, one clock late | logic_bench, 1906 failed checks |
 | delay_trim_weights_swapped | sar_delay's 1-unit and 4-unit trim legs switched by each other's trim bit | delay_monotonic, T3 falling between codes at all three corners |
 | lsb_track_on_bot1 | the array's bot0 track drawn onto bot1 (signoff/sar_cdac.toml) | lvs |
+| pair_drain_on_xp | one inn drain finger of the comparator's pair wired to xp (signoff/sar_comparator.toml) | lvs |
 
 ### Capacitor array
 
@@ -272,6 +275,72 @@ extraction that `signoff run signoff/sar_cdac.toml` made in the same CI run.
 The outside coupling of group k is C(top, bot k) less 2^k times the coupling of one unit of
 group 8. The strap's coupling to its own unit moves with that unit, so it scales every group
 alike and does not narrow the range.
+
+### Comparator
+
+![sar_comparator layout](doc/sar_comparator_layout.png)
+
+scripts/draw_comparator.py takes the comparator's devices from Magic's generator and places and
+wires them with klayout.db, 52.6 x 36.4 um (1913 um2). The input pair is one device of ten 7 um
+fingers in the order dummy, inp, inp, inn, inn, inn, inn, inp, inp, dummy, so the two halves
+share one centroid. The latch, the precharge devices, the drain capacitors, the buffers and the
+SR latch sit in two rows mirrored about the pair's axis, and the lighter net of each pair (xn,
+an) carries a short extra track, so that xp and xn, ap and an and the two inputs match within
+0.02 fF of wiring. Every port and the twelve inner nets that benches read are labelled.
+`signoff run signoff/sar_comparator.toml` checks the block alone on its extraction, with the
+planted wiring slip pair_drain_on_xp (one inn drain finger on xp) caught by lvs.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Decision time at 1 mV, extracted (schematic) | 0.97 ns (0.40 ns) | 1.65 ns (0.62 ns) | 0.70 ns (0.29 ns) | at most 5 ns |
+| Offset from the drawing alone, no mismatch | -0.13 mV | -0.10 mV | -0.15 mV | at most 1 mV |
+| Difference of the two inputs' capacitance, precharge and evaluation | 0.10, 0.02 fF | 0.09, 0.02 fF | 0.11, 0.04 fF | at most 0.2 fF |
+| Input capacitance, precharge and end of evaluation | 28.1, 46.9 fF | 27.8, 46.2 fF | 28.7, 48.2 fF | |
+| Input-referred noise, estimate from .noise | NZ_TT | NZ_SC | NZ_FH | at most 250 uV |
+
+The pair is 28 um and each drain carries a 0.5 x 0.5 um MOS capacitor, sized so that the drawn
+block's noise lands a tenth under its budget at the worst corner (fast_hot). The drawn wiring
+adds about 15 fF to each drain and latch node, which does the work of the larger drain
+capacitors of the schematic-sized cut but makes each decision 2.4 to 2.6 times as slow as the
+schematic's, against the plan's 20%, and doubles its charge (design notes, "Drawn comparator
+slower than its schematic").
+
+### Sampler
+
+![sar_sampler layout](doc/sar_sampler_layout.png)
+
+scripts/draw_sampler.py draws one sampler, used on both sides, 122.1 x 44.1 um (5384 um2). The
+16 um switch is two 8 um fingers with the top plate (vout) on the shared drain in the middle,
+which takes its vias straight up to a metal3 pad. The bootstrap devices follow, then the 16 x
+16 um boot capacitor and the release chain beyond it. Each net is joined in the gap between
+devices nearest its own, and tracks are 0.6 um apart, because full-length tracks coupled the
+release chain by 20 fF. `signoff run signoff/sar_sampler.toml` runs sampler_sfdr on the
+extracted sampler, array and comparator, and a drain capacitance bench.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Sampled-signal SFDR, 484 kHz at -1 dBFS, extracted (schematic) | 91.1 dB (86.1 dB) | 82.9 dB (92.8 dB) | 98.8 dB (94.8 dB) | at least 70 dB, project 80 dB |
+| Drain capacitance on the top plate in hold | 13.2 fF | 13.8 fF | 12.4 fF | at most 15 fF |
+| Largest \|Vgs\|, \|Vgd\|, \|Vds\| | 1.89, 1.86, 1.85 V | 1.85, 1.69, 1.68 V | 2.04, 2.04, 2.04 V | at most 1.98 V (open) |
+| Hold droop over 764 ns | 0.70 LSB | 0.57 LSB | 0.87 LSB | at most 0.1 LSB (open) |
+
+The SFDR and drain rows come from `signoff run signoff/sar_sampler.toml` and the terminal
+voltages and droop from sampler_sfdr in signoff/mellow_sar.toml, both in the CI run of the
+Results. The schematic SFDR in brackets comes from `signoff sim signoff/mellow_sar.toml
+sampler_sfdr` runs of 2026-12-24 made before the sampler's layout key was set (the same sampler
+as a schematic, on the extracted array).
+
+The input device and its follower have a boosted gate of their own (igate), so at hold they
+see at most 1.80 V. With it the terminal voltages meet 1.98 V at tt and slow_cold, and the
+excess at fast_hot is the pull-up on pgate and the Miller bumps of the release chain, each for
+124 to 480 ps (design notes, "Sampler stress above 1.98 V", attempt 6). The generated switch
+couples its source and drain stripes by 2.45 fF, which no schematic model carries, so the held
+plate follows the moving input by about 8e-4 of its change and the hold droop misses its row.
+A cross-coupled dummy from the other input would cancel it but would take the drain over
+15 fF (design notes, "Hold feedthrough through the switch's source and drain stripes"). The
+extracted SFDR moves by more than the plan's 3 dB from the schematic's at every corner, because
+a few femtofarads of wiring move the race between the grounding plate and the discharging gate
+at the hold edge.
 
 ### Mismatch and crossings
 
@@ -355,22 +424,23 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` draws the capacitor array, builds the controller for co-simulation, the
-real-number model, and the controller's kit-cell netlist through the flow's synthesis, runs the
-unit tests, runs `signoff run signoff/sar_cdac.toml` (DRC, LVS and
-extraction of the array and its capacitance) and `signoff run signoff/mellow_sar.toml` (every
-converter row, on the extracted array), and prints `signoff/pending`, the list of rows that
+`make check` draws the capacitor array, the comparator and the sampler, builds the controller
+for co-simulation, the real-number model, and the controller's kit-cell netlist through the
+flow's synthesis, runs the unit tests, runs `signoff run` on signoff/sar_cdac.toml,
+signoff/sar_comparator.toml and signoff/sar_sampler.toml (DRC, LVS and extraction of each drawn
+block and its own rows) and on signoff/mellow_sar.toml (every converter row, on the extracted
+blocks), and prints `signoff/pending`, the list of rows that
 are not met yet. Only a run whose last line reads SIGNOFF PASS is signed off. While any row of
 signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 
 | Target | What it does |
 |---|---|
-| `make build` | draws the array, Verilates the controller for d_cosim and the model, and synthesises the controller through the stock OpenROAD flow |
+| `make build` | draws the array, the comparator and the sampler, Verilates the controller for d_cosim and the model, and synthesises the controller through the stock OpenROAD flow |
 | `make model` | Verilates the real-number model and its testbench into build/model/sar_adc_model |
 | `make flow` | takes the controller through the stock OpenROAD flow to routing and prints its violations and slack |
 | `make plots` | draws the datasheet's plots in doc/plots from a whole sign-off run (PLOT_RUN, default build/signoff/mellow_sar) |
-| `make layout` | draws build/gds/sar_cdac.gds |
-| `make layout-png` | draws the array and renders doc/sar_cdac_layout.png |
+| `make layout` | draws build/gds/sar_cdac.gds, sar_comparator.gds and sar_sampler.gds |
+| `make layout-png` | draws the three blocks and renders their pictures in doc/ |
 | `make sim` | converts eight DC inputs on transistors at the typical corner and prints the codes |
 | `make test` | unit tests of the measurement code |
 | `make dac-settling` | settling of the 256-unit pair at slow_cold, both sides and both directions |
@@ -392,6 +462,6 @@ signoff/pending stands, the verdict of the converter is SIGNOFF OPEN.
 | mellow_sar/ | measurement code that the benches call (FFT, best-fit line, code histogram), the model's command benches and the detect-and-skip charge model |
 | signoff/ | sign-off configurations, locked limits and the list of open items |
 | sweeps/ | configurations of the crossings and mismatch runs, which CI does not run |
-| scripts/ | the array's drawing script, the generators of its netlist and of the controller's cell netlist, the logic benches' scripts and the datasheet's plots |
+| scripts/ | the drawing scripts of the array, the comparator and the sampler, the generators of its netlist and of the controller's cell netlist, the logic benches' scripts and the datasheet's plots |
 | tests/ | unit tests, the charge model's hand-worked cases (tests/cases) and planted faults |
-| doc/ | datasheet and its plots, design review table, design notes, crossings results and the layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, crossings results and the layout pictures |

@@ -104,13 +104,14 @@ capacitors low).
 
 ## Performance
 
-Each figure names its source. Extracted means the drawn capacitor array from its Magic
-extraction, with the other blocks as hand-written schematics carrying junction areas and
-estimated wire loads. Schematic means the block alone, without the array. Model means the
+Each figure names its source. Extracted means every drawn block in the bench from its Magic
+extraction: the capacitor arrays, the comparator and the samplers. The DAC switch cells,
+sar_delay and the buffers are schematics carrying junction areas, and the wiring between the
+blocks keeps its estimated loads. Schematic means a block that is not drawn, alone. Model means the
 real-number SystemVerilog model, whose parameters come from block simulations at the same
 corner (the array's extraction, the sampler, the comparator, and the whole top-plate node in a
 conversion). Unless a row says otherwise, every figure comes from `signoff run
-signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in the clean-clone CI run of
+signoff/mellow_sar.toml` and the drawn blocks' own configurations in the clean-clone CI run of
 2026-12-24 whose wall time the README records. Rows marked asynchronous run with async_en high at
 the trim code that the corner's own trim search finds.
 
@@ -200,14 +201,27 @@ its controller still draws 15.9 uW against 8 uW and the copy of valid adds about
 | Part | Size | Source |
 |---|---|---|
 | Capacitor array, one side | 111.6 x 64.1 um (7152 um2), two per converter | drawn |
+| Sampler, one side | 122.1 x 44.1 um (5384 um2), two per converter | drawn |
+| Comparator | 52.6 x 36.4 um (1913 um2) | drawn |
 | Controller | 68 x 68 um core (4661 um2), 54% used | placed and routed by the stock OpenROAD flow |
-| Sampler, switch cells, comparator | not drawn | |
+| DAC switch cells, sar_delay, buffers | not drawn | |
 
 ![Capacitor array](sar_cdac_layout.png)
 
 The array holds 32 x 16 units of cap_mim_m3_1 with a ring of 100 dummies. Each group's units
 sit symmetrically about the array's centre, and every unit has the same metal4 top-plate strap
 and its own shield under it.
+
+![Sampler](sar_sampler_layout.png)
+
+The sampler's 16 um switch is two 8 um fingers with the top plate on the shared drain in the
+middle, followed by the bootstrap devices, the 16 x 16 um boot capacitor and the release chain.
+
+![Comparator](sar_comparator_layout.png)
+
+The comparator's input pair is one ten-finger device in common centroid with a dummy finger at
+each end, and the latch, precharge devices, drain capacitors, buffers and SR latch sit in two
+rows mirrored about its axis.
 
 ## Plots
 
@@ -257,12 +271,25 @@ mode is not built and stands open in signoff/pending.
 
 ## Not met yet
 
-The sampler's devices see more than 1.98 V between two terminals in some phase: 2.07 V at
-fast_hot and 2.00 V |Vgs| at tt. Five recorded attempts have not brought them under the
-limit. The overshoot comes from the kit's minimum drivers and delay stages ringing past the
-rails, and from the input device at hold. These rows stand open in signoff/pending, and the
-sign-off's verdict stays SIGNOFF OPEN while they do. The comparator and the sampler are not
-drawn yet, so their locked rows on the extracted blocks stand open there too.
+The sampler's devices see more than 1.98 V between two terminals at fast_hot (2.04 V on the
+drawn sampler). Six recorded attempts have not brought them under the limit, though tt and
+slow_cold now meet it. What is left is the pull-up on the pass device's gate at the start of
+each track and the Miller bumps of the release chain on a 1.98 V supply, each for 124 to
+480 ps. These rows stand open in signoff/pending, and the sign-off's verdict stays SIGNOFF
+OPEN while they do.
+
+The drawn sampler's switch couples its input to the held top plate by 2.45 fF through its own
+source and drain stripes, so the held value follows the moving input by about 8e-4 of its
+change, 0.57 to 0.87 LSB over a hold against the 0.1 LSB row. The feedthrough is linear in the input
+and acts like a small shift of the sampling instant, not as distortion. A cross-coupled dummy
+from the other input would cancel it, but would take the sampler's drain capacitance over its
+15 fF budget, so the row stands open in signoff/pending.
+
+Two budgets of the plan for the drawn blocks are missed and are not rows. The extracted
+comparator decides 2.4 to 2.6 times as slowly as its schematic, against 20%, because its wiring
+channel puts about 15 fF on each drain and latch node. The decision time stays far inside the
+5 ns row. The extracted sampler's SFDR differs from the schematic's by more than 3 dB at every
+corner, though it stays above 80 dB.
 
 The detect-and-skip mode is not built, because no form weighed in the charge model saves power
 (see Detect-and-skip sub-DACs).

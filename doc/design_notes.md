@@ -859,3 +859,17 @@ drawing, with more coupling, read 79.9 dB at slow_cold. Every corner stays above
 target, but the 3 dB agreement is open, and the next step is to find which node's wiring
 costs the 10 dB at slow_cold by adding its extracted capacitance to the schematic one net at a
 time.
+
+## Drawn comparator slower than its schematic
+
+The plan allows the extracted comparator's decision time at 1 mV to differ from the schematic's
+by 20%. The drawing reads 0.96, 1.64 and 0.69 ns at tt, slow_cold and fast_hot against 0.40,
+0.62 and 0.29 ns on the schematic (`signoff sim signoff/mellow_sar.toml comparator_delay`, with
+and without --schematic, 2026-12-24), 2.4 to 2.6 times as long. Its charge per decision
+doubles too, from 191 to 383 fC at tt. The devices sit in two rows about the pair and every net
+runs through a shared wiring channel above them, so each drain and latch node carries about
+15 fF of wire against a few femtofarads of device. The decision time stays far inside the 5 ns
+row, and the drain wiring does the work that the drain capacitors did, so the noise row holds.
+A compact placement, with the latch and the precharge devices abutting the pair's drains and
+the buffers beside them, is the cure. It is open, and it is the comparator's part of the power
+that low-power clocking has to recover.
