@@ -120,18 +120,19 @@ hand-written or kit-cell schematics that carry junction areas, and the core's wi
 the blocks keeps its estimated loads. Rows marked schematic contain no drawn block. Rows marked model come
 from the real-number SystemVerilog model (rtl/sar_adc_model.sv), whose parameters the same
 bench takes from block simulations at the same corner on the extracted array. The figures were
-produced by `signoff run signoff/mellow_sar.toml` and `signoff run signoff/sar_cdac.toml` in
-the clean-clone CI run of 2026-12-24 (commit "Start half as many sign-off runs again as cores, so the
-asynchronous converter runs start early") on this machine, unless a row names
+produced by `signoff run` of signoff/mellow_sar.toml, sar_cdac.toml, sar_comparator.toml and
+sar_sampler.toml in the clean-clone CI run of 2026-12-24 (commit "Carry the planted comparator
+and sampler faults into the drawings, bisect the trip search once it has both decisions, and
+give the converter benches time for the drawn blocks") on this machine, unless a row names
 another run. Corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -20 C, cap and res high) and fast_hot (ff, 1.98 V, 85 C, cap and res low).
 doc/datasheet.md gives the same figures as a user guide, with plots.
 
 | Figure | Bench | Source | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|
-| Worst code error after a best-fit line, eight DC inputs | adc_dc | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
-| Offset, untrimmed | adc_dc | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
-| Gain error, untrimmed | adc_dc | extracted | +1.91% | +1.48% | +2.27% | reported |
+| Worst code error after a best-fit line, eight DC inputs | adc_dc | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
+| Offset, untrimmed | adc_dc | extracted | +0.12 LSB | +0.07 LSB | +0.05 LSB | reported |
+| Gain error, untrimmed | adc_dc | extracted | +2.27% | +1.86% | +2.70% | reported |
 | Code difference on a repeated input | adc_dc | extracted | 0 | 0 | 0 | 0 |
 | Asynchronous mode: worst code error after a best-fit line, eight DC inputs | model_agreement | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
 | Asynchronous mode: code difference on a repeated input | model_agreement | extracted | 0 | 0 | 0 | 0 |
@@ -144,27 +145,27 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | Largest trim step, T3 rising with every code | delay_trim | schematic | 12.0%, yes | 13.0%, yes | 10.8%, yes | at most 15%, yes |
 | Rising edge through sar_delay | delay_trim | schematic | 0.21 ns | 0.32 ns | 0.18 ns | at most 0.5 ns |
 | sar_delay power at the trimmed code, 1 MS/s | delay_trim | schematic | 1.85 uW | 1.05 uW | 4.06 uW | plan: at most 2 uW at tt |
-| Total power from supply and references at 1 MS/s | adc_power | extracted | 41.6 uW | | | at most 200 uW |
+| Total power from supply and references at 1 MS/s | adc_power | extracted | 40.5 uW | | | at most 200 uW |
 | eoc pulses of the synthesised controller | adc_power | extracted | 2 | | | exactly 2 |
-| Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 5 LSB | | | at most 12 LSB |
-| SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.8 dB | 60.7 dB | 60.8 dB | at least 57 dB (stretch 59 dB) |
-| SFDR near Nyquist | adc_model | model | 81.6 dB | 81.4 dB | 79.3 dB | |
-| ENOB from that SNDR, both modes | adc_model | model | 9.81 | 9.79 | 9.81 | |
+| Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 7 LSB | | | at most 12 LSB |
+| SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.7 dB | 60.8 dB | 60.6 dB | at least 57 dB (stretch 59 dB) |
+| SFDR near Nyquist | adc_model | model | 82.1 dB | 82.4 dB | 82.3 dB | |
+| ENOB from that SNDR, both modes | adc_model | model | 9.79 | 9.80 | 9.77 | |
 | SNDR near Nyquist, asynchronous mode | model_agreement | model | 60.8 dB | 60.7 dB | 60.8 dB | |
 | Hold edge to the tenth registration, asynchronous mode | model_agreement | model | 322 ns | 430 ns | 275 ns | |
-| Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +1.82, 0.00, -1.82 mV | +1.22, 0.00, -1.22 mV | +2.11, 0.00, -2.11 mV | |
+| Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +3.40, -0.26, -4.04 mV | +2.23, -0.29, -2.77 mV | +3.84, -0.25, -4.51 mV | |
 | Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB | | | at most 0.5 LSB (stretch 0.3 LSB) |
-| Gain error that the model's capacitances and sampler imply | adc_model | model | +1.69% | +1.39% | +2.04% | |
-| Top-plate capacitance outside the array, one side | adc_model | extracted | 29.3 fF | 29.8 fF | 28.8 fF | |
-| Largest code difference, model against transistors, eight DC inputs, synchronous mode | adc_dc | model and extracted | 0 LSB (margin 1) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
+| Gain error that the model's capacitances and sampler imply | adc_dc | model | +1.84% | +1.55% | +2.24% | |
+| Top-plate capacitance outside the array, one side | adc_model | extracted | 40.4 fF | 40.6 fF | 40.2 fF | |
+| Largest code difference, model against transistors, eight DC inputs, synchronous mode | adc_dc | model and extracted | 1 LSB (margin 0) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
 | Largest code difference, model against transistors, eight DC inputs, asynchronous mode | model_agreement | model and extracted | 0 LSB (margin 1) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
-| Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
-| Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 2.00, 1.87, 1.87 V | 1.88, 1.71, 1.68 V | 2.07, 2.06, 2.06 V | at most 1.98 V (open) |
-| Hold droop over 764 ns | sampler_sfdr | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
-| Comparator decision time at 1 mV | comparator_delay | schematic | 0.91 ns | 1.29 ns | 0.69 ns | at most 5 ns |
-| Comparator trip shift, stored 0 against stored 1 | comparator_memory | schematic | 0.003 mV | 0.003 mV | 0.003 mV | at most 0.25 mV |
-| Comparator input-referred noise, estimate from .noise | comparator_noise | schematic | 176 uV | 158 uV | 196 uV | at most 250 uV |
-| Comparator offset, largest of 20 mismatch seeds | comparator_offset | schematic | 8.1 mV | | | at most 26.5 mV |
+| Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 91.1 dB | 82.6 dB | 98.3 dB | at least 70 dB |
+| Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 1.89, 1.86, 1.85 V | 1.85, 1.69, 1.68 V | 2.04, 2.04, 2.04 V | at most 1.98 V (open at fast_hot) |
+| Hold droop over 764 ns | sampler_sfdr | extracted | 0.70 LSB | 0.57 LSB | 0.87 LSB | at most 0.1 LSB (open) |
+| Comparator decision time at 1 mV | comparator_delay | extracted | 0.96 ns | 1.64 ns | 0.69 ns | at most 5 ns |
+| Comparator trip shift, stored 0 against stored 1 | comparator_memory | extracted | 0.003 mV | 0.003 mV | 0 mV | at most 0.25 mV |
+| Comparator input-referred noise, estimate from .noise | comparator_noise | extracted | 203 uV | 180 uV | 221 uV | at most 250 uV |
+| Comparator offset, largest of 20 mismatch seeds | comparator_offset | extracted | 7.36 mV | | | at most 26.5 mV |
 | Settling of the 256-unit pair to 0.1 LSB | dac_settling | extracted | 11.6 ns | 17.4 ns | 8.5 ns | at most 30 ns |
 | Time constant of the 256-unit pair | dac_settling | extracted | 1.46 ns | 2.25 ns | 1.07 ns | at most 3.8 ns |
 | Sampling capacitance at one top plate | cdac_capacitance | extracted | 3.15 pF | 3.87 pF | 2.54 pF | at most 4 pF |
@@ -194,8 +195,9 @@ quantisation, kT/C, the comparator's noise, offset and decision time, the sample
 every capacitor group, with its noise from fixed seeds. Its DNL row runs on ten seeds of the
 kit's capacitor mismatch with the capacitors alone, because only DNL is judged on a seed. The
 model carries the comparator's trip point on the DAC load from a block run at each corner
-(benches/model/trip_point.sp), which moves by ±1.2 to ±2.1 mV between the two ends of the
-range because the kickback reaches the plates through pfet- and nfet-driven bottom plates.
+(benches/model/trip_point.sp), which moves by +2.2 to +3.8 mV and -2.8 to -4.5 mV at the two
+ends of the range on the drawn comparator, because the kickback reaches the plates through
+pfet- and nfet-driven bottom plates.
 With it, the model and the transistors differ by 0 LSB at tt, a margin of 1 LSB, and by 1 LSB
 at slow_cold and fast_hot, a margin of 0, in both modes. The 1 LSB falls at mid-range inputs,
 where the model's pair weighting of the trip point is up to 0.13 LSB off, and at fast_hot also
@@ -203,34 +205,38 @@ at the ±94% inputs, whose model codes sit within 1 uV of trip shift of a decisi
 notes, "Comparator trip point on the DAC load" and "Trip-point search over its CPU budget"). The comparator
 noise is an estimate from .noise of the latch linearised at the end of its integration phase
 (benches/comparator_noise.sp gives the method). The comparator offset over the 20 seeds has a
-sigma of 3.1 mV, and its limit is the range that the ±94% test inputs keep before 0 or 1023
+sigma of 3.2 mV, and its limit is the range that the ±94% test inputs keep before 0 or 1023
 under the plan's worst gain error, less 2 LSB. The sampler SFDR is read from 64 held samples,
 so its noise floor is the simulator's, not kT/C. The controller's slack is timed in one routed run
 at the slow Liberty corner (ss, 1.60 V, 100 C), given under slow_cold, and at the fast one (ff,
 1.95 V, -40 C), given under fast_hot. The valid domain is timed as a clock of its own, 12 ns,
 asynchronous to clk, with comp_p and comp_n 1 ns ahead of valid at the pins, which
-model_agreement's copy margin shows at every corner. The sampler's terminal voltages exceed 1.98 V at tt and fast_hot
-after five recorded attempts, so those three rows stand in signoff/pending with the analysis in
-doc/design_notes.md. Every other row is met.
+model_agreement's copy margin shows at every corner. The sampler's terminal voltages exceed 1.98 V at fast_hot
+after six recorded attempts, and the drawn sampler's hold droop misses its row through the
+switch's own source-to-drain coupling (see Sampler below), so those four rows stand in
+signoff/pending with the analysis in doc/design_notes.md. Every other row is met.
 
 ### Power in both modes
 
 | Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) |
 |---|---|---|
-| Controller, the flow's cells at transistor level | 19.7 uW | 15.9 uW |
-| Comparator | 9.5 uW | 9.0 uW |
-| Clock input buffer, clock gate, control buffers and the copy of valid | 5.7 uW | 8.9 uW |
+| Controller, the flow's cells at transistor level | 19.9 uW | 15.9 uW |
+| Comparator | 6.2 uW | 9.0 uW |
+| Clock input buffer, clock gate, control buffers and the copy of valid | 6.6 uW | 8.9 uW |
 | DAC switch cells | 3.4 uW | 3.6 uW |
 | References and VCM | 2.5 uW | 2.6 uW |
 | sar_delay | 0.0 uW | 1.9 uW |
-| Samplers | 1.0 uW | 1.0 uW |
-| Total | 41.6 uW | 42.9 uW |
-| eoc pulses, largest gate-level code error | 2, 5 LSB | 2, 5 LSB |
-| Walden figure of merit, P / (2^ENOB fs), ENOB 9.81 from adc_model at tt | 46.4 fJ | 47.9 fJ |
+| Samplers | 2.0 uW | 1.0 uW |
+| Total | 40.5 uW | 42.9 uW |
+| eoc pulses, largest gate-level code error | 2, 7 LSB | 2, 5 LSB |
+| Walden figure of merit, P / (2^ENOB fs), ENOB from adc_model at tt (9.79 now, 9.81 before) | 45.9 fJ | 47.9 fJ |
 
-The synchronous column is the CI run above. The asynchronous one is `make power-async`
-(sweeps/power_async.toml, adc_power_async at tt, outside CI) in its run of 2026-12-24 on the
-same sources, which found trim code 4 and passed its rows of 200 uW, two eoc pulses and codes
+The synchronous column is the CI run above, on the drawn comparator and samplers. The
+comparator fell from 9.5 to 6.2 uW with its smaller drain capacitors, though its wiring costs
+about half of what remains, and the samplers rose from 1.0 to 2.0 uW with their drawn wiring
+and the input device's own boosted gate. The asynchronous one is `make power-async`
+(sweeps/power_async.toml, adc_power_async at tt, outside CI) in its run of 2026-12-24, made
+before the comparator and samplers were drawn (schematic comparator of 9.6 uW), which found trim code 4 and passed its rows of 200 uW, two eoc pulses and codes
 within 12 LSB. Both figures of merit take the model's ENOB at -1 dBFS near Nyquist, which is
 the same in both modes because the loop leaves every decision its time. The asynchronous mode
 misses the plan's 32 uW budget (printed by the stretch row power_async_budget), and its
@@ -241,12 +247,13 @@ design notes ("Asynchronous mode over its power budget") give the levers.
 ### Planted faults
 
 Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the
-project. In the CI run above every one was caught.
+project. A fault in a drawn block patches its schematic and its drawing script alike, and the
+copy is drawn again, because the converter simulates the block's extraction. In the CI run above every one was caught.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| latch_on_strongarm | the SR latch on the StrongARM outputs, without its buffers | comparator_memory, 1.30 to 3.05 mV against 0.25 mV |
-| boot_cap_tenth | the sampler's boot capacitor drawn 16 x 1.6 um, a tenth of its value | model_sndr, below 57 dB at two of the three corners, 22.2 dB at slow_cold (60.7 dB at the third) |
+| latch_on_strongarm | the SR latch on the StrongARM outputs, without its buffers, in the schematic and the drawing | comparator_memory, 1.30 to 3.05 mV against 0.25 mV |
+| boot_cap_tenth | the sampler's boot capacitor 5.06 x 5.06 um, a tenth of its area, in the schematic and the drawing | model_sndr, below 57 dB at two of the three corners, 22.2 dB at slow_cold (60.7 dB at the third) |
 | eoc_one_cycle_late | eoc registered from the present cycle count, one clock late | logic_bench, 1906 failed checks |
 | delay_trim_weights_swapped | sar_delay's 1-unit and 4-unit trim legs switched by each other's trim bit | delay_monotonic, T3 falling between codes at all three corners |
 | lsb_track_on_bot1 | the array's bot0 track drawn onto bot1 (signoff/sar_cdac.toml) | lvs |
@@ -296,7 +303,7 @@ planted wiring slip pair_drain_on_xp (one inn drain finger on xp) caught by lvs.
 | Offset from the drawing alone, no mismatch | -0.13 mV | -0.10 mV | -0.15 mV | at most 1 mV |
 | Difference of the two inputs' capacitance, precharge and evaluation | 0.10, 0.02 fF | 0.09, 0.02 fF | 0.11, 0.04 fF | at most 0.2 fF |
 | Input capacitance, precharge and end of evaluation | 28.1, 46.9 fF | 27.8, 46.2 fF | 28.7, 48.2 fF | |
-| Input-referred noise, estimate from .noise | NZ_TT | NZ_SC | NZ_FH | at most 250 uV |
+| Input-referred noise, estimate from .noise | 203 uV | 180 uV | 221 uV | at most 250 uV |
 
 The pair is 28 um and each drain carries a 0.5 x 0.5 um MOS capacitor, sized so that the drawn
 block's noise lands a tenth under its budget at the worst corner (fast_hot). The drawn wiring
@@ -345,7 +352,8 @@ at the hold edge.
 ### Mismatch and crossings
 
 `make mismatch` converts the eight DC inputs on three fixed seeds of the kit's device mismatch
-at tt on the extracted array (sweeps/mismatch.toml, outside CI). Its run of 2026-12-24 gave:
+at tt (sweeps/mismatch.toml, outside CI). Its run of 2026-12-24, made on the extracted array
+with the comparator and samplers still schematics, gave:
 
 | Seed | Worst code error after a best-fit line | Offset | Gain error |
 |---|---|---|---|
@@ -358,7 +366,9 @@ Seed 1 gave the same eight codes as the run without mismatch. The code error sta
 size of the comparator's own offset, whose sigma over 20 seeds is 3.1 mV (1.3 LSB).
 
 `make crossings` runs each block's shortest bench where the specification's ranges cross
-(sweeps/crossings.toml, outside CI). doc/crossings.md holds its results. Every block works at
+(sweeps/crossings.toml, outside CI). doc/crossings.md holds its results, which were run before
+the comparator and sampler were drawn. The sweeps now take the drawn blocks' layouts, and
+have not been run again since. Every block works at
 every crossing, and the sampler's terminal voltages miss 1.98 V at ff, 1.98 V, 85 C with cap
 and res high (2.12 V).
 
@@ -367,7 +377,7 @@ and res high (2.12 V).
 The specification names detect-and-skip sub-DACs as later work, and the mode is not built. The
 project's charge model (mellow_sar/das_model.py, tested on hand-worked 2-, 3- and 4-bit cases in
 tests/cases) weighed four forms on each corner's block runs of the extracted array, the core's
-top plates and the comparator's input capacitance (`make das-model`, run of 2026-12-24). The
+top plates and the comparator's input capacitance (`make das-model`, run of 2026-12-24, made before the comparator and sampler were drawn). The
 reference paper's split (section 3.1, Figure 4) gives 3.9 to 5.6 LSB of peak DNL and 370 to 494
 missing codes, because the comparator's gates and the sampler's drain load only the converting
 half. A MIM dummy on the resting half sized at tt gives 1.02 LSB at fast_hot, a replica of the

@@ -8,6 +8,13 @@ minutes of wall time on 8 cores. Every
 bench that contains the capacitor array simulates its extracted layout, and the other blocks
 are schematics.
 
+These runs were made before the comparator and the sampler were drawn, and before the
+sampler's sixth stress attempt. sweeps/crossings.toml now takes the layouts of all three drawn
+blocks and has not been run again. With the sixth attempt (schematic sampler, `signoff sim
+sweeps/crossings.toml sampler_sfdr` of 2026-12-24) the sampler reads 85.9 to 100.0 dB of SFDR
+at the five crossings, and only fast_passives_high misses the 1.98 V rule, at 2.061 V (Vgs),
+2.063 V (Vgd) and 2.069 V (Vds).
+
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
 | slow_cold | ss | 1.62 V | -20 C | high |

@@ -117,34 +117,34 @@ the trim code that the corner's own trim search finds.
 
 | Figure | Source | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| Worst code error after a best-fit line, eight DC inputs within 95% of full scale | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
-| Offset, untrimmed | extracted | -0.05 LSB | +0.01 LSB | +0.12 LSB | reported |
-| Gain error, untrimmed | extracted | +1.91% | +1.48% | +2.27% | reported |
+| Worst code error after a best-fit line, eight DC inputs within 95% of full scale | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
+| Offset, untrimmed | extracted | +0.12 LSB | +0.07 LSB | +0.05 LSB | reported |
+| Gain error, untrimmed | extracted | +2.27% | +1.86% | +2.70% | reported |
 | Asynchronous: worst code error after a best-fit line, eight DC inputs | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
 | Asynchronous: offset, gain error | extracted | -0.05 LSB, +1.91% | +0.01 LSB, +1.48% | +0.12 LSB, +2.27% | reported |
 | Asynchronous: hold edge to the tenth registration | extracted | 344 ns | 480 ns | 292 ns | at most 600 ns |
 | Asynchronous: trim code, T3 at the corner | schematic | 4, 24.5 ns | 1, 35.6 ns | 6, 21.2 ns | |
 | Asynchronous: T3 less the 256-unit pair's settling | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
 | Asynchronous: conversions with ovr | extracted | 0 | 0 | 0 | 0 |
-| SNDR, 489 kHz at -1 dBFS, both modes | model | 60.8 dB | 60.7 dB | 60.8 dB | at least 57 dB |
-| SFDR, 489 kHz at -1 dBFS | model | 81.6 dB | 81.4 dB | 79.3 dB | |
-| ENOB, both modes | model | 9.81 | 9.79 | 9.81 | |
+| SNDR, 489 kHz at -1 dBFS, both modes | model | 60.7 dB | 60.8 dB | 60.6 dB | at least 57 dB |
+| SFDR, 489 kHz at -1 dBFS | model | 82.1 dB | 82.4 dB | 82.3 dB | |
+| ENOB, both modes | model | 9.79 | 9.80 | 9.77 | |
 | Asynchronous: hold edge to the tenth registration | model | 322 ns | 430 ns | 275 ns | |
 | Peak DNL, ten capacitor mismatch seeds (worst seed) | model | 0.092 LSB | | | at most 0.5 LSB |
 | Peak DNL, no mismatch, with noise | model | 0.053 LSB | 0.049 LSB | 0.069 LSB | |
 | Peak INL, no mismatch, with noise | model | 0.085 LSB | 0.057 LSB | 0.082 LSB | |
 | Largest code difference, model against transistors, eight DC inputs, both modes | model and extracted | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| Total power at 1 MS/s, synchronous | extracted | 41.6 uW | | | at most 200 uW |
-| Total power at 1 MS/s, asynchronous (`make power-async`) | extracted | 42.9 uW | | | at most 200 uW |
-| Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 87.9 dB | 91.5 dB | 99.8 dB | at least 70 dB |
-| Hold droop over 764 ns | extracted | 0.0009 LSB | 0.0009 LSB | 0.0004 LSB | at most 0.1 LSB |
-| Comparator decision time at 1 mV | schematic | 0.91 ns | 1.29 ns | 0.69 ns | at most 5 ns |
-| Comparator input-referred noise, estimate from .noise | schematic | 176 uV | 158 uV | 196 uV | at most 250 uV |
-| Comparator offset, largest of 20 mismatch seeds | schematic | 8.1 mV | | | at most 26.5 mV |
+| Total power at 1 MS/s, synchronous | extracted | 40.5 uW | | | at most 200 uW |
+| Total power at 1 MS/s, asynchronous (`make power-async`, before the comparator and samplers were drawn) | extracted array | 42.9 uW | | | at most 200 uW |
+| Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 91.1 dB | 82.6 dB | 98.3 dB | at least 70 dB |
+| Hold droop over 764 ns | extracted | 0.70 LSB | 0.57 LSB | 0.87 LSB | at most 0.1 LSB (open) |
+| Comparator decision time at 1 mV | extracted | 0.96 ns | 1.64 ns | 0.69 ns | at most 5 ns |
+| Comparator input-referred noise, estimate from .noise | extracted | 203 uV | 180 uV | 221 uV | at most 250 uV |
+| Comparator offset, largest of 20 mismatch seeds | extracted | 7.36 mV | | | at most 26.5 mV |
 | Settling of the 256-unit pair to 0.1 LSB | extracted | 11.6 ns | 17.4 ns | 8.5 ns | at most 30 ns |
 | Sampling capacitance, one side | extracted | 3.15 pF | 3.87 pF | 2.54 pF | at most 4 pF |
-| Top-plate capacitance outside the array, one side | extracted | 29.3 fF | 29.8 fF | 28.8 fF | |
-| Gain error that the model's capacitances and sampler imply | model | +1.69% | +1.39% | +2.04% | |
+| Top-plate capacitance outside the array, one side | extracted | 40.4 fF | 40.6 fF | 40.2 fF | |
+| Gain error that the model's capacitances and sampler imply | model | +1.84% | +1.55% | +2.24% | |
 | Failed checks of the controller around the ideal model | RTL | 0 | | | 0 |
 | Unknown controller outputs after reset (Icarus) | RTL | 0 | | | 0 |
 | Router violations of the placed controller | routed | 0 | | | 0 |
@@ -176,22 +176,23 @@ slow_cold and 97.8% at fast_hot. Inputs beyond it saturate at 0 or 1023.
 
 ## Power
 
-At tt and 1 MS/s the converter draws 41.6 uW in the synchronous mode, of which 39.1 uW come
-from vdd and 2.5 uW from the references and VCM, and 42.9 uW in the asynchronous mode. The
+At tt and 1 MS/s the converter draws 40.5 uW in the synchronous mode, of which 38.0 uW come
+from vdd and 2.5 uW from the references and VCM, and 42.9 uW in the asynchronous mode (a run
+made before the comparator and samplers were drawn). The
 figures come from adc_power (CI) and adc_power_async (`make power-async`, run of 2026-12-24),
 which run the controller as the kit cells of the flow's synthesis at transistor level around
 the extracted arrays, over two whole conversions after the discarded first.
 
 | Block | Synchronous | Asynchronous |
 |---|---|---|
-| Controller | 19.7 uW | 15.9 uW |
-| Comparator | 9.5 uW | 9.0 uW |
-| Clock input buffer, clock gate, control buffers and the copy of valid | 5.7 uW | 8.9 uW |
+| Controller | 19.9 uW | 15.9 uW |
+| Comparator | 6.2 uW | 9.0 uW |
+| Clock input buffer, clock gate, control buffers and the copy of valid | 6.6 uW | 8.9 uW |
 | DAC switch cells | 3.4 uW | 3.6 uW |
 | References and VCM | 2.5 uW | 2.6 uW |
 | sar_delay | 0.0 uW | 1.9 uW |
-| Samplers | 1.0 uW | 1.0 uW |
-| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB of 9.81 at tt | 46.4 fJ | 47.9 fJ |
+| Samplers | 2.0 uW | 1.0 uW |
+| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB at tt (9.79, and 9.81 before) | 45.9 fJ | 47.9 fJ |
 
 The asynchronous mode does not save power yet. It misses the plan's budget of 32 uW, because
 its controller still draws 15.9 uW against 8 uW and the copy of valid adds about 3 uW.
