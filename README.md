@@ -134,12 +134,12 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | Offset, untrimmed | adc_dc | extracted | +0.12 LSB | +0.07 LSB | +0.05 LSB | reported |
 | Gain error, untrimmed | adc_dc | extracted | +2.27% | +1.86% | +2.70% | reported |
 | Code difference on a repeated input | adc_dc | extracted | 0 | 0 | 0 | 0 |
-| Asynchronous mode: worst code error after a best-fit line, eight DC inputs | model_agreement | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
+| Asynchronous mode: worst code error after a best-fit line, eight DC inputs | model_agreement | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
 | Asynchronous mode: code difference on a repeated input | model_agreement | extracted | 0 | 0 | 0 | 0 |
-| Asynchronous mode: hold edge to the tenth registration | model_agreement | extracted | 344 ns | 480 ns | 292 ns | at most 600 ns |
+| Asynchronous mode: hold edge to the tenth registration | model_agreement | extracted | 351 ns | 495 ns | 297 ns | at most 600 ns |
 | Asynchronous mode: T3 less the 256-unit pair's settling | model_agreement | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
 | Asynchronous mode: conversions with ovr, conversions without ten registrations | model_agreement | extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Asynchronous mode: copy of valid after comp_p and comp_n | model_agreement | extracted | 1.94 ns | 1.55 ns | 1.42 ns | at least 1 ns |
+| Asynchronous mode: copy of valid after comp_p and comp_n | model_agreement | extracted | 1.75 ns | 1.25 ns | 1.27 ns | at least 1 ns |
 | Trim code found at 1.8 V, 27 C on the corner's process | delay_trim | schematic | 4 | 1 | 6 | |
 | T3 at that code, at test and at the corner | delay_trim | schematic | 24.5, 24.5 ns | 22.8, 35.6 ns | 22.0, 21.2 ns | at least 22 ns at test |
 | Largest trim step, T3 rising with every code | delay_trim | schematic | 12.0%, yes | 13.0%, yes | 10.8%, yes | at most 15%, yes |
@@ -151,14 +151,14 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.7 dB | 60.8 dB | 60.6 dB | at least 57 dB (stretch 59 dB) |
 | SFDR near Nyquist | adc_model | model | 82.1 dB | 82.4 dB | 82.3 dB | |
 | ENOB from that SNDR, both modes | adc_model | model | 9.79 | 9.80 | 9.77 | |
-| SNDR near Nyquist, asynchronous mode | model_agreement | model | 60.8 dB | 60.7 dB | 60.8 dB | |
+| SNDR near Nyquist, asynchronous mode | model_agreement | model | 60.7 dB | 60.8 dB | 60.6 dB | |
 | Hold edge to the tenth registration, asynchronous mode | model_agreement | model | 322 ns | 430 ns | 275 ns | |
 | Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +3.40, -0.26, -4.04 mV | +2.23, -0.29, -2.77 mV | +3.84, -0.25, -4.51 mV | |
 | Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB | | | at most 0.5 LSB (stretch 0.3 LSB) |
 | Gain error that the model's capacitances and sampler imply | adc_dc | model | +1.84% | +1.55% | +2.24% | |
 | Top-plate capacitance outside the array, one side | adc_model | extracted | 40.4 fF | 40.6 fF | 40.2 fF | |
 | Largest code difference, model against transistors, eight DC inputs, synchronous mode | adc_dc | model and extracted | 1 LSB (margin 0) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
-| Largest code difference, model against transistors, eight DC inputs, asynchronous mode | model_agreement | model and extracted | 0 LSB (margin 1) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
+| Largest code difference, model against transistors, eight DC inputs, asynchronous mode | model_agreement | model and extracted | 1 LSB (margin 0) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 91.1 dB | 82.6 dB | 98.3 dB | at least 70 dB |
 | Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 1.89, 1.86, 1.85 V | 1.85, 1.69, 1.68 V | 2.04, 2.04, 2.04 V | at most 1.98 V (open at fast_hot) |
 | Hold droop over 764 ns | sampler_sfdr | extracted | 0.70 LSB | 0.57 LSB | 0.87 LSB | at most 0.1 LSB (open) |
@@ -198,8 +198,8 @@ model carries the comparator's trip point on the DAC load from a block run at ea
 (benches/model/trip_point.sp), which moves by +2.2 to +3.8 mV and -2.8 to -4.5 mV at the two
 ends of the range on the drawn comparator, because the kickback reaches the plates through
 pfet- and nfet-driven bottom plates.
-With it, the model and the transistors differ by 0 LSB at tt, a margin of 1 LSB, and by 1 LSB
-at slow_cold and fast_hot, a margin of 0, in both modes. The 1 LSB falls at mid-range inputs,
+With it, the model and the transistors differ by 1 LSB at every corner in both modes on the
+drawn comparator and samplers, a margin of 0 (0 LSB at tt before they were drawn). The 1 LSB falls at mid-range inputs,
 where the model's pair weighting of the trip point is up to 0.13 LSB off, and at fast_hot also
 at the ±94% inputs, whose model codes sit within 1 uV of trip shift of a decision (design
 notes, "Comparator trip point on the DAC load" and "Trip-point search over its CPU budget"). The comparator
@@ -391,35 +391,27 @@ and doc/datasheet.md gives the table.
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-2276 s (37.9 minutes) of wall time and 232.8 CPU minutes on 2026-12-24, measured with
-`/usr/bin/time` around it (commit "Start half as many sign-off runs again as cores, so the
-asynchronous converter runs start early"). The converter's rows took 2062 s, its four planted
-faults 184 s, and the array's configuration a few seconds. The run before these cuts took 56.1
-minutes and 302 CPU minutes. The five longest runs, in wall time under the run's own load:
+WALL_S s (WALL_MIN minutes) of wall time and CPU_MIN CPU minutes on 2026-12-24, measured with
+`/usr/bin/time` around it (the commit of the Results). The run before the comparator and
+sampler were drawn took 37.9 minutes and 232.8 CPU minutes. The drawn blocks cost time in
+three ways: their extracted netlists carry a few hundred coupling capacitors into every
+converter transient, the sampler's own configuration runs sampler_sfdr at three more corners
+beside the converter's, and the trip-point searches now bisect and give the drawn comparator's
+second decision 12 ns. The plan's 33 minutes for 8 cores, and its 200 CPU minutes, are missed.
+The five longest runs, in wall time under the run's own load:
 
 | Run | Wall time | Started |
 |---|---|---|
-| model_agreement at tt (asynchronous converter, block runs, model) | 31.0 min | after 1.3 min |
-| model_agreement at slow_cold | 29.4 min | after 1.3 min |
-| adc_power at tt (controller as kit cells) | 26.9 min | at once |
-| model_agreement at fast_hot | 25.1 min | after 9.3 min |
-| adc_dc at slow_cold (synchronous converter, block runs, model) | 24.7 min | at once |
-
-The wall time meets the plan's 40 minutes, and the CPU time misses its 200 minutes by 33. The
-comparison of model and transistors now runs in the benches that convert the DC inputs, so
-each corner runs two converter transients instead of three, and the three trip-point searches
-take about 70 CPU seconds a corner instead of about 9 minutes. The model's block runs take
-about 3.1 CPU minutes a corner (a `signoff sim` of adc_model at tt alone took 5.6 CPU minutes
-with its ramp, its sine and the sign-off's own extraction and netlisting). The rest of the gap is the asynchronous converter transient, which
-takes about 23 CPU minutes a corner against 11 for the synchronous one with the same inputs. Its
-loop needs 1.7 times the time points, most of them where valid passes through the five delay
-gates of its registering copy and where the frame's clock runs beside the loop, and three
-attempts in copies of the deck did not close it without changing the circuit (design notes,
-"Asynchronous converter transient slower than the synchronous one"). A copy of valid with fewer
-stages, which low-power clocking asks for too, is the next lever. The converter runs start
-within the first 10 minutes because `make check` starts half as many sign-off runs again as
-cores, since signoff counts a command bench as one core and the locked rows list the long runs
-late. At 232.8 CPU minutes a machine of this kind with 2 cores would need close to two hours.
+| model_agreement at tt (asynchronous converter, block runs, model) | 40.3 min | after 1.5 min |
+| model_agreement at slow_cold | 39.4 min | after 1.5 min |
+| adc_power at tt (controller as kit cells) | 35.2 min | at once |
+| adc_dc at slow_cold (synchronous converter, block runs, model) | 32.4 min | at once |
+| adc_dc at tt | 32.2 min | at once |
+The asynchronous converter transient is still the largest single cost, and a copy of valid with
+fewer stages, which low-power clocking asks for too, is the next lever (design notes,
+"Asynchronous converter transient slower than the synchronous one"). `make check` starts half
+as many sign-off runs again as cores, since signoff counts a command bench as one core and the
+locked rows list the long runs late.
 
 ## Getting started
 

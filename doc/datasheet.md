@@ -120,9 +120,9 @@ the trim code that the corner's own trim search finds.
 | Worst code error after a best-fit line, eight DC inputs within 95% of full scale | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
 | Offset, untrimmed | extracted | +0.12 LSB | +0.07 LSB | +0.05 LSB | reported |
 | Gain error, untrimmed | extracted | +2.27% | +1.86% | +2.70% | reported |
-| Asynchronous: worst code error after a best-fit line, eight DC inputs | extracted | 0.29 LSB | 0.56 LSB | 0.53 LSB | at most 2 LSB |
-| Asynchronous: offset, gain error | extracted | -0.05 LSB, +1.91% | +0.01 LSB, +1.48% | +0.12 LSB, +2.27% | reported |
-| Asynchronous: hold edge to the tenth registration | extracted | 344 ns | 480 ns | 292 ns | at most 600 ns |
+| Asynchronous: worst code error after a best-fit line, eight DC inputs | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
+| Asynchronous: offset, gain error | extracted | +0.12 LSB, +2.27% | +0.07 LSB, +1.86% | +0.05 LSB, +2.70% | reported |
+| Asynchronous: hold edge to the tenth registration | extracted | 351 ns | 495 ns | 297 ns | at most 600 ns |
 | Asynchronous: trim code, T3 at the corner | schematic | 4, 24.5 ns | 1, 35.6 ns | 6, 21.2 ns | |
 | Asynchronous: T3 less the 256-unit pair's settling | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
 | Asynchronous: conversions with ovr | extracted | 0 | 0 | 0 | 0 |
@@ -133,7 +133,7 @@ the trim code that the corner's own trim search finds.
 | Peak DNL, ten capacitor mismatch seeds (worst seed) | model | 0.092 LSB | | | at most 0.5 LSB |
 | Peak DNL, no mismatch, with noise | model | 0.053 LSB | 0.049 LSB | 0.069 LSB | |
 | Peak INL, no mismatch, with noise | model | 0.085 LSB | 0.057 LSB | 0.082 LSB | |
-| Largest code difference, model against transistors, eight DC inputs, both modes | model and extracted | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| Largest code difference, model against transistors, eight DC inputs, both modes | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
 | Total power at 1 MS/s, synchronous | extracted | 40.5 uW | | | at most 200 uW |
 | Total power at 1 MS/s, asynchronous (`make power-async`, before the comparator and samplers were drawn) | extracted array | 42.9 uW | | | at most 200 uW |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 91.1 dB | 82.6 dB | 98.3 dB | at least 70 dB |

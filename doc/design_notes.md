@@ -873,3 +873,22 @@ row, and the drain wiring does the work that the drain capacitors did, so the no
 A compact placement, with the latch and the precharge devices abutting the pair's drains and
 the buffers beside them, is the cure. It is open, and it is the comparator's part of the power
 that low-power clocking has to recover.
+
+## Trip-point search on the drawn comparator
+
+The first clean-clone run on the drawn blocks (2026-12-24) lost adc_dc and model_agreement at
+slow_cold and fast_hot in their block runs. At slow_cold a trial a few uV from the trip point
+was still undecided 6 ns after the second clock edge. At fast_hot the latch read-outs crossed
+zero about 100 uV from the trip point, so the secant kept aiming at the same side and the
+bracket stayed at 105 uV after ten trials. The second decision now has 12 ns, and once six
+trials have both decisions each further trial bisects the bracket, within 16 trials. The next
+run closed every search within 7.6 uV in 4 to 12 trials.
+
+## Planted faults that no longer reached the converter
+
+latch_on_strongarm and boot_cap_tenth patched the comparator's and the sampler's schematics.
+Once signoff/mellow_sar.toml took the drawn blocks, the converter simulated their extractions,
+so the first run on them read comparator_memory unchanged with the fault in place. Each patch
+now changes the drawing script the same way and the fault draws the copy again. The sampler's
+generator draws no MIM shorter than 2 um, so the tenth boot capacitor is 5.06 x 5.06 um instead
+of 16 x 1.6 um, the same area.
