@@ -391,7 +391,7 @@ and doc/datasheet.md gives the table.
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-WALL_S s (WALL_MIN minutes) of wall time and CPU_MIN CPU minutes on 2026-12-24, measured with
+2995 s (49.9 minutes) of wall time and 315.4 CPU minutes on 2026-12-24, measured with
 `/usr/bin/time` around it (the commit of the Results). The run before the comparator and
 sampler were drawn took 37.9 minutes and 232.8 CPU minutes. The drawn blocks cost time in
 three ways: their extracted netlists carry a few hundred coupling capacitors into every
