@@ -41,12 +41,12 @@ cloadv valid_buffered vss 10f
 .options klu
 
 .control
-save outp outn inp inn vdd
+save outp outn valid inp inn vdd
 
 * bisect the trip point
 * Each trial is one transient with one evaluation, which starts between 6 and 7 ns and has
 * at least 5 ns to decide, the decision time that the delay row allows. The SR latch starts
-* with outn high, so a latch still undecided at the end reads as 0 and is not flagged.
+* with outn high, so a trial counts as decided only where valid is high as well.
 * Only the evaluation is saved, so the first point gives the precharged plate difference.
 set range = 0.1
 set low = -$range
@@ -63,7 +63,7 @@ repeat 16
   let split = abs(v(outp)[last] - v(outn)[last])
   let plate_error_uv = (v(inp)[0] - v(inn)[0] - middle)*1e6
   let trial_mv = middle*1e3
-  if split < half
+  if (split < half) | (v(valid)[last] < half)
     let count = $undecided + 1
     set undecided = "$&count"
     echo "$&trial_mv mV: no decision at the end of the evaluation"
