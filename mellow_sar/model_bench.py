@@ -1,5 +1,7 @@
 """Block runs that give the converter model its parameters, and the model runs themselves"""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -45,8 +47,9 @@ class BenchError(RuntimeError):
 class Runner:
     """Composes decks from the bench's header and cell netlist, and runs them in its own folders."""
 
-    def __init__(self, folder=None, header=None, netlist=None):
+    def __init__(self, folder=None, header=None, netlist=None, shared=None):
         self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or "")
+        self.shared = Path(shared) if shared else shared_folder(self.folder)
         self.header = header or os.environ.get("SIGNOFF_HEADER")
         self.netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
         if not self.folder.name or not self.header or not self.netlist:
@@ -78,8 +81,37 @@ class Runner:
         return run
 
     def simulate(self, deck, name, parameters=None):
-        """Run one composed deck and return its log."""
+        """Run one composed deck and return its log.
+
+        Where another bench of the same sign-off run has already simulated the same composed
+        deck on the same header and cells, its log is taken instead of running it again (see
+        shared_folder). The first bench to reach a deck runs it while the others wait for it.
+        """
         run = self.compose(deck, name, parameters)
+        if self.shared is None:
+            return self.run_ngspice(run, deck, name)
+        self.shared.mkdir(parents=True, exist_ok=True)
+        key = self.key(run)
+        stored = self.shared / f"{key}.log"
+        with open(self.shared / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if stored.is_file():
+                source = (self.shared / f"{key}.from").read_text().strip()
+                text = stored.read_text()
+                (run / "run.log").write_text(text)
+                (run / "reused.txt").write_text(f"the same deck, header and cells ran in {source}\n")
+                print(f"reusing {name} ({deck}) from {source}", file=sys.stderr, flush=True)
+                check_log(text, name)
+                return text
+            text = self.run_ngspice(run, deck, name)
+            (self.shared / f"{key}.from").write_text(f"{run}\n")
+            partial = self.shared / f"{key}.partial"
+            partial.write_text(text)
+            partial.rename(stored)
+        return text
+
+    def run_ngspice(self, run, deck, name):
+        """Run NAME/run.sp in its folder, keep its log there and return it."""
         print(f"running {name} ({deck})", file=sys.stderr, flush=True)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
         text = result.stdout + result.stderr
@@ -88,6 +120,38 @@ class Runner:
             raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {run / 'run.log'}")
         check_log(text, name)
         return text
+
+    def key(self, run):
+        """Return a digest of everything that a composed run simulates.
+
+        The header and the cell netlist are read in place of their .include lines, less their
+        comment lines (the netlist's first line names the bench), so two benches of one corner
+        that compose the same deck give the same key. .spiceinit is part of it.
+        """
+        digest = hashlib.sha256()
+        for line in (run / "run.sp").read_text().splitlines():
+            include = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+            if include and include[1] in (str(self.header), str(self.netlist)):
+                for inner in Path(include[1]).read_text().splitlines():
+                    if not inner.lstrip().startswith("*"):
+                        digest.update(inner.encode() + b"\n")
+            else:
+                digest.update(line.encode() + b"\n")
+        digest.update((run / ".spiceinit").read_bytes())
+        return digest.hexdigest()
+
+
+def shared_folder(folder):
+    """Return the folder where the benches of one sign-off run keep the block runs that they share.
+
+    signoff runs a command bench in RUN/spec/BENCH/CORNER (or CORNER_sample_N) and empties RUN
+    at the start of every run, so RUN/shared_runs holds only this run's logs. adc_dc,
+    model_agreement and adc_model each need the same block runs at a corner, and signoff shares
+    no runs between benches. Outside that layout nothing is shared.
+    """
+    if len(folder.parents) < 3 or folder.parents[1].name != "spec":
+        return None
+    return folder.parents[2] / "shared_runs"
 
 
 def check_log(text, run):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # sar_cdac layout
 
-import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -200,31 +199,14 @@ def check(nets):
         print(f"  {net}: {len(places)} units, centroid off the centre by {offset:g} pitch")
 
 
-def render(drawing, path):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.show_layout(drawing.layout, False)
-    styles = [(MET4, 0x1f4fa0, 0), (CAPM, 0xb03060, 2), (MET3, 0xe0a040, 1), (MET2, 0x40a050, 3), (MET1, 0x6080e0, 3)]
-    for layer, colour, pattern in styles:
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{layer[0]}/{layer[1]}@{index + 1}"
-        properties.fill_color = properties.frame_color = colour
-        properties.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 900, 560)
+# layers of the picture, top first
+PICTURE = [(MET4, 0x1f4fa0, 0), (CAPM, 0xb03060, 2), (MET3, 0xe0a040, 1), (MET2, 0x40a050, 3), (MET1, 0x6080e0, 3)]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the sar_cdac capacitor array.")
-    parser.add_argument("output", type=Path, nargs="?", default=Path("build/gds/sar_cdac.gds"))
-    parser.add_argument("--png", type=Path, help="also render the layout to this picture")
-    arguments = parser.parse_args()
+    import layout_picture  # beside this script
+
+    arguments = layout_picture.arguments("Draw the sar_cdac capacitor array.", "sar_cdac")
 
     # place the groups and check their counts and centroids
     nets = placement()
@@ -239,8 +221,7 @@ def main():
     print(f"wrote {arguments.output}, {box.width():.2f} x {box.height():.2f} um")
 
     if arguments.png:
-        arguments.png.parent.mkdir(parents=True, exist_ok=True)
-        render(drawing, arguments.png)
+        layout_picture.render(drawing.layout, drawing.cell, PICTURE, arguments.png, 900, 560)
         print(f"wrote {arguments.png}")
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # sar_comparator layout
 
-import argparse
 import math
 import os
 import subprocess
@@ -535,33 +534,15 @@ def draw(devices):
     return drawing
 
 
-def render(layout, cell, path):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.show_layout(layout, False)
-    styles = [(MET4, 0x1f4fa0, 0), (MET3, 0xe0a040, 1), (MET2, 0x40a050, 3), (MET1, 0x6080e0, 3),
-              (POLY, 0xb03060, 2), (DIFF, 0x30a030, 1), (NWELL, 0xc0c0c0, 2)]
-    for layer, colour, pattern in styles:
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{layer[0]}/{layer[1]}@{index + 1}"
-        properties.fill_color = properties.frame_color = colour
-        properties.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), properties)
-    view.select_cell(cell.cell_index(), 0)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 700, 600)
+# layers of the picture, top first
+PICTURE = [(MET4, 0x1f4fa0, 0), (MET3, 0xe0a040, 1), (MET2, 0x40a050, 3), (MET1, 0x6080e0, 3),
+           (POLY, 0xb03060, 2), (DIFF, 0x30a030, 1), (NWELL, 0xc0c0c0, 2)]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the sar_comparator layout.")
-    parser.add_argument("output", type=Path, nargs="?", default=Path("build/gds/sar_comparator.gds"))
-    parser.add_argument("--png", type=Path, help="also render the layout to this picture")
-    arguments = parser.parse_args()
+    import layout_picture  # beside this script
+
+    arguments = layout_picture.arguments("Draw the sar_comparator layout.", "sar_comparator")
 
     # generate the kit devices
     with tempfile.TemporaryDirectory() as folder:
@@ -580,8 +561,7 @@ def main():
     print(f"wrote {arguments.output}, {box.width():.2f} x {box.height():.2f} um, {len(LABELS)} labels")
 
     if arguments.png:
-        arguments.png.parent.mkdir(parents=True, exist_ok=True)
-        render(layout, drawing.cell, arguments.png)
+        layout_picture.render(layout, drawing.cell, PICTURE, arguments.png, 700, 600)
         print(f"wrote {arguments.png}")
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # sar_sampler layout
 
-import argparse
 import os
 import subprocess
 import sys
@@ -308,32 +307,15 @@ def draw(folder):
     return drawing
 
 
-def render(drawing, path):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.show_layout(drawing.layout, False)
-    styles = [((71, 20), 0x1f4fa0, 0), ((89, 44), 0xb03060, 2), ((70, 20), 0xe0a040, 1), ((69, 20), 0x40a050, 3),
-              ((68, 20), 0x6080e0, 3), ((66, 20), 0xc03030, 0), ((65, 20), 0x30a030, 0), ((64, 20), 0xa0a0a0, 3)]
-    for layer, colour, pattern in styles:
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{layer[0]}/{layer[1]}@{index + 1}"
-        properties.fill_color = properties.frame_color = colour
-        properties.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 900, 300)
+# layers of the picture, top first: metal4, MIM, metal3 to metal1, poly, diffusion, n-well
+PICTURE = [((71, 20), 0x1f4fa0, 0), ((89, 44), 0xb03060, 2), ((70, 20), 0xe0a040, 1), ((69, 20), 0x40a050, 3),
+           ((68, 20), 0x6080e0, 3), ((66, 20), 0xc03030, 0), ((65, 20), 0x30a030, 0), ((64, 20), 0xa0a0a0, 3)]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the sar_sampler bootstrapped switch.")
-    parser.add_argument("output", type=Path, nargs="?", default=Path("build/gds/sar_sampler.gds"))
-    parser.add_argument("--png", type=Path, help="also render the layout to this picture")
-    arguments = parser.parse_args()
+    import layout_picture  # beside this script
+
+    arguments = layout_picture.arguments("Draw the sar_sampler bootstrapped switch.", "sar_sampler")
 
     # generate the devices in Magic, then place and wire them
     with tempfile.TemporaryDirectory() as folder:
@@ -346,8 +328,7 @@ def main():
     print(f"wrote {arguments.output}, {box.width():.2f} x {box.height():.2f} um, labels {', '.join(LABELS)}")
 
     if arguments.png:
-        arguments.png.parent.mkdir(parents=True, exist_ok=True)
-        render(drawing, arguments.png)
+        layout_picture.render(drawing.layout, drawing.cell, PICTURE, arguments.png, 900, 300)
         print(f"wrote {arguments.png}")
 
 

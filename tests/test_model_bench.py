@@ -1,5 +1,6 @@
 """Parameter extraction of the converter model on block-run logs written here"""
 
+import os
 import re
 
 import numpy as np
@@ -223,3 +224,83 @@ def test_check_log_passes_a_clean_log():
 def test_check_log_rejects_an_error_that_ngspice_survived(line):
     with pytest.raises(model_bench.BenchError, match="printed an error"):
         model_bench.check_log(f"Doing analysis at TEMP = 27.000000\n{line}\nteoc = 1.2e-06\n", "converter")
+
+
+# Block runs shared between the benches of one sign-off run
+
+FAKE_NGSPICE = """#!/bin/sh
+echo run >> "$COUNT_FILE"
+echo "figure = 1"
+exit ${FAKE_EXIT:-0}
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    count = tmp_path / "count.txt"
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("COUNT_FILE", str(count))
+    return lambda: len(count.read_text().split()) if count.exists() else 0
+
+
+def bench_runner(root, bench, cells="xa a b sar_cdac\n", corner="tt"):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(".temp 27\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{cells}")
+    return model_bench.Runner(folder, folder / "header.spice", folder / "cells.spice")
+
+
+def test_benches_of_one_run_share_a_block_run(tmp_path, fake_ngspice):
+    first = bench_runner(tmp_path, "adc_dc")
+    second = bench_runner(tmp_path, "model_agreement")
+    assert first.shared == second.shared == tmp_path / "shared_runs"
+    assert "figure = 1" in first.simulate("benches/comparator_offset.sp", "comparator_offset")
+    assert "figure = 1" in second.simulate("benches/comparator_offset.sp", "comparator_offset")
+    assert fake_ngspice() == 1
+    reused = second.folder / "comparator_offset"
+    assert (reused / "run.log").read_text() == (first.folder / "comparator_offset" / "run.log").read_text()
+    assert "adc_dc" in (reused / "reused.txt").read_text()
+
+
+@pytest.mark.parametrize("change", ["cells", "parameters", "corner"])
+def test_a_different_deck_netlist_or_corner_runs_again(tmp_path, fake_ngspice, change):
+    first = bench_runner(tmp_path, "adc_dc")
+    first.simulate("benches/comparator_delay.sp", "comparator_delay_1mV", {"overdrive": "1m"})
+    if change == "cells":
+        second = bench_runner(tmp_path, "adc_model", cells="xa a c sar_cdac\n")
+    elif change == "corner":
+        second = bench_runner(tmp_path, "adc_model", corner="fast_hot")
+        (second.folder / "header.spice").write_text(".temp 85\n")
+    else:
+        second = bench_runner(tmp_path, "adc_model")
+    overdrive = "10m" if change == "parameters" else "1m"
+    second.simulate("benches/comparator_delay.sp", "comparator_delay", {"overdrive": overdrive})
+    assert fake_ngspice() == 2
+
+
+def test_a_failed_block_run_is_not_shared(tmp_path, fake_ngspice, monkeypatch):
+    first = bench_runner(tmp_path, "adc_dc")
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    with pytest.raises(model_bench.BenchError):
+        first.simulate("benches/comparator_offset.sp", "comparator_offset")
+    monkeypatch.setenv("FAKE_EXIT", "0")
+    bench_runner(tmp_path, "model_agreement").simulate("benches/comparator_offset.sp", "comparator_offset")
+    assert fake_ngspice() == 2
+
+
+def test_a_runner_outside_a_sign_off_run_shares_nothing(tmp_path, fake_ngspice):
+    folder = tmp_path / "work"
+    folder.mkdir()
+    (folder / "header.spice").write_text(".temp 27\n")
+    (folder / "cells.spice").write_text("xa a b sar_cdac\n")
+    runner = model_bench.Runner(folder, folder / "header.spice", folder / "cells.spice")
+    assert runner.shared is None
+    runner.simulate("benches/comparator_offset.sp", "comparator_offset")
+    runner.simulate("benches/comparator_offset.sp", "comparator_offset")
+    assert fake_ngspice() == 2

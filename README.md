@@ -343,8 +343,11 @@ excess at fast_hot is the pull-up on pgate and the Miller bumps of the release c
 124 to 480 ps (design notes, "Sampler stress above 1.98 V", attempt 6). The generated switch
 couples its source and drain stripes by 2.45 fF, which no schematic model carries, so the held
 plate follows the moving input by about 8e-4 of its change and the hold droop misses its row.
-A cross-coupled dummy from the other input would cancel it but would take the drain over
-15 fF (design notes, "Hold feedthrough through the switch's source and drain stripes"). The
+Three attempts are recorded (design notes, "Hold feedthrough through the switch's source and
+drain stripes"): cross-coupled kit capacitors from the other input follow the capacitance
+corner while the extracted coupling does not, and miss at fast_hot (0.27 LSB); an exact
+cancellation as drawn metal cures the droop (0.002 LSB) but takes the drain to 15.1 to 16.5 fF
+against its 15 fF row. The
 extracted SFDR moves by more than the plan's 3 dB from the schematic's at every corner, because
 a few femtofarads of wiring move the race between the grounding plate and the discharging gate
 at the hold edge.

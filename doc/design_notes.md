@@ -844,7 +844,31 @@ kilo-ohms of diffusion in series with part of the channel. A cross-coupled dummy
 other input would add about 3 fF to the 13.8 fF drain at slow_cold, over the 15 fF drain row.
 The feedthrough follows the input linearly, so in a conversion it acts as a small shift of the
 sampling instant (about 7.7e-4 of the 700 ns conversion) rather than as distortion. That is an
-estimate, not a run. hold_droop stands in signoff/pending with one recorded attempt.
+estimate, not a run.
+
+Three attempts are recorded. The second and third were made on 2026-12-25 in copies of
+benches/sampler_sfdr.sp and benches/sampler_drain_capacitance.sp, run with `signoff sim
+signoff/sar_sampler.toml` at each corner (extracted sampler, array and comparator); the
+project's decks and cells are unchanged by them.
+
+| Attempt | Change | Hold droop tt / slow_cold / fast_hot | Drain capacitance tt / slow_cold / fast_hot | Outcome |
+|---|---|---|---|---|
+| 1 | The drain taken straight up to a metal3 pad instead of a stub beside the sources (the note above) | 0.70 / 0.57 / 0.87 LSB | 13.2 / 13.8 / 12.4 fF | coupling 3.9 to 2.7 fF, droop still 6 to 9 times its row |
+| 2 | Cross-coupled kit capacitors from the other side's input to each plate: three sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield a side, 2.35 fF at tt | 0.085 / 0.040 / 0.268 LSB | (outside the sampler) | fails at fast_hot |
+| 3 | What-if: an exact 2.67 fF from the other input to the plate inside the sampler, as drawn metal would give it (an ideal capacitor in the copies) | 0.0009 / 0.0009 / 0.0016 LSB | 15.83 / 16.50 / 15.05 fF | the droop is cured, the drain row (15 fF) is missed at every corner |
+
+Attempt 2 fails because the kit's capacitor follows the capacitance corner (1.214 of its
+typical value at slow_cold, 0.786 at fast_hot) while the extracted coupling of the switch is
+one number at every corner. With 0.1 LSB allowing 0.31 fF of residue at fast_hot and 0.47 fF at
+slow_cold, the kit capacitor would need 3.0 to 3.8 fF typical for fast_hot and 1.8 to 2.6 fF
+for slow_cold, so no size serves both. Attempt 3 shows that a cancellation which the extraction
+carries like the coupling itself removes the droop, and that it adds its own value to the drain:
+13.8 fF plus 2.67 fF at slow_cold. Both rows can hold together only if the switch's own coupling
+and drain fall together: a 13 um switch would give about 8.9 fF of device, 2.2 fF of coupling,
+2.2 fF of cancellation and 0.4 fF of wiring, 13.7 fF, but raises Ron by about 23% against the
+100 Ohm budget at slow_cold, where the extracted SFDR already reads 82.9 dB against 80 dB, and it
+needs the other side's input as a seventh port of sar_sampler. That is an estimate from the
+figures above, not a run. hold_droop stands in signoff/pending with the three attempts.
 
 ## Extracted sampler SFDR more than 3 dB from the schematic
 
@@ -892,3 +916,32 @@ so the first run on them read comparator_memory unchanged with the fault in plac
 now changes the drawing script the same way and the fault draws the copy again. The sampler's
 generator draws no MIM shorter than 2 um, so the tenth boot capacitor is 5.06 x 5.06 um instead
 of 16 x 1.6 um, the same area.
+
+## CI slower with the drawn blocks, and block runs done three times a corner
+
+The clean-clone CI run on the drawn blocks took 49.9 minutes and 315.4 CPU minutes against
+37.9 and 232.8 before them. The drawn blocks themselves cost the transients nothing: three
+conversions of adc_dc's converter deck at tt (a copy of the CI run's composed deck, cut from ten
+conversions to three) took 307, 310 and 307 s side by side with the extracted comparator and
+sampler, with the comparator as its schematic, and with the sampler as its schematic, on
+14,840, 15,133 and 14,774 accepted points. The cost is load: the same deck took 155 s alone and
+253 to 263 s as one of eight copies at once (1.66 times, in user time as well as wall time), and
+`make check` ran up to about twenty ngspice processes at once on 8 cores in its first 20
+minutes (twelve sign-off runs, each converter bench with its block runs beside its transient,
+and the sampler's configuration beside them). adc_dc at tt took 9.1 minutes alone in a
+`signoff sim` run of 2026-12-25 against 32.2 minutes in CI.
+
+Part of that load was work done three times: adc_dc, model_agreement and adc_model each ran the
+same block runs at a corner (the array and top-plate capacitance, the sampler's transfer, the
+comparator's delays and offset, and the three trip-point searches, about 5 minutes alone),
+because signoff shares no runs between benches. Runner.simulate now keeps each composed block
+run's log in the sign-off run's own folder (RUN/shared_runs, which signoff empties at the start
+of every run), keyed by a digest of the deck with the header and cells read in place of their
+.include lines. A bench that composes the same deck at the same corner takes that log instead
+of running it again, and writes reused.txt beside it naming the run that made it; the first to
+reach a deck runs it while the others wait on its lock. A deck whose header, cells, parameters
+or .spiceinit differ runs anew, and a failed run is not kept (tests/test_model_bench.py). In a
+`signoff sim signoff/mellow_sar.toml adc_dc adc_model --corner tt` run the two benches shared
+eleven block runs and printed the CI run's figures unchanged (code error 0.5323 LSB, trip points
++3.4028, -0.2609 and -4.0447 mV, model SNDR 60.667 dB, agreement 1 LSB).
+
