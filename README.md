@@ -394,24 +394,29 @@ and doc/datasheet.md gives the table.
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-2995 s (49.9 minutes) of wall time and 315.4 CPU minutes on 2026-12-24, measured with
-`/usr/bin/time` around it (the commit of the Results). The run before the comparator and
-sampler were drawn took 37.9 minutes and 232.8 CPU minutes. The drawn blocks cost time in
-three ways: their extracted netlists carry a few hundred coupling capacitors into every
-converter transient, the sampler's own configuration runs sampler_sfdr at three more corners
-beside the converter's, and the trip-point searches now bisect and give the drawn comparator's
-second decision 12 ns. The plan's 33 minutes for 8 cores, and its 200 CPU minutes, are missed.
-The five longest runs, in wall time under the run's own load:
+2563 s (42.7 minutes) of wall time and 243.8 CPU minutes on 2026-12-25, measured with
+`/usr/bin/time` around it (commit 0dcf778). Three other jobs of up to two processes each shared
+the machine during that run, so both figures are on the high side. The run before it, on the
+same blocks, took 49.9 minutes and 315.4 CPU minutes; every figure of the two runs' spec tables
+is the same. The difference is that adc_dc, model_agreement and adc_model no longer each
+simulate the same block runs at a corner: the first bench to reach a block run simulates it and
+the others take its log (design notes, "CI slower with the drawn blocks, and block runs done
+three times a corner"). The plan's 45 minutes with the drawn blocks is met, its 240 CPU minutes
+is missed by 4 under the shared load, and its earlier aim of 33 minutes is missed. The five
+longest runs, in wall time under the run's own load:
 
 | Run | Wall time | Started |
 |---|---|---|
-| model_agreement at tt (asynchronous converter, block runs, model) | 40.3 min | after 1.5 min |
-| model_agreement at slow_cold | 39.4 min | after 1.5 min |
-| adc_power at tt (controller as kit cells) | 35.2 min | at once |
-| adc_dc at slow_cold (synchronous converter, block runs, model) | 32.4 min | at once |
-| adc_dc at tt | 32.2 min | at once |
-The asynchronous converter transient is still the largest single cost, and a copy of valid with
-fewer stages, which low-power clocking asks for too, is the next lever (design notes,
+| model_agreement at tt (asynchronous converter, block runs, model) | 32.7 min | after 1.4 min |
+| model_agreement at slow_cold | 31.8 min | after 1.5 min |
+| adc_power at tt (controller as kit cells) | 29.5 min | at once |
+| adc_dc at slow_cold (synchronous converter, block runs, model) | 26.4 min | at once |
+| adc_dc at fast_hot | 26.3 min | at once |
+
+The converter transients run about 1.7 times slower with eight processes at once than alone
+(adc_dc at tt took 9.1 minutes alone), so the load, not the extracted netlists, sets these
+times. The asynchronous converter transient is still the largest single cost, and a copy of
+valid with fewer stages, which low-power clocking asks for too, is the next lever (design notes,
 "Asynchronous converter transient slower than the synchronous one"). `make check` starts half
 as many sign-off runs again as cores, since signoff counts a command bench as one core and the
 locked rows list the long runs late.

@@ -945,3 +945,6 @@ or .spiceinit differ runs anew, and a failed run is not kept (tests/test_model_b
 eleven block runs and printed the CI run's figures unchanged (code error 0.5323 LSB, trip points
 +3.4028, -0.2609 and -4.0447 mV, model SNDR 60.667 dB, agreement 1 LSB).
 
+The clean-clone CI run of commit 0dcf778 (2026-12-25) took 42.7 minutes and 243.8 CPU minutes,
+with three other jobs sharing the machine, and gave every figure of the spec table as the run
+before it; 73 block runs in it took another bench's log.
