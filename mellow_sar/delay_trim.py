@@ -11,7 +11,9 @@ from .model_bench import BenchError, Runner, printed
 
 DECK = "benches/delay_trim.sp"
 CODES = range(8)
-FIGURES = ("t3_ns", "rise_ns", "energy_fj", "tail_fj", "idle_na", "power_uw")
+FIRINGS = 10
+FIGURES = ("t3_ns", "t3_loop_ns", "t3_loop_min_ns", "t3_loop_max_ns", "rise_ns", "earlier_firings", "firings",
+           "first_fj", "energy_fj", "tail_fj", "idle_na", "conversion_fj", "power_uw")
 
 # test condition of a die, and the T3 that the trim must reach there
 TEST_SUPPLY = 1.8
@@ -21,7 +23,10 @@ TARGET_NS = 22.0
 
 @dataclass
 class Trim:
-    """The chosen code with the figures of every code, at test and at the corner (None until run)."""
+    """The chosen code with the figures of every code, at test and at the corner (None until run).
+
+    t3_ns is the first firing of a conversion and t3_loop_ns the mean of the nine after it.
+    """
     code: int
     test: list
     corner: list = None
@@ -32,18 +37,33 @@ class Trim:
 
     @property
     def t3_corner_ns(self):
+        return self.corner_record()["t3_ns"]
+
+    @property
+    def t3_loop_test_ns(self):
+        return self.test[self.code]["t3_loop_ns"]
+
+    @property
+    def t3_loop_corner_ns(self):
+        return self.corner_record()["t3_loop_ns"]
+
+    def corner_record(self):
         if self.corner is None:
             raise BenchError("the trim search did not simulate the corner")
-        return self.corner[self.code]["t3_ns"]
+        return self.corner[self.code]
 
 
-def lowest_code(t3_table, target=TARGET_NS):
-    """Return the lowest code whose T3 reaches target."""
+def lowest_code(t3_table, target=TARGET_NS, loop_table=None):
+    """Return the lowest code whose T3 reaches target, in the loop as well where its table is given."""
     check_table(t3_table)
-    for code, value in enumerate(t3_table):
+    shortest = list(t3_table)
+    if loop_table is not None:
+        check_table(loop_table)
+        shortest = [min(first, loop) for first, loop in zip(t3_table, loop_table)]
+    for code, value in enumerate(shortest):
         if value >= target:
             return code
-    raise BenchError(f"no trim code reaches {target} ns (longest T3 {max(t3_table):.2f} ns)")
+    raise BenchError(f"no trim code reaches {target} ns (longest T3 {max(shortest):.2f} ns)")
 
 
 def largest_step_pct(t3_table):
@@ -82,7 +102,11 @@ def figures(text, run, supply, temperature, code):
         raise BenchError(f"{run} ran at {stated[0]:g} V, {stated[1]:g} C and code {stated[2]:g}, "
                          f"not {supply:g} V, {temperature:g} C and code {code}")
 
-    return {name: printed(text, name, run) for name in FIGURES}
+    values = {name: printed(text, name, run) for name in FIGURES}
+    for name in ("earlier_firings", "firings"):
+        if abs(values[name] - FIRINGS) > 0.01:
+            raise BenchError(f"{run} printed {name} = {values[name]:g}, not {FIRINGS} firings a conversion")
+    return values
 
 
 def sweep(runner, label, supply, temperature):
@@ -97,13 +121,13 @@ def sweep(runner, label, supply, temperature):
 
 
 def search(runner, corner=True):
-    """Pick the lowest code with T3 of at least 22 ns at the test condition, and return a Trim.
+    """Pick the lowest code whose first and in-loop T3 reach 22 ns at the test condition, and return a Trim.
 
     With corner set, every code is simulated at the corner's own supply and temperature too.
     """
     print(f"test condition: {TEST_SUPPLY:g} V, {TEST_TEMPERATURE:g} C", file=sys.stderr, flush=True)
     test = sweep(runner, "test", TEST_SUPPLY, TEST_TEMPERATURE)
-    code = lowest_code([record["t3_ns"] for record in test])
+    code = lowest_code(column(test, "t3_ns"), loop_table=column(test, "t3_loop_ns"))
     at_corner = None
     if corner:
         supply, temperature = corner_value("SIGNOFF_VDD"), corner_value("SIGNOFF_TEMP")
@@ -119,16 +143,31 @@ def corner_value(name):
     return float(value)
 
 
+def column(table, name):
+    return [record[name] for record in table]
+
+
+def memory_pct(trim):
+    """Return the largest difference between the in-loop and the first T3 of one code, as a share of the first."""
+    every = trim.test + trim.corner
+    return max(abs(record["t3_loop_ns"] - record["t3_ns"]) / record["t3_ns"] * 100 for record in every)
+
+
 def report(trim):
-    """Print the table on stderr and the figures on stdout."""
+    """Print the table on stderr and the figures on stdout.
+
+    The steps and the order of the codes are judged on the first and on the in-loop T3 alike.
+    """
     if trim.corner is None:
         raise BenchError("the report needs the corner's table")
-    test = [record["t3_ns"] for record in trim.test]
-    corner = [record["t3_ns"] for record in trim.corner]
-    print("code  T3 at test (ns)  T3 at corner (ns)", file=sys.stderr)
+    tables = [column(trim.test, "t3_ns"), column(trim.test, "t3_loop_ns"),
+              column(trim.corner, "t3_ns"), column(trim.corner, "t3_loop_ns")]
+    print("       T3 at test (ns)   T3 at corner (ns)", file=sys.stderr)
+    print("code   first   in loop    first   in loop", file=sys.stderr)
     for code in CODES:
         mark = "  <- trim" if code == trim.code else ""
-        print(f"{code:4d}  {test[code]:15.3f}  {corner[code]:17.3f}{mark}", file=sys.stderr)
+        values = "  ".join(f"{table[code]:7.3f}" for table in tables)
+        print(f"{code:4d}  {values}{mark}", file=sys.stderr)
     sys.stderr.flush()
 
     chosen = trim.corner[trim.code]
@@ -136,12 +175,18 @@ def report(trim):
     print(f"trim_code = {trim.code}")
     print(f"t3_test_ns = {trim.t3_test_ns:.4f}")
     print(f"t3_corner_ns = {trim.t3_corner_ns:.4f}")
-    print(f"step_max_pct = {max(largest_step_pct(test), largest_step_pct(corner)):.3f}")
-    print(f"monotonic = {int(monotonic(test) and monotonic(corner))}")
+    print(f"t3_loop_test_ns = {trim.t3_loop_test_ns:.4f}")
+    print(f"t3_loop_corner_ns = {trim.t3_loop_corner_ns:.4f}")
+    print(f"memory_pct = {memory_pct(trim):.3f}")
+    print(f"step_max_pct = {max(largest_step_pct(table) for table in tables):.3f}")
+    print(f"monotonic = {int(all(monotonic(table) for table in tables))}")
     print(f"rise_ns = {max(record['rise_ns'] for record in every):.4f}")
+    print(f"first_fj = {chosen['first_fj']:.2f}")
     print(f"energy_fj = {chosen['energy_fj']:.2f}")
+    print(f"tail_fj = {chosen['tail_fj']:.2f}")
+    print(f"conversion_fj = {chosen['conversion_fj']:.2f}")
     print(f"delay_power_uw = {chosen['power_uw']:.4f}")
-    print(f"idle_na = {max(record['idle_na'] for record in every):.4f}")
+    print(f"idle_na = {chosen['idle_na']:.4f}")
     sys.stdout.flush()
 
 

@@ -10,10 +10,13 @@ from mellow_sar.model_bench import BenchError
 RISING = [16.0, 18.0, 20.0, 22.0, 24.0, 26.0, 28.0, 30.0]
 
 
-def deck_log(t3_ns, supply=1.8, temperature=27, code=0, skip=None, garble=None):
-    values = {"t3_ns": t3_ns, "rise_ns": 0.21, "energy_fj": 175.6, "tail_fj": 96.2, "idle_na": 0.64, "power_uw": 1.85}
+def deck_log(t3_ns, supply=1.8, temperature=27, code=0, skip=None, garble=None, loop=None, firings=10, earlier=10):
+    loop = t3_ns if loop is None else loop
+    values = {"t3_ns": t3_ns, "t3_loop_ns": loop, "t3_loop_min_ns": loop - 0.01, "t3_loop_max_ns": loop + 0.01,
+              "rise_ns": 0.21, "earlier_firings": earlier, "firings": firings, "first_fj": 125.4, "energy_fj": 136.5,
+              "tail_fj": 88.7, "idle_na": 0.02, "conversion_fj": 1444.1, "power_uw": 1.44}
     lines = [
-        "Circuit: sar_delay at one trim code, with its driver and load",
+        "Circuit: sar_delay at one trim code, fired as the asynchronous loop fires it",
         f"Doing analysis at TEMP = {temperature:.6f} and TNOM = 27.000000",
         f"condition: supply {supply:g} V, temperature {temperature:g} C, code {code}",
     ]
@@ -25,17 +28,24 @@ def deck_log(t3_ns, supply=1.8, temperature=27, code=0, skip=None, garble=None):
 
 
 class CannedRunner:
-    """Hands back a deck log for each run, T3 from a table a condition."""
+    """Hands back a deck log for each run, the first and in-loop T3 from a table a condition."""
 
-    def __init__(self, test, corner):
+    def __init__(self, test, corner, test_loop=None, corner_loop=None):
         self.tables = {"test": test, "corner": corner}
+        self.loops = {"test": test_loop or test, "corner": corner_loop or corner}
         self.runs = []
 
     def simulate(self, deck, name, parameters=None):
         label, code = name.rsplit("_code", 1)
         self.runs.append((name, parameters))
         return deck_log(self.tables[label][int(code)], float(parameters["supply"]),
-                        float(parameters["temperature"]), parameters["code"])
+                        float(parameters["temperature"]), parameters["code"],
+                        loop=self.loops[label][int(code)])
+
+
+def report_of(capsys, runner):
+    delay_trim.report(delay_trim.search(runner))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 # lowest code
@@ -49,6 +59,18 @@ def test_lowest_code_takes_the_first_code_at_22_ns():
 def test_lowest_code_fails_when_no_code_reaches_22_ns():
     with pytest.raises(BenchError, match="no trim code"):
         delay_trim.lowest_code([value / 2 for value in RISING])
+
+
+def test_lowest_code_needs_the_in_loop_t3_too():
+    loop = [value - 1.0 for value in RISING]
+    assert delay_trim.lowest_code(RISING, loop_table=loop) == 4
+    assert delay_trim.lowest_code(loop, loop_table=RISING) == 4
+    assert delay_trim.lowest_code(RISING, loop_table=[value + 1.0 for value in RISING]) == 3
+
+
+def test_lowest_code_checks_the_in_loop_table():
+    with pytest.raises(BenchError, match="T3 table"):
+        delay_trim.lowest_code(RISING, loop_table=RISING[:7])
 
 
 # largest step
@@ -100,10 +122,18 @@ def test_a_bad_table_fails_clearly(function, table):
 # log parsing
 
 def test_figures_reads_every_figure():
-    values = delay_trim.figures(deck_log(23.4, code=5), "test_code5", 1.8, 27.0, 5)
+    values = delay_trim.figures(deck_log(23.4, code=5, loop=23.5), "test_code5", 1.8, 27.0, 5)
     assert values["t3_ns"] == pytest.approx(23.4)
+    assert values["t3_loop_ns"] == pytest.approx(23.5)
     assert values["rise_ns"] == pytest.approx(0.21)
-    assert values["power_uw"] == pytest.approx(1.85)
+    assert values["energy_fj"] == pytest.approx(136.5)
+    assert values["power_uw"] == pytest.approx(1.44)
+
+
+@pytest.mark.parametrize("firings, earlier", [(9, 10), (11, 10), (10, 9), (0, 0)])
+def test_figures_fails_unless_each_conversion_fired_ten_times(firings, earlier):
+    with pytest.raises(BenchError, match="firings"):
+        delay_trim.figures(deck_log(23.4, firings=firings, earlier=earlier), "test_code0", 1.8, 27.0, 0)
 
 
 @pytest.mark.parametrize("skip", delay_trim.FIGURES)
@@ -175,11 +205,25 @@ def test_search_fails_without_the_corner_temperature(monkeypatch, value):
         delay_trim.search(CannedRunner(RISING, RISING))
 
 
+def test_search_picks_on_the_shorter_of_the_first_and_in_loop_t3(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    loop = [value - 0.5 for value in RISING]
+    trim = delay_trim.search(CannedRunner(RISING, RISING, loop, loop))
+    assert trim.code == 4
+    assert trim.t3_test_ns == pytest.approx(24.0)
+    assert trim.t3_loop_test_ns == pytest.approx(23.5)
+    assert trim.t3_loop_corner_ns == pytest.approx(23.5)
+
+
 def test_corner_figure_needs_the_corner_run():
     trim = delay_trim.search(CannedRunner(RISING, RISING), corner=False)
     assert trim.t3_test_ns == pytest.approx(22.0)
+    assert trim.t3_loop_test_ns == pytest.approx(22.0)
     with pytest.raises(BenchError, match="corner"):
         trim.t3_corner_ns
+    with pytest.raises(BenchError, match="corner"):
+        trim.t3_loop_corner_ns
 
 
 def test_report_prints_the_figures_of_the_chosen_code(monkeypatch, capsys):
@@ -193,4 +237,26 @@ def test_report_prints_the_figures_of_the_chosen_code(monkeypatch, capsys):
     assert float(printed["t3_corner_ns"]) == pytest.approx(22.0)
     assert float(printed["step_max_pct"]) == pytest.approx(100 * 5 / 21, abs=1e-3)
     assert printed["monotonic"] == "0"
-    assert float(printed["delay_power_uw"]) == pytest.approx(1.85)
+    assert float(printed["delay_power_uw"]) == pytest.approx(1.44)
+    assert float(printed["energy_fj"]) == pytest.approx(136.5)
+
+
+def test_report_prints_the_in_loop_figures(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    corner = [value * 1.5 for value in RISING]
+    corner_loop = [value * 1.53 for value in RISING]
+    printed = report_of(capsys, CannedRunner(RISING, corner, RISING, corner_loop))
+    assert float(printed["t3_loop_test_ns"]) == pytest.approx(22.0)
+    assert float(printed["t3_loop_corner_ns"]) == pytest.approx(33.66)
+    assert float(printed["memory_pct"]) == pytest.approx(2.0, abs=1e-3)
+    assert printed["monotonic"] == "1"
+
+
+def test_report_judges_order_and_steps_on_the_in_loop_t3(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    corner_loop = RISING[:5] + [23.0] + RISING[6:]
+    printed = report_of(capsys, CannedRunner(RISING, RISING, RISING, corner_loop))
+    assert printed["monotonic"] == "0"
+    assert float(printed["step_max_pct"]) == pytest.approx(100 * 5 / 23, abs=1e-3)
