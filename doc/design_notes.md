@@ -945,3 +945,83 @@ or .spiceinit differ runs anew, and a failed run is not kept (tests/test_model_b
 eleven block runs and printed the CI run's figures unchanged (code error 0.5323 LSB, trip points
 +3.4028, -0.2609 and -4.0447 mV, model SNDR 60.667 dB, agreement 1 LSB).
 
+
+## First firing of sar_delay shorter than the loop's
+
+In adc_async's conversions (review V9) the registrations after the first came about a third
+further apart than the first two, so T3 in the loop was longer than delay_trim's single firing.
+delay_trim now fires the cell as the loop does. A stand-in for the decision, the gates and valid
+raises valid 3 ns after each falling edge of the output and holds it 1.3 ns, and a counter stops
+it after ten firings. The deck runs two conversions 1 us apart and measures the second: T3 of its
+first firing, and the mean, shortest and longest T3 of the nine after it (the in-loop T3).
+
+A copy of that deck with node probes, run on main's sar_delay at tt and code 4 (schematic,
+2026-12-25), gave these voltages at the start of a firing (valid rising) and at the release of
+the ramp (valid falling):
+
+| Node | First firing, valid rising | Third firing, valid rising | First firing, release | Third firing, release |
+|---|---|---|---|---|
+| ramp | 1.796 V | 1.161 V | -0.011 V | -0.012 V |
+| starve_mid | 1.800 V | 1.590 V | 1.810 V | 1.593 V |
+| cap0, cap1 (open legs) | 1.213, 1.297 V | 0.650, 0.702 V | -0.374, -0.392 V | -0.370, -0.388 V |
+| T3 | 24.50 ns | 32.41 ns | | |
+
+The reset leaves the ramp and the open legs' bottom plates at the same voltages in both firings.
+The node between the two starved pfets does not: after a rest it sits at vdd with the ramp, in
+the loop it stays near 1.59 V because the next firing starts 4.3 ns after the trip. Its charge
+above the loop's level, with that of the 8 um channels beside it, runs into the ramp at the
+start of the first firing, which ended 24% early. The node does keep its charge between firings,
+as the cell's comment expected, but after a rest it keeps a different charge. With the conversion
+period cut from 1 us to 400 ns the first firing at code 2 took 20.59 ns instead of 20.15 ns, so
+T3 also followed the time since the last firing.
+
+The fix is xmid_set, a pfet that sets the node to vdd while in is high, so every firing starts
+from the same state. In the same deck on the new cell (tt, code 2) the node stood at 1.790 V at the
+release of the first and of every later firing, the first firing took 22.855 ns and the later
+ones 22.883 to 22.885 ns, and the 400 ns period gave 22.857 ns. The trim search now takes the
+lowest code whose first and in-loop T3 both reach 22 ns at the test condition, and delay_monotonic
+and delay_step are judged on both.
+
+## sar_delay over its power target
+
+The plan gives sar_delay 1 uW at tt in the converter. In the loop deck main's cell drew 194 fJ a
+later firing and 2.01 uW at tt (code 4), and 398 fJ and 4.21 uW at fast_hot (code 6). The 4.06 uW
+that the single-firing delay_trim printed at fast_hot was mostly energy_fj: 366 fJ a firing gave
+3.66 uW, the tail 0.19 uW and idle_na (104 nA) 0.21 uW. Splitting the cell's supply by device at
+fast_hot put 99 fJ a firing in xdet_p, which fights the weak pull-down while the ramp passes and
+kept conducting into the snap path after the trip, and 118 fJ in the senseb inverter, which
+conducts while the sense node sags. The idle current was leakage of xout_p (64 nA) and xset_p
+(37 nA).
+
+Three attempts were made. The figures are from copies of the loop deck, interpolated between
+codes 0 and 7 to T3 = 22 ns at test (schematic, 2026-12-25):
+
+| Attempt | Later firing at tt | Power at tt | Later firing at fast_hot | Power at fast_hot |
+|---|---|---|---|---|
+| main's cell (tt code 4, fast_hot code 6, not interpolated) | 194 fJ | 2.01 uW | 398 fJ | 4.21 uW |
+| 1. xmid_set, weak path straight to ground with the snap alone on the enable, hvt xset_p and xout_p | 172 fJ | 1.79 uW | 376 fJ | 3.86 uW |
+| 2. senseb pfet 0.42 um | 161 fJ | 1.68 uW | 326 fJ | 3.36 uW |
+| 3. xdet_p and xsense_n1 at l = 1 um, senseb pfet at l = 1 um, starved pfets 0.8 um wide | 135 fJ | 1.42 uW | 201 fJ | 2.11 uW |
+
+Two other changes were tried and dropped. Weak-path devices of 16 um drew more (173 fJ against
+158 fJ at tt), since their channels are charged in every firing. A pfet that cut xdet_p's supply after the trip
+saved 1.5%. Attempt 3 lowers the trip, so T3 now follows temperature more: at fast_hot code 6
+gives 22.3 ns at test and 18.2 ns at the corner (21.2 ns before), and at slow_cold code 0 gives
+24.9 and 41.4 ns. ss at 1.62 V and 85 C gave 33.9 ns at code 0, so slow_cold stays the slowest
+point.
+
+`signoff sim signoff/mellow_sar.toml delay_trim --corner NAME` on the final cell (schematic,
+2026-12-25) printed:
+
+| Corner | Code | Later firing | First firing | Tail | Power at 1 MS/s |
+|---|---|---|---|---|---|
+| tt | 2 | 136.5 fJ | 125.4 fJ | 88.7 fJ | 1.44 uW |
+| slow_cold | 0 | 102.8 fJ | 96.4 fJ | 62.9 fJ | 1.08 uW |
+| fast_hot | 6 | 202.5 fJ | 184.0 fJ | 118.1 fJ | 2.13 uW |
+
+At tt a later firing splits into 66 fJ for the ramp (starved pfets and xmid_set), 25 fJ for the
+output into mux2_1 and 5 fF of wire, 20 fJ to set the sense node, 13 fJ for senseb, 12 fJ for inb
+and 2 fJ in xdet_p. The ramp and the output load alone give 91 fJ, so ten firings and the tail
+come to about 1.0 uW before any logic. The ramp cannot shrink further because the 1 um MIM unit
+(capm.1 is 1.0 um) fixes the smallest ramp for a trim step of at most 15%. The target is out of
+reach with a MIM ramp trimmed in whole units, and the best figure is 1.44 uW at tt.
