@@ -150,7 +150,7 @@ print top_cm_shift_mv repeat_code_difference
 if async_en > 0
   set wr_singlescale
   set wr_vecnames
-  wrdata loop.txt v(xadc.sample) v(xadc.comp_en) v(xadc.comp_p) v(xadc.comp_n) v(xadc.valid_reg)
+  wrdata loop.txt v(xadc.sample) v(xadc.comp_en) v(xadc.comp_p) v(xadc.comp_n) v(xadc.valid_reg) v(busy)
 end
 .endc
 

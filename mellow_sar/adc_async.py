@@ -20,7 +20,15 @@ WINDOW_NS = 10 * PERIOD_NS
 # A comparator output that moves this close to a registration belongs to it
 DECISION_WINDOW_NS = 5.0
 
-COLUMNS = ("sample", "comp_en", "comp_p", "comp_n", "valid_reg")
+COLUMNS = ("sample", "comp_en", "comp_p", "comp_n", "valid_reg", "busy")
+
+# busy's width over a conversion: the half period to the falling edge that arms the loop, then
+# ten decisions, each of gate, comparator and valid time, and nine firings of the delay
+ARM_NS = PERIOD_NS / 2
+LOOP_OVERHEAD_NS = 3.0
+
+# busy rises this close to the hold edge
+BUSY_WINDOW_NS = 2.0
 
 
 def read_loop(path):
@@ -83,6 +91,29 @@ def loop_figures(time_ns, signals, threshold):
     return counts, times, min(margins)
 
 
+def busy_widths(time_ns, signals, threshold):
+    """Return the width of busy in each whole conversion, from its rise at the hold edge to its fall."""
+    holds = crossings(time_ns, signals["sample"], threshold, rising=False)
+    holds = holds[holds + WINDOW_NS <= time_ns[-1]]
+    rises = crossings(time_ns, signals["busy"], threshold, rising=True)
+    falls = crossings(time_ns, signals["busy"], threshold, rising=False)
+    widths = []
+    for hold in holds:
+        near = rises[np.abs(rises - hold) <= BUSY_WINDOW_NS]
+        if near.size != 1:
+            raise BenchError(f"busy rose {near.size} times within {BUSY_WINDOW_NS} ns of the hold edge at {hold:.1f} ns")
+        after = falls[falls > near[0]]
+        if not after.size or after[0] > hold + WINDOW_NS + BUSY_WINDOW_NS:
+            raise BenchError(f"busy did not fall within the conversion held at {hold:.1f} ns")
+        widths.append(float(after[0] - near[0]))
+    return widths
+
+
+def busy_t3(width_ns):
+    """Return the delay's T3 that a busy width implies, in ns."""
+    return (width_ns - ARM_NS - 10 * LOOP_OVERHEAD_NS) / (DECISIONS - 1)
+
+
 def window_points(time_ns, signals, threshold):
     """Return the accepted time points in each whole conversion's decision window.
 
@@ -106,15 +137,18 @@ def converter_figures(text, loop_path, supply):
     overruns = logs.records(text, "overrun", 1, CONVERSIONS + 1)
     time_ns, signals = read_loop(loop_path)
     counts, times, margin = loop_figures(time_ns, signals, supply / 2)
+    widths = busy_widths(time_ns, signals, supply / 2)
     points = window_points(time_ns, signals, supply / 2)
 
     # Drop the first conversion after reset, which may track short and raises no eoc
-    counts, times = counts[1:], times[1:]
+    counts, times, widths = counts[1:], times[1:], widths[1:]
     if len(counts) != CONVERSIONS + 1:
         raise BenchError(f"the waveform holds {len(counts)} whole conversions after the first, not {CONVERSIONS + 1}")
     print(f"registrations of each conversion: {counts}", file=sys.stderr)
     print(f"hold edge to the last registration (ns): {[round(value, 1) for value in times]}", file=sys.stderr)
     print(f"time points in the run: {time_ns.size}, in each decision window: {points[1:]}", file=sys.stderr)
+    print(f"busy width (ns): {[round(value, 1) for value in widths]}", file=sys.stderr)
+    busy_gap = max(abs(width - time) for width, time in zip(widths, times))
     return {
         "code_error_lsb": fit.code_error_lsb,
         "offset_lsb": fit.offset_lsb,
@@ -124,6 +158,9 @@ def converter_figures(text, loop_path, supply):
         "registration_errors": sum(count != DECISIONS for count in counts),
         "ovr_count": sum(values[0] > supply / 2 for values in overruns.values()),
         "valid_margin_ns": margin,
+        "busy_width_ns": float(np.mean(widths)),
+        "busy_gap_ns": busy_gap,
+        "t3_busy_ns": busy_t3(float(np.mean(widths))),
     }, volts, codes
 
 
@@ -138,7 +175,7 @@ def loop_parameters(runner, trim):
         print(f"{name} = {value:.4f}")
     sys.stdout.flush()
     loop = {name: timing[name] for name in ("gate_ns", "valid_copy_ns", "precharge_ns")}
-    loop["t3_ns"] = trim.t3_corner_ns
+    loop["t3_ns"] = trim.t3_loop_corner_ns
     loop["delay_rise_ns"] = trim.corner[trim.code]["rise_ns"]
     return loop
 
@@ -149,6 +186,7 @@ def trimmed(runner):
     print(f"trim_code = {trim.code}")
     print(f"t3_test_ns = {trim.t3_test_ns:.3f}")
     print(f"t3_corner_ns = {trim.t3_corner_ns:.3f}")
+    print(f"t3_loop_corner_ns = {trim.t3_loop_corner_ns:.3f}")
     sys.stdout.flush()
     return trim
 
@@ -167,6 +205,12 @@ def convert(runner, trim):
     return runner.simulate("benches/adc_dc.sp", "converter", {"async_en": 1, "trim": trim.code})
 
 
+def busy_agreement(figures, trim):
+    """Add the gap between the T3 that busy implies and delay_trim's in-loop T3, in percent."""
+    figures["t3_busy_error_pct"] = (figures["t3_busy_ns"] / trim.t3_loop_corner_ns - 1) * 100
+    return figures
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
@@ -180,7 +224,7 @@ def main():
         settling_margin(runner, trim)
         text = convert(runner, trim)
         figures, _, _ = converter_figures(text, runner.folder / "converter" / "loop.txt", corner_supply())
-        print_figures(figures)
+        print_figures(busy_agreement(figures, trim))
     except (BenchError, logs.LogError, linearity.RecordError) as error:
         print(f"Error: {error}")
         return 1

@@ -30,7 +30,7 @@ def main():
         report(parameters, trips, gain_name="implied_gain_error_pct")
         loop_path = runner.folder / "converter" / "loop.txt"
         figures, volts, codes = adc_async.converter_figures(text, loop_path, adc_async.corner_supply())
-        adc_async.print_figures(figures)
+        adc_async.print_figures(adc_async.busy_agreement(figures, trim))
 
         # Convert the same inputs in the model's asynchronous loop, without noise
         parameters = {**parameters, **loop}

@@ -28,7 +28,7 @@ def conversion(hold_ns, registrations, settle_before_ns, decisions):
     return valid, comp_p, comp_n
 
 
-def waveform(holds, registrations, settle_before_ns=0.8, decisions=None):
+def waveform(holds, registrations, settle_before_ns=0.8, decisions=None, busy_lag_ns=0.5):
     time_ns = np.arange(0.0, holds[-1] + 760.0, STEP_NS)
     decisions = decisions or [index % 2 for index in range(len(registrations))]
     valid, comp_p, comp_n = [], [], []
@@ -40,7 +40,11 @@ def waveform(holds, registrations, settle_before_ns=0.8, decisions=None):
     sample = np.full_like(time_ns, SUPPLY)
     for hold in holds:
         sample[(time_ns >= hold) & (time_ns < hold + 714.0)] = 0.0
+    busy = np.zeros_like(time_ns)
+    for hold in holds:
+        busy[(time_ns >= hold) & (time_ns < hold + registrations[-1] + busy_lag_ns)] = SUPPLY
     signals = {
+        "busy": busy,
         "sample": sample,
         "comp_en": np.zeros_like(time_ns),
         "comp_p": pulse_train(time_ns, comp_p),
@@ -105,7 +109,7 @@ def test_a_record_without_a_whole_conversion_fails():
 def test_read_loop_reads_the_columns(tmp_path):
     path = tmp_path / "loop.txt"
     header = "time " + " ".join(f"v(xadc.{name})" for name in adc_async.COLUMNS)
-    rows = [f"{index * 1e-9:.3e} 1.8 0 0 1.8 0" for index in range(4)]
+    rows = [f"{index * 1e-9:.3e} 1.8 0 0 1.8 0 1.8" for index in range(4)]
     path.write_text("\n".join([header, *rows]) + "\n")
     time_ns, signals = adc_async.read_loop(path)
     assert time_ns == pytest.approx([0, 1, 2, 3])
@@ -116,9 +120,9 @@ def test_read_loop_reads_the_columns(tmp_path):
 @pytest.mark.parametrize("text", [
     "",
     "time a b\n0 1 2\n1 1 2\n2 1 2\n",
-    "time a b c d e\n0 1 2 3 4 5\n1e-9 1 2 x 4 5\n2e-9 1 2 3 4 5\n",
-    "time a b c d e\n0 1 2 3 4 5\n1e-9 1 2 3 4\n2e-9 1 2 3 4 5\n",
-    "time a b c d e\n2e-9 1 2 3 4 5\n1e-9 1 2 3 4 5\n0 1 2 3 4 5\n",
+    "time a b c d e f\n0 1 2 3 4 5 6\n1e-9 1 2 x 4 5 6\n2e-9 1 2 3 4 5 6\n",
+    "time a b c d e f\n0 1 2 3 4 5 6\n1e-9 1 2 3 4 6\n2e-9 1 2 3 4 5 6\n",
+    "time a b c d e f\n2e-9 1 2 3 4 5 6\n1e-9 1 2 3 4 5 6\n0 1 2 3 4 5 6\n",
 ])
 def test_read_loop_fails_on_a_garbled_file(tmp_path, text):
     path = tmp_path / "loop.txt"
@@ -130,3 +134,23 @@ def test_read_loop_fails_on_a_garbled_file(tmp_path, text):
 def test_read_loop_fails_on_a_missing_file(tmp_path):
     with pytest.raises(BenchError):
         adc_async.read_loop(tmp_path / "loop.txt")
+
+
+def test_busy_gives_each_conversion_its_width_and_the_t3_it_implies():
+    interval = adc_async.LOOP_OVERHEAD_NS + 23.0
+    registrations = [adc_async.ARM_NS + adc_async.LOOP_OVERHEAD_NS + interval * index for index in range(10)]
+    time_ns, signals = waveform([214.2, 1213.8], registrations, busy_lag_ns=0.0)
+    widths = adc_async.busy_widths(time_ns, signals, SUPPLY / 2)
+    assert widths == pytest.approx([registrations[-1]] * 2, abs=0.1)
+    assert adc_async.busy_t3(widths[0]) == pytest.approx(23.0, abs=0.02)
+
+
+def test_busy_that_never_falls_or_rises_late_fails():
+    registrations = [40.0 + 30.0 * index for index in range(10)]
+    time_ns, signals = waveform([214.2], registrations)
+    stuck = dict(signals, busy=np.where(time_ns >= 214.2, SUPPLY, 0.0))
+    with pytest.raises(BenchError):
+        adc_async.busy_widths(time_ns, stuck, SUPPLY / 2)
+    late = dict(signals, busy=np.where((time_ns >= 220.0) & (time_ns < 600.0), SUPPLY, 0.0))
+    with pytest.raises(BenchError):
+        adc_async.busy_widths(time_ns, late, SUPPLY / 2)
