@@ -8,14 +8,18 @@
 + vdd vdd_comp vdd_smp vdd_sw vdd_dly vss
 
 * clock input buffer
-xclkin clk vss vss vdd vdd clk_ctl sky130_fd_sc_hd__clkbuf_4
+* buf_2 drives the 30 fF of wire and about 4 fF of pins with 0.52 ns of delay and a 0.45 ns
+* rising edge at slow_cold, 0.05 ns later than the clkbuf_4 it replaces, for 13 fJ less a
+* cycle at tt.
+xclkin clk vss vss vdd vdd clk_ctl sky130_fd_sc_hd__buf_2
 cwclk clk_ctl vss 30f
 
 * comparator clock gate
 * comp_en changes just after a rising edge, while clk is high and the NOR is held low, so
 * the gated clock never glitches. In the asynchronous mode comp_en carries run and the
 * delayed valid takes the clock's place. async_en is static, so the select never moves
-* under a running clock.
+* under a running clock. Every cell here is the smallest of its kind, and comp_en moves only
+* twice a conversion.
 xenbuf comp_en vss vss vdd vdd comp_en_i sky130_fd_sc_hd__buf_2
 xeninv comp_en_i vss vss vdd vdd comp_en_b sky130_fd_sc_hd__inv_1
 xloop clk_ctl delayed async_en vss vss vdd vdd gate_clk sky130_fd_sc_hd__mux2_1
@@ -25,21 +29,19 @@ cwdelayed delayed vss 5f
 
 * bit loop
 * valid is passed on only in the asynchronous mode, so the delay and the registering copy
-* stay still in the synchronous one. The registering copy runs through five delay gates, so
-* it reaches the controller at least 1 ns after comp_p and comp_n at every corner, the lead
-* that the controller's constraints take. Through two buffers it led by only 0.12 ns at tt.
+* stay still in the synchronous one. The registering copy starts when valid falls while
+* delayed is still high, and reaches the controller 1.45 ns (fast_hot) to 3.3 ns (slow_cold)
+* after comp_p and comp_n in loop_timing, past the 1 ns that the controller's constraints
+* take. buf_2 drives the controller's valid net, at least 37 fF.
 xvalgate cmp_valid async_en vss vss vdd vdd valid_i sky130_fd_sc_hd__and2_1
 xdelay valid_i trim2 trim1 trim0 delayed vdd_dly vss sar_delay
-xvalcopy1 valid_i vss vss vdd vdd valid_c1 sky130_fd_sc_hd__dlygate4sd3_1
-xvalcopy2 valid_c1 vss vss vdd vdd valid_c2 sky130_fd_sc_hd__dlygate4sd3_1
-xvalcopy3 valid_c2 vss vss vdd vdd valid_c3 sky130_fd_sc_hd__dlygate4sd3_1
-xvalcopy4 valid_c3 vss vss vdd vdd valid_c4 sky130_fd_sc_hd__dlygate4sd3_1
-xvalcopy5 valid_c4 vss vss vdd vdd valid_d sky130_fd_sc_hd__dlygate4sd3_1
+xvalcopy valid_i delayed valid_d vdd vss sar_valid_copy
 xvalreg valid_d vss vss vdd vdd valid_reg sky130_fd_sc_hd__buf_2
 cwvalid valid_i vss 5f
 cwvalreg valid_reg vss 10f
 
 * sample drivers
+* Left as they are, because the samplers' SFDR and stress figures follow the sample edge.
 xsmpbuf sample vss vss vdd vdd sample_i sky130_fd_sc_hd__buf_2
 xsmpinv sample_i vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_2
 cwsmp sample_i vss 20f
@@ -54,6 +56,10 @@ xdacp top_p botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm sar_cdac
 xdacn top_n botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm sar_cdac
 
 * control buffers, one for each controller output
+* buf_2 brings a cm line (15 fF and two switch cells) to its cells 0.24 ns after the
+* controller's output at slow_cold, and an up line 0.22 ns, inside the loop's 0.3 ns share.
+* buf_1 would take 0.41 ns on a cm line and 0.31 ns on an up line, for about 12 fJ less a
+* cycle at tt.
 xcmbuf8 cm8 vss vss vdd vdd cm8_i sky130_fd_sc_hd__buf_2
 xcmbuf7 cm7 vss vss vdd vdd cm7_i sky130_fd_sc_hd__buf_2
 xcmbuf6 cm6 vss vss vdd vdd cm6_i sky130_fd_sc_hd__buf_2
@@ -132,6 +138,9 @@ xswn1 botn1 cm1_i upn1_i vreft vrefb vcm vdd_sw vss sar_dac_switch
 xswn0 botn0 cm0_i upn0_i vreft vrefb vcm vdd_sw vss sar_dac_switch
 
 * comparator and its output buffers
+* buf_2 keeps comp_p and comp_n 0.05 to 0.1 ns sooner at the controller than buf_1 would.
+* They switch only when a decision differs from the one before, so buf_1 would save under
+* 0.1 uW.
 xcmp top_p top_n comp_clk cmp_outp cmp_outn cmp_valid vdd_comp vss sar_comparator
 xcmpbufp cmp_outp vss vss vdd vdd comp_p sky130_fd_sc_hd__buf_2
 xcmpbufn cmp_outn vss vss vdd vdd comp_n sky130_fd_sc_hd__buf_2
