@@ -56,7 +56,7 @@ cinn vinn 0 2p
 
 * converter, outputs into light loads
 xadc vinp vinn vreft vrefb vcm clk rst_n async_en trim2 trim1 trim0
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr vdd 0 sar_adc
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr busy vdd 0 sar_adc
 cdata9 data9 0 5f
 cdata8 data8 0 5f
 cdata7 data7 0 5f
@@ -69,6 +69,7 @@ cdata1 data1 0 5f
 cdata0 data0 0 5f
 ceoc eoc 0 5f
 covr ovr 0 5f
+cbusy busy 0 5f
 
 .control
 save v(vdd) i(vsup) i(vreft_src) i(vrefb_src) i(vcm_src) v(eoc)

@@ -5,7 +5,7 @@
 * Each block has its own supply node, joined to vdd through a 0 V source, so the power
 * bench can read its current. Everything not listed here stays on vdd.
 .subckt sar_adc vinp vinn vreft vrefb vcm clk rst_n async_en trim2 trim1 trim0
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr vdd vss
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr busy vdd vss
 
 * supply sense
 vcontrol vdd vdd_control 0
@@ -27,6 +27,6 @@ xcontrol clk_ctl rst_n comp_p comp_n valid_reg async_en sample comp_en
 + cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
 + upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0
 + upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr vdd_control vss sar_control
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc ovr busy vdd_control vss sar_control
 
 .ends sar_adc

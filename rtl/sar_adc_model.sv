@@ -12,7 +12,8 @@ module sar_adc_model (
     input  logic       async_en,
     output logic [9:0] data,
     output logic       eoc,
-    output logic       ovr
+    output logic       ovr,
+    output logic       busy
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
@@ -53,7 +54,8 @@ module sar_adc_model (
       .up_n    (up_n),
       .data    (data),
       .eoc     (eoc),
-      .ovr     (ovr)
+      .ovr     (ovr),
+      .busy    (busy)
   );
 
   // Fixed-seed normal numbers: xorshift64* and Box-Muller

@@ -16,126 +16,173 @@ module sar_control (
     output logic [8:0] up_n,
     output logic [9:0] data,
     output logic       eoc,
-    output logic       ovr
+    output logic       ovr,
+    output logic       busy
 );
 
   localparam int unsigned LAST_CYCLE = 13;
   localparam int unsigned HOLD_CYCLE = 3;
+  localparam int unsigned FIRST_DECISION_CYCLE = 4;
+  localparam int unsigned LAST_DECISION_CYCLE = 12;
 
   logic [1:0] reset_sync;
   logic       rst_sync_n;
-  logic [3:0] cycle;
   logic [3:0] next_cycle;
   logic       window;
   logic       primed;
   logic       fresh;
   logic       decision;
 
-  // Gate the clock of each mode's own flip-flops.
-  // The mode is taken on every falling edge, so each gate of clk is one AND whose enable moves
-  // only while clk is low, and the tree is built after the gate. The loop's gates of valid take
-  // async_mode in their enables. async_en changes only while rst_n is low, when every flip-flop
-  // behind these gates is held in reset, so a pulse cut by a gate is never taken. The unused
-  // mode's flip-flops see no edge.
-  logic sync_mode;
-  logic async_mode;
-  logic sync_clk;
-  logic fall_clk;
+  // A lone or doubled comparator output reads as 0
+  assign decision = comp_p & ~comp_n;
 
-  always_ff @(negedge clk) begin
-    sync_mode  <= ~async_en;
-    async_mode <= async_en;
+  // Count the fourteen cycles of a conversion on the falling edge.
+  // next_cycle is the cycle that the next rising edge begins. It moves only while clk is low, so
+  // every clock enable decoded from it has settled before clk rises and holds while clk is high.
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) next_cycle <= 4'd0;
+    else if (next_cycle == 4'(LAST_CYCLE)) next_cycle <= 4'd0;
+    else next_cycle <= next_cycle + 4'd1;
   end
 
-  assign sync_clk = clk & sync_mode;
-  assign fall_clk = ~clk & async_mode;
+  // Gate clk for each group of flip-flops.
+  // Each gate is an AND of a clock with an enable decoded from the counter, both kept as nets of
+  // their own, so that synthesis maps it as one gate that the clock tree and the timer can trace.
+  // The groups take these rising edges:
+  //   frame_clk  into cycles 0, 1, 3 and 13, and every edge while the counter is in reset
+  //   load_clk   into cycle 13, behind frame_clk
+  //   sync_clk   into cycles 4 to 12, synchronous mode only
+  //   pair_clk   pair k's own decision edge, into cycle 12 - k, behind sync_clk
+  // A reset that asserts while clk is high moves the counter and may cut a gated pulse short,
+  // but every flip-flop behind these gates is then held in reset.
+  (* keep *) logic       frame_enable;
+  (* keep *) logic       load_enable;
+  (* keep *) logic       sync_enable;
+  (* keep *) logic [8:0] pair_enable;
+  logic       sync_mode;
+  logic       async_mode;
+  (* keep *) logic       frame_clk;
+  (* keep *) logic       sync_clk;
+  logic       load_clk;
+  logic [8:0] pair_clk;
+
+  assign frame_enable = next_cycle == 4'd0 || next_cycle == 4'd1 || next_cycle == 4'(HOLD_CYCLE) ||
+                        next_cycle == 4'(LAST_CYCLE);
+  assign load_enable  = next_cycle == 4'(LAST_CYCLE);
+  assign sync_enable  = sync_mode && next_cycle >= 4'(FIRST_DECISION_CYCLE) &&
+                        next_cycle <= 4'(LAST_DECISION_CYCLE);
+
+  for (genvar pair = 0; pair < 9; pair++) begin : pair_gates
+    assign pair_enable[pair] = next_cycle == 4'(LAST_DECISION_CYCLE - pair);
+  end
+
+  assign frame_clk = clk & frame_enable;
+  assign load_clk  = frame_clk & load_enable;
+  assign sync_clk  = clk & sync_enable;
+  assign pair_clk  = {9{sync_clk}} & pair_enable;
 
   // Assert reset at once, release it on a clock edge
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge frame_clk or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
   end
   assign rst_sync_n = reset_sync[1];
 
-  // A lone or doubled comparator output reads as 0
-  assign decision   = comp_p & ~comp_n;
-  assign next_cycle = (cycle == 4'(LAST_CYCLE)) ? 4'd0 : cycle + 4'd1;
+  // Take the mode on the falling edges while the controller is in reset.
+  // The gate closes on the rising edge that releases the reset, so the mode flip-flops take no
+  // edge while the controller runs. async_en changes only while rst_n is low.
+  logic mode_clk;
 
-  // Count the fourteen cycles of a conversion
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) cycle <= 4'd0;
-    else cycle <= next_cycle;
+  assign mode_clk = ~(clk | rst_sync_n);
+
+  always_ff @(posedge mode_clk) begin
+    sync_mode  <= ~async_en;
+    async_mode <= async_en;
   end
 
   // Track for cycles 0 to 2, compare in cycles 3 to 12
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  // pairs_reset_n is a twin of window that holds the synchronous pairs at VCM from the edge into
+  // cycle 13 to the hold edge. Synthesis may merge the two.
+  logic pairs_reset_n;
+
+  always_ff @(posedge frame_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      sample <= 1'b1;
-      window <= 1'b0;
+      sample        <= 1'b1;
+      window        <= 1'b0;
+      pairs_reset_n <= 1'b0;
     end else begin
-      sample <= next_cycle < 4'(HOLD_CYCLE);
-      window <= next_cycle >= 4'(HOLD_CYCLE) && next_cycle < 4'(LAST_CYCLE);
+      sample        <= next_cycle < 4'(HOLD_CYCLE);
+      window        <= next_cycle >= 4'(HOLD_CYCLE) && next_cycle < 4'(LAST_CYCLE);
+      pairs_reset_n <= next_cycle >= 4'(HOLD_CYCLE) && next_cycle < 4'(LAST_CYCLE);
     end
   end
 
-  // Synchronous mode: move pair k off VCM by the decision of bit k+1
+  // Synchronous mode: move pair k off VCM by the decision of bit k+1.
+  // Each pair takes only its own decision edge and returns to VCM through the reset of its
+  // moved flip-flop. Its up flip-flops hold the decision until the next conversion, so the code
+  // register reads the bits from up_n on the edge into cycle 13.
   logic [8:0] sync_cm, sync_up_p, sync_up_n;
-  logic [9:1] sync_bits;
 
-  always_ff @(posedge sync_clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      sync_cm   <= '1;
-      sync_up_p <= '0;
-      sync_up_n <= '0;
-      sync_bits <= '0;
-    end else if (next_cycle >= 4'd4 && next_cycle <= 4'd12) begin
-      sync_cm[12-next_cycle]   <= 1'b0;
-      sync_up_p[12-next_cycle] <= ~decision;
-      sync_up_n[12-next_cycle] <= decision;
-      sync_bits[13-next_cycle] <= decision;
-    end else if (next_cycle == 4'(LAST_CYCLE)) begin
-      sync_cm <= '1;
+  for (genvar pair = 0; pair < 9; pair++) begin : sync_pairs
+    logic moved, up_p_bit, up_n_bit;
+
+    always_ff @(posedge pair_clk[pair] or negedge pairs_reset_n) begin
+      if (!pairs_reset_n) moved <= 1'b0;
+      else moved <= 1'b1;
     end
+
+    always_ff @(posedge pair_clk[pair] or negedge rst_sync_n) begin
+      if (!rst_sync_n) begin
+        up_p_bit <= 1'b0;
+        up_n_bit <= 1'b0;
+      end else begin
+        up_p_bit <= ~decision;
+        up_n_bit <= decision;
+      end
+    end
+
+    assign sync_cm[pair]   = ~moved;
+    assign sync_up_p[pair] = up_p_bit;
+    assign sync_up_n[pair] = up_n_bit;
   end
 
-  // Asynchronous mode: arm the loop on the falling edge inside the hold cycle
+  // Asynchronous mode: arm the loop on the falling edge inside the hold cycle.
+  // armed takes the falling edges of cycles 3 to 13 only: rising in cycle 3, falling in cycle
+  // 13. Its enable comes from rising-edge registers, so it moves only while this gate's clock
+  // is low. armed is also the loop's reset, which falls half a cycle after the edge into
+  // cycle 13, once the code register has taken the loop's bits.
+  (* keep *) logic arm_enable;
   logic armed;
+  logic fall_clk;
+
+  assign arm_enable = async_mode & ~sample;
+  assign fall_clk   = ~clk & arm_enable;
 
   always_ff @(posedge fall_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) armed <= 1'b0;
     else armed <= window;
   end
 
-  // Hold the loop in reset from the edge that starts cycle 13 to the hold edge.
-  // The release comes half a cycle before run rises, clear of the first valid edge. The reset
-  // also toggles in the synchronous mode, where valid reaches no loop flip-flop, so the loop is
-  // at its reset values whenever async_en is set. It is a twin of window, which synthesis
-  // merges, so that no net serves as both a reset and data.
-  logic loop_reset_n;
-
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) loop_reset_n <= 1'b0;
-    else loop_reset_n <= next_cycle >= 4'(HOLD_CYCLE) && next_cycle < 4'(LAST_CYCLE);
-  end
-
   // Register one decision on each rising edge of valid.
   // A count of the edges, moved on valid's falling edge and held at 10, picks the group that the
   // next rising edge clocks: pair 8 down to pair 0, then b0 with done, then extra for any edge
-  // after the tenth. Each group takes valid through a gate of its own whose enable moves only while valid
-  // is low, so a registration clocks only the flip-flops that change.
+  // after the tenth. Each group takes valid through a gate of its own whose enable moves only
+  // while valid is low, so a registration clocks only the flip-flops that change. The loop is
+  // held in reset while armed is low, which is always in the synchronous mode.
   logic [3:0]  count;
   logic [10:0] step;
   logic [10:0] step_clk;
   logic        count_clk;
   logic [8:0]  loop_cm, loop_up_p, loop_up_n;
+  logic [8:0]  loop_bits;
   logic        loop_b0;
   logic        done;
   logic        extra;
 
   assign count_clk = ~valid & async_mode;
 
-  always_ff @(posedge count_clk or negedge loop_reset_n) begin
-    if (!loop_reset_n) count <= 4'd0;
+  always_ff @(posedge count_clk or negedge armed) begin
+    if (!armed) count <= 4'd0;
     else if (count != 4'd10) count <= count + 4'd1;
   end
 
@@ -145,12 +192,14 @@ module sar_control (
 
   assign step_clk = {11{valid}} & step;
 
-  // Keep each pair's cm in a flip-flop that resets to 0, which is faster than one that sets
+  // Keep each pair's cm in a flip-flop that resets to 0, which is faster than one that sets.
+  // The pairs return to VCM on the edge into cycle 13 through window, which masks them until
+  // armed resets them half a cycle later. Every output edge comes from one register's edge.
   for (genvar pair = 0; pair < 9; pair++) begin : pairs
     logic moved, up_p_bit, up_n_bit;
 
-    always_ff @(posedge step_clk[pair] or negedge loop_reset_n) begin
-      if (!loop_reset_n) begin
+    always_ff @(posedge step_clk[pair] or negedge armed) begin
+      if (!armed) begin
         moved    <= 1'b0;
         up_p_bit <= 1'b0;
         up_n_bit <= 1'b0;
@@ -161,13 +210,14 @@ module sar_control (
       end
     end
 
-    assign loop_cm[pair]   = ~moved;
-    assign loop_up_p[pair] = up_p_bit;
-    assign loop_up_n[pair] = up_n_bit;
+    assign loop_cm[pair]   = ~(moved & window);
+    assign loop_up_p[pair] = up_p_bit & window;
+    assign loop_up_n[pair] = up_n_bit & window;
+    assign loop_bits[pair] = up_n_bit;
   end
 
-  always_ff @(posedge step_clk[9] or negedge loop_reset_n) begin
-    if (!loop_reset_n) begin
+  always_ff @(posedge step_clk[9] or negedge armed) begin
+    if (!armed) begin
       loop_b0 <= 1'b0;
       done    <= 1'b0;
     end else begin
@@ -176,18 +226,24 @@ module sar_control (
     end
   end
 
-  always_ff @(posedge step_clk[10] or negedge loop_reset_n) begin
-    if (!loop_reset_n) extra <= 1'b0;
+  always_ff @(posedge step_clk[10] or negedge armed) begin
+    if (!armed) extra <= 1'b0;
     else extra <= 1'b1;
   end
 
   // Run from the falling edge in cycle 3 to the tenth registration or the edge into cycle 13.
-  // run drives the comparator's clock gate, so it must not glitch. Each of its terms changes
-  // on its own edge, except at the edge into cycle 13, where window falls and then resets done.
-  // done's fall comes through the reset of a flip-flop, so it always lags window's.
+  // run drives the comparator's clock gate, so it must not glitch. Each of its terms changes on
+  // an edge of its own: armed rises while window is high and done low, done rises or window
+  // falls to end the run, and armed falls, resetting done, only once window is low.
   logic run;
 
   assign run = window & armed & ~done;
+
+  // Flag the conversion from the hold edge to its last registration.
+  // busy is built as run is, so it never glitches: window rises on the hold edge with done held
+  // low, then done rises on the tenth registration, or window falls on the edge into cycle 13
+  // in the synchronous mode and in an overrun. done returns low only after window has fallen.
+  assign busy = window & ~done;
 
   // Select the outputs of the mode in use
   assign comp_en = async_en ? run : window;
@@ -198,21 +254,9 @@ module sar_control (
   // Load the code with b0 straight from the comparator, flag it one cycle later.
   // The first conversion after reset may have tracked for less than three cycles, so it
   // loads nothing and raises no eoc. In the asynchronous mode the bits come from the loop,
-  // which has stood still since run fell, and late is the first of two stages for ovr.
-  // The load takes only the edge into cycle 13, through a gate enabled on the falling edge.
-  // The loop is reset on that same edge, which races data's hold: the reset reaches the loop's
-  // outputs only through loop_reset_n's clock-to-Q, its buffers and a reset-to-Q, which the
-  // flow does not time.
-  logic load_enable;
-  logic load_clk;
+  // which has stood still since run fell and is reset only on the next falling edge, and late
+  // is the first of two stages for ovr.
   logic late;
-
-  always_ff @(negedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) load_enable <= 1'b0;
-    else load_enable <= next_cycle == 4'(LAST_CYCLE);
-  end
-
-  assign load_clk = clk & load_enable;
 
   always_ff @(posedge load_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -221,14 +265,14 @@ module sar_control (
       fresh  <= 1'b0;
       late   <= 1'b0;
     end else begin
-      if (primed) data <= async_en ? {loop_up_n, loop_b0} : {sync_bits, decision};
+      if (primed) data <= async_en ? {loop_bits, loop_b0} : {sync_up_n, decision};
       fresh  <= primed;
       primed <= 1'b1;
       late   <= async_en & (~done | extra);
     end
   end
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
+  always_ff @(posedge frame_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       eoc <= 1'b0;
       ovr <= 1'b0;

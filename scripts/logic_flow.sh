@@ -47,7 +47,7 @@ metrics = json.load(open(sys.argv[1]))
 print(f"route_violations = {int(metrics['detailedroute__route__drc_errors'])}")
 PY
 
-# Print each figure exactly once: the worst of both clocks, then each clock's own
+# Print each figure exactly once: the worst of both clocks, each clock's own, then the clock gates'
 names="route_violations"
 for check in setup hold; do
   for corner in slow fast; do
@@ -59,6 +59,12 @@ for check in setup hold; do
     for corner in slow fast; do
       names="$names ${check}_slack_${clock}_${corner}_ns"
     done
+  done
+done
+names="$names clock_gates"
+for check in setup hold; do
+  for corner in slow fast; do
+    names="$names gating_${check}_slack_${corner}_ns gating_${check}_gates_${corner}"
   done
 done
 for name in $names; do

@@ -25,7 +25,8 @@ module sar_adc_model_tb;
       .async_en(async_en),
       .data    (data),
       .eoc     (eoc),
-      .ovr     (ovr)
+      .ovr     (ovr),
+      .busy    ()
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;

@@ -8,7 +8,7 @@ module sar_control_reset_tb;
   localparam real SETTLE_NS = 1.0;
   localparam int  CONVERSION_CYCLES = 14;
   localparam int  SYNC_CYCLES = 2;
-  localparam int  OUTPUT_BITS = 41;
+  localparam int  OUTPUT_BITS = 42;
   localparam real VALID_PERIOD_NS = 23.3;
   localparam real VALID_HIGH_NS = 1.5;
   localparam int  REPORTED_CHECKS = 10;
@@ -20,7 +20,7 @@ module sar_control_reset_tb;
   logic       comp_n = 1'b0;
   logic       valid = 1'b0;
   logic       async_en = 1'b0;
-  logic       sample, comp_en, eoc, ovr;
+  logic       sample, comp_en, eoc, ovr, busy;
   logic [8:0] cm, up_p, up_n;
   logic [9:0] data;
 
@@ -45,7 +45,8 @@ module sar_control_reset_tb;
       .up_n    (up_n),
       .data    (data),
       .eoc     (eoc),
-      .ovr     (ovr)
+      .ovr     (ovr),
+      .busy    (busy)
   );
 
   always #(HALF_PERIOD_NS) clk = ~clk;
@@ -76,7 +77,7 @@ module sar_control_reset_tb;
     int unknown;
 
     #(SETTLE_NS);
-    outputs = {sample, comp_en, cm, up_p, up_n, data, eoc, ovr};
+    outputs = {sample, comp_en, cm, up_p, up_n, data, eoc, ovr, busy};
     unknown = 0;
     for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
       if ($isunknown(outputs[bit_index])) unknown++;
@@ -86,8 +87,8 @@ module sar_control_reset_tb;
     if (unknown > 0) begin
       failed_checks++;
       if (failed_checks <= REPORTED_CHECKS)
-        $display("%0.1f ns: %0d unknown output bits (sample %b comp_en %b cm %b up_p %b up_n %b data %b eoc %b ovr %b)",
-                 $realtime, unknown, sample, comp_en, cm, up_p, up_n, data, eoc, ovr);
+        $display("%0.1f ns: %0d unknown output bits (sample %b comp_en %b cm %b up_p %b up_n %b data %b eoc %b ovr %b busy %b)",
+                 $realtime, unknown, sample, comp_en, cm, up_p, up_n, data, eoc, ovr, busy);
     end
   end
 

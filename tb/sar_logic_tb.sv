@@ -45,6 +45,7 @@ module sar_logic_tb;
   logic [9:0] data;
   logic       eoc;
   logic       ovr;
+  logic       busy;
   logic       async_en = 1'b0;
 
   sar_adc_model adc (
@@ -57,7 +58,8 @@ module sar_logic_tb;
       .async_en(async_en),
       .data    (data),
       .eoc     (eoc),
-      .ovr     (ovr)
+      .ovr     (ovr),
+      .busy    (busy)
   );
 
   conversion_t plan[$];
@@ -256,9 +258,9 @@ module sar_logic_tb;
   task automatic check_reset_values(string where);
     checks++;
     if (adc.sample !== 1'b1 || adc.comp_en !== 1'b0 || adc.cm !== '1 || adc.up_p !== '0 ||
-        adc.up_n !== '0 || data !== '0 || eoc !== 1'b0 || ovr !== 1'b0)
-      fail($sformatf("%s: outputs are not at their reset values (sample %b comp_en %b cm %b up_p %b up_n %b data %0d eoc %b ovr %b)",
-                     where, adc.sample, adc.comp_en, adc.cm, adc.up_p, adc.up_n, data, eoc, ovr));
+        adc.up_n !== '0 || data !== '0 || eoc !== 1'b0 || ovr !== 1'b0 || busy !== 1'b0)
+      fail($sformatf("%s: outputs are not at their reset values (sample %b comp_en %b cm %b up_p %b up_n %b data %0d eoc %b ovr %b busy %b)",
+                     where, adc.sample, adc.comp_en, adc.cm, adc.up_p, adc.up_n, data, eoc, ovr, busy));
   endtask
 
   // Expect pairs 8 down to 9 - count off VCM after count registrations of the loop
@@ -290,6 +292,45 @@ module sar_logic_tb;
     return pattern;
   endfunction
 
+  // Edges of busy and of the gated clocks in the conversion under way
+  int busy_rises;
+  int busy_falls;
+  int frame_edges;
+  int load_edges;
+  int arm_edges;
+  int pair_edges[9];
+  int pair_cycles[9];
+
+  task automatic clear_conversion_edges();
+    busy_rises = 0;
+    busy_falls = 0;
+    frame_edges = 0;
+    load_edges = 0;
+    arm_edges = 0;
+    pair_edges = '{default: 0};
+    pair_cycles = '{default: -1};
+  endtask
+
+  // Give each group of flip-flops only the edges that it uses
+  task automatic check_conversion_edges();
+    checks++;
+    if (busy_rises != 1 || busy_falls != 1)
+      fail($sformatf("busy rose %0d and fell %0d times in one conversion", busy_rises, busy_falls));
+    checks++;
+    if (frame_edges != 4) fail($sformatf("the frame took %0d clock edges in one conversion, expected 4", frame_edges));
+    checks++;
+    if (load_edges != 1) fail($sformatf("the code register took %0d clock edges in one conversion", load_edges));
+    checks++;
+    if (arm_edges != (async_en ? 11 : 0))
+      fail($sformatf("armed took %0d falling edges in one conversion", arm_edges));
+    for (int pair = 0; pair < 9; pair++) begin
+      checks++;
+      if (pair_edges[pair] != (async_en ? 0 : 1) || (!async_en && pair_cycles[pair] != LAST_DECISION_CYCLE - pair))
+        fail($sformatf("synchronous pair %0d took %0d clock edges in one conversion, the last into cycle %0d",
+                       pair, pair_edges[pair], pair_cycles[pair]));
+    end
+  endtask
+
   task automatic check_edge();
     bit loop_idle;
 
@@ -304,6 +345,19 @@ module sar_logic_tb;
     expect_bit("ovr", ovr, async_en && cycle == 0 && conversion >= 3 && expect_overrun(current));
     if (!async_en) expect_bit("comp_en", adc.comp_en, cycle >= TRACK_CYCLES && cycle <= LAST_DECISION_CYCLE);
     else if (loop_idle) expect_bit("run", adc.comp_en, 1'b0);
+
+    // Check busy: high from the hold edge, low again after the last registration
+    if (!async_en || cycle <= TRACK_CYCLES || cycle >= LOAD_CYCLE)
+      expect_bit("busy", busy, cycle >= TRACK_CYCLES && cycle <= LAST_DECISION_CYCLE);
+    else if (conversion >= 2)
+      expect_bit($sformatf("busy after %0d registrations", registrations), busy, registrations < 10);
+
+    // Count the edges of busy and of the gated clocks over one conversion, from the edge into
+    // cycle 1 to the edge into cycle 0. The conversion after a reset or a mode change is skipped.
+    if (cycle == 0 && conversion >= 2) begin
+      if (conversion >= 3) check_conversion_edges();
+      clear_conversion_edges();
+    end
 
     // Check each switched pair against the decision one bit above it. The loop's pairs move
     // between clock edges, so here they must match the registrations made so far.
@@ -395,6 +449,55 @@ module sar_logic_tb;
       fail($sformatf("comp_en rose %.3f ns after the last rising edge", $realtime - last_rise_ns));
   end
 
+  // Let busy rise only on the hold edge, where sample falls, and fall only on the last
+  // registration: the edge into cycle 13 in the synchronous mode, the tenth rising edge of valid
+  // or the edge into cycle 13 in the asynchronous one. The checks after each edge and each
+  // registration tell which registration it was.
+  always @(posedge busy) begin
+    checks++;
+    if (rst_n) begin
+      busy_rises++;
+      if ($realtime != last_rise_ns || cycle != TRACK_CYCLES - 1)
+        fail($sformatf("busy rose %.3f ns after the last rising edge, in cycle %0d", $realtime - last_rise_ns, cycle));
+    end
+  end
+
+  always @(negedge busy) begin
+    checks++;
+    if (rst_n) begin
+      busy_falls++;
+      if (!($realtime == last_rise_ns && cycle == LAST_DECISION_CYCLE) && !(async_en && $realtime == last_valid_rise_ns))
+        fail($sformatf("busy fell %.3f ns after the last rising edge of the clock and %.3f ns after valid's, in cycle %0d",
+                       $realtime - last_rise_ns, $realtime - last_valid_rise_ns, cycle));
+    end
+  end
+
+  // Keep busy low while the input is sampled
+  always @(adc.sample or busy) begin
+    #(SAMPLE_SETTLE_NS);
+    checks++;
+    if (rst_n && busy === 1'b1 && adc.sample === 1'b1) fail("busy is high while sample is high");
+  end
+
+  // Count the edges of the gated clocks
+  always @(posedge adc.control.frame_clk) if (rst_n) frame_edges++;
+  always @(posedge adc.control.load_clk) if (rst_n) load_edges++;
+  always @(posedge adc.control.fall_clk) if (rst_n) arm_edges++;
+
+  for (genvar pair = 0; pair < 9; pair++) begin : pair_clocks
+    always @(posedge adc.control.pair_clk[pair])
+      if (rst_n) begin
+        pair_edges[pair]++;
+        pair_cycles[pair] = cycle + 1;
+      end
+  end
+
+  // Give the mode flip-flops no edge once the controller leaves reset
+  always @(posedge adc.control.mode_clk) begin
+    checks++;
+    if (adc.control.rst_sync_n) fail("the mode flip-flops were clocked after reset");
+  end
+
   // Keep every pair at VCM while the input is sampled, once each change has settled. A reset
   // raises sample one flip-flop ahead of the loop's reset, which comes through loop_reset_n.
   always @(adc.sample or adc.cm) begin
@@ -435,6 +538,7 @@ module sar_logic_tb;
       if (conversion >= 2) begin
         check_pairs(registered_cm(registrations), loop_code(current), $sformatf("registration %0d", registrations));
         expect_bit($sformatf("run after registration %0d", registrations), adc.comp_en, registrations < 10);
+        expect_bit($sformatf("busy after registration %0d", registrations), busy, registrations < 10);
       end
     end
   end
@@ -450,6 +554,7 @@ module sar_logic_tb;
         fail($sformatf("%0d registrations before cycle 13, expected %0d (%s at evaluation %0d)", registrations,
                        expected_registrations(current), current.hook.name(), current.evaluation));
       expect_bit("run before cycle 13", adc.comp_en, registrations < 10);
+      expect_bit("busy before cycle 13", busy, registrations < 10);
 
       // Give each pair and the b0 group one clock edge in a clean conversion
       if (current.hook == NO_HOOK)

@@ -52,4 +52,54 @@ foreach corner $::env(CORNERS) {
     }
   }
 }
+
+# Collect the clock-gating checks at one corner, the worst for each gate
+# OpenSTA infers a check at every gate where a clock meets an enable: the enable must be
+# settled before the clock opens the gate and held until it closes it.
+proc gating_checks {corner side} {
+  set worst {}
+  foreach path_end [find_timing_paths -corner $corner -path_delay $side -group_path_count 100000 \
+      -endpoint_path_count 1 -sort_by_slack] {
+    if {![$path_end is_gated_clock]} continue
+    set gate [get_full_name [get_cells -of_objects [[$path_end vertex] pin]]]
+    set slack [get_property $path_end slack]
+    if {![dict exists $worst $gate] || $slack < [dict get $worst $gate]} {
+      dict set worst $gate $slack
+    }
+  }
+  return $worst
+}
+
+# List the gates: every cell with a clock and another signal among its inputs
+set gates {}
+foreach cell [get_cells *] {
+  if {[regexp {__(df|dl)} [get_property $cell ref_name]]} continue
+  set inputs [get_pins -of_objects $cell -filter "direction == input"]
+  set clocked 0
+  foreach pin $inputs { if {[sta::is_clock $pin]} { incr clocked } }
+  if {$clocked && $clocked < [llength $inputs]} { lappend gates [get_full_name $cell] }
+}
+if {![llength $gates]} {
+  error "no clock gate found"
+}
+
+# Write each gate's checks, and the worst of all at each corner
+set listing [open $::env(REPORTS_DIR)/routed_gating.rpt w]
+foreach corner $::env(CORNERS) {
+  foreach {name side} {setup max hold min} {
+    set checks [gating_checks $corner $side]
+    if {![dict size $checks]} {
+      error "no clock-gating $name check at the $corner corner"
+    }
+    foreach gate $gates {
+      set slack [expr {[dict exists $checks $gate] ? [format %.3f [dict get $checks $gate]] : "none"}]
+      puts $listing [format "%-40s %-6s %-5s %s" $gate $corner $name $slack]
+    }
+    puts $figures [format "gating_%s_slack_%s_ns = %.3f" $name $corner \
+      [tcl::mathfunc::min {*}[dict values $checks]]]
+    puts $figures [format "gating_%s_gates_%s = %d" $name $corner [dict size $checks]]
+  }
+}
+close $listing
+puts $figures "clock_gates = [llength $gates]"
 close $figures
