@@ -46,24 +46,24 @@ module sar_control (
   end
 
   // Gate clk for each group of flip-flops.
-  // Each gate is an AND of a clock with an enable decoded from the counter, both kept as nets of
-  // their own, so that synthesis maps it as one gate that the clock tree and the timer can trace.
-  // The groups take these rising edges:
+  // Each gate is one kit cell, an AND of a clock with an enable decoded from the counter. Written
+  // as logic, the gates were merged by synthesis with their enables' decoders into cells that
+  // neither the clock tree nor the timer could trace. The groups take these rising edges:
   //   frame_clk  into cycles 0, 1, 3 and 13, and every edge while the counter is in reset
   //   load_clk   into cycle 13, behind frame_clk
   //   sync_clk   into cycles 4 to 12, synchronous mode only
   //   pair_clk   pair k's own decision edge, into cycle 12 - k, behind sync_clk
   // A reset that asserts while clk is high moves the counter and may cut a gated pulse short,
   // but every flip-flop behind these gates is then held in reset.
-  (* keep *) logic       frame_enable;
-  (* keep *) logic       load_enable;
-  (* keep *) logic       sync_enable;
-  (* keep *) logic [8:0] pair_enable;
+  logic       frame_enable;
+  logic       load_enable;
+  logic       sync_enable;
+  logic [8:0] pair_enable;
   logic       sync_mode;
   logic       async_mode;
-  (* keep *) logic       frame_clk;
-  (* keep *) logic       sync_clk;
+  logic       frame_clk;
   logic       load_clk;
+  logic       sync_clk;
   logic [8:0] pair_clk;
 
   assign frame_enable = next_cycle == 4'd0 || next_cycle == 4'd1 || next_cycle == 4'(HOLD_CYCLE) ||
@@ -72,14 +72,35 @@ module sar_control (
   assign sync_enable  = sync_mode && next_cycle >= 4'(FIRST_DECISION_CYCLE) &&
                         next_cycle <= 4'(LAST_DECISION_CYCLE);
 
-  for (genvar pair = 0; pair < 9; pair++) begin : pair_gates
+  for (genvar pair = 0; pair < 9; pair++) begin : pair_enables
     assign pair_enable[pair] = next_cycle == 4'(LAST_DECISION_CYCLE - pair);
   end
 
-  assign frame_clk = clk & frame_enable;
-  assign load_clk  = frame_clk & load_enable;
-  assign sync_clk  = clk & sync_enable;
-  assign pair_clk  = {9{sync_clk}} & pair_enable;
+  sar_clock_and frame_gate (
+      .clock (clk),
+      .enable(frame_enable),
+      .gated (frame_clk)
+  );
+
+  sar_clock_and load_gate (
+      .clock (frame_clk),
+      .enable(load_enable),
+      .gated (load_clk)
+  );
+
+  sar_clock_and sync_gate (
+      .clock (clk),
+      .enable(sync_enable),
+      .gated (sync_clk)
+  );
+
+  for (genvar pair = 0; pair < 9; pair++) begin : pair_gates
+    sar_clock_and gate (
+        .clock (sync_clk),
+        .enable(pair_enable[pair]),
+        .gated (pair_clk[pair])
+    );
+  end
 
   // Assert reset at once, release it on a clock edge
   always_ff @(posedge frame_clk or negedge rst_n) begin
@@ -88,14 +109,19 @@ module sar_control (
   end
   assign rst_sync_n = reset_sync[1];
 
-  // Take the mode on the falling edges while the controller is in reset.
-  // The gate closes on the rising edge that releases the reset, so the mode flip-flops take no
-  // edge while the controller runs. async_en changes only while rst_n is low.
+  // Take the mode on the falling edges of frame_clk while the controller is in reset.
+  // The gate's enable rises on the edge that releases the reset, while frame_clk is high, so
+  // it is a kit clock-gate cell, whose latch holds the enable until frame_clk falls. The mode
+  // flip-flops take no edge while the controller runs. async_en changes only while rst_n is low.
   logic mode_clk;
 
-  assign mode_clk = ~(clk | rst_sync_n);
+  sar_clock_latch mode_gate (
+      .clock (frame_clk),
+      .enable(~rst_sync_n),
+      .gated (mode_clk)
+  );
 
-  always_ff @(posedge mode_clk) begin
+  always_ff @(negedge mode_clk) begin
     sync_mode  <= ~async_en;
     async_mode <= async_en;
   end
@@ -147,20 +173,14 @@ module sar_control (
   end
 
   // Asynchronous mode: arm the loop on the falling edge inside the hold cycle.
-  // armed takes the falling edges of cycles 3 to 13 only: rising in cycle 3, falling in cycle
-  // 13. Its enable comes from rising-edge registers, so it moves only while this gate's clock
-  // is low. armed is also the loop's reset, which falls half a cycle after the edge into
-  // cycle 13, once the code register has taken the loop's bits.
-  (* keep *) logic arm_enable;
+  // armed takes the falling edges of frame_clk, in cycles 0, 1, 3 and 13: it rises in cycle 3
+  // and falls in cycle 13. armed is also the loop's reset, which falls half a cycle after the
+  // edge into cycle 13, once the code register has taken the loop's bits.
   logic armed;
-  logic fall_clk;
 
-  assign arm_enable = async_mode & ~sample;
-  assign fall_clk   = ~clk & arm_enable;
-
-  always_ff @(posedge fall_clk or negedge rst_sync_n) begin
+  always_ff @(negedge frame_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) armed <= 1'b0;
-    else armed <= window;
+    else armed <= window & async_mode;
   end
 
   // Register one decision on each rising edge of valid.
@@ -283,3 +303,51 @@ module sar_control (
   end
 
 endmodule
+
+// Clock gates of the controller
+/* verilator lint_off DECLFILENAME */
+
+// Pass the clock while enable is high, as one kit cell that synthesis leaves in place
+module sar_clock_and (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__and2_1 gate (
+      .A(clock),
+      .B(enable),
+      .X(gated)
+  );
+`else
+  assign gated = clock & enable;
+`endif
+
+endmodule
+
+// Pass the clock while enable is high, through the kit's clock-gate cell, whose latch takes
+// enable while clock is low
+module sar_clock_latch (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (
+      .CLK (clock),
+      .GATE(enable),
+      .GCLK(gated)
+  );
+`else
+  logic open;
+
+  always_latch if (!clock) open = enable;
+
+  assign gated = clock & open;
+`endif
+
+endmodule
+
+/* verilator lint_on DECLFILENAME */

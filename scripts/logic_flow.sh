@@ -61,7 +61,7 @@ for check in setup hold; do
     done
   done
 done
-names="$names clock_gates"
+names="$names clock_gates clock_gates_clk"
 for check in setup hold; do
   for corner in slow fast; do
     names="$names gating_${check}_slack_${corner}_ns gating_${check}_gates_${corner}"

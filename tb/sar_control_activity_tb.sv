@@ -7,7 +7,6 @@ module sar_control_activity_tb;
   localparam real HALF_PERIOD_NS = 35.7;
   localparam int  CONVERSION_CYCLES = 14;
   localparam int  WARM_UP_CYCLES = 2 + 2 * CONVERSION_CYCLES;
-  localparam int  DUMPED_CONVERSIONS = 40;
 
   // Loop timing near tt: decision, copy of valid, its high time and T3
   localparam real DECISION_NS = 2.0;
@@ -25,6 +24,7 @@ module sar_control_activity_tb;
   logic [8:0] cm, up_p, up_n;
   logic [9:0] data;
   int         seed = 29;
+  int         conversions;
   string      file;
 
   sar_control dut (
@@ -74,17 +74,24 @@ module sar_control_activity_tb;
   initial begin
     async_en = $test$plusargs("async");
     if (!$value$plusargs("vcd=%s", file)) file = "sar_control_activity.vcd";
+    if (!$value$plusargs("conversions=%d", conversions)) conversions = 40;
+    if ($test$plusargs("whole")) begin
+      $dumpfile(file);
+      $dumpvars(0, dut);
+    end
     repeat (4) @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
 
-    // Dump whole conversions after two of warm-up
+    // Dump whole conversions after two of warm-up, or the whole run with +whole
     repeat (WARM_UP_CYCLES) @(posedge clk);
-    $display("%0.1f ns: dumping %0d conversions with async_en %0d into %s", $realtime, DUMPED_CONVERSIONS,
-             async_en, file);
-    $dumpfile(file);
-    $dumpvars(0, dut);
-    repeat (DUMPED_CONVERSIONS * CONVERSION_CYCLES) @(posedge clk);
+    $display("%0.1f ns: dumping %0d conversions with async_en %0d into %s", $realtime, conversions, async_en,
+             file);
+    if (!$test$plusargs("whole")) begin
+      $dumpfile(file);
+      $dumpvars(0, dut);
+    end
+    repeat (conversions * CONVERSION_CYCLES) @(posedge clk);
     $display("%0.1f ns: done, last code %0d", $realtime, data);
     $finish;
   end

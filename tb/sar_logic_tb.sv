@@ -297,7 +297,6 @@ module sar_logic_tb;
   int busy_falls;
   int frame_edges;
   int load_edges;
-  int arm_edges;
   int pair_edges[9];
   int pair_cycles[9];
 
@@ -306,7 +305,6 @@ module sar_logic_tb;
     busy_falls = 0;
     frame_edges = 0;
     load_edges = 0;
-    arm_edges = 0;
     pair_edges = '{default: 0};
     pair_cycles = '{default: -1};
   endtask
@@ -320,9 +318,6 @@ module sar_logic_tb;
     if (frame_edges != 4) fail($sformatf("the frame took %0d clock edges in one conversion, expected 4", frame_edges));
     checks++;
     if (load_edges != 1) fail($sformatf("the code register took %0d clock edges in one conversion", load_edges));
-    checks++;
-    if (arm_edges != (async_en ? 11 : 0))
-      fail($sformatf("armed took %0d falling edges in one conversion", arm_edges));
     for (int pair = 0; pair < 9; pair++) begin
       checks++;
       if (pair_edges[pair] != (async_en ? 0 : 1) || (!async_en && pair_cycles[pair] != LAST_DECISION_CYCLE - pair))
@@ -482,7 +477,6 @@ module sar_logic_tb;
   // Count the edges of the gated clocks
   always @(posedge adc.control.frame_clk) if (rst_n) frame_edges++;
   always @(posedge adc.control.load_clk) if (rst_n) load_edges++;
-  always @(posedge adc.control.fall_clk) if (rst_n) arm_edges++;
 
   for (genvar pair = 0; pair < 9; pair++) begin : pair_clocks
     always @(posedge adc.control.pair_clk[pair])
@@ -499,7 +493,7 @@ module sar_logic_tb;
   end
 
   // Keep every pair at VCM while the input is sampled, once each change has settled. A reset
-  // raises sample one flip-flop ahead of the loop's reset, which comes through loop_reset_n.
+  // raises sample one flip-flop ahead of the pairs' resets, which come through pairs_reset_n and armed.
   always @(adc.sample or adc.cm) begin
     #(SAMPLE_SETTLE_NS);
     checks++;
@@ -512,7 +506,7 @@ module sar_logic_tb;
     if (rst_n && async_en) fail("the synchronous pairs were clocked in the asynchronous mode");
   end
 
-  always @(posedge adc.control.fall_clk or posedge adc.control.count_clk or posedge (|adc.control.step_clk)) begin
+  always @(posedge adc.control.count_clk or posedge (|adc.control.step_clk)) begin
     checks++;
     if (rst_n && !async_en) fail("a flip-flop of the loop was clocked in the synchronous mode");
   end

@@ -27,9 +27,12 @@ export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export CORE_MARGIN = 2
 
-# Build a tree for clk only. The loop's flip-flops take valid through a gate for each pair,
-# and a tree built before or after those gates would only delay the pairs.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+# Build a tree for clk only, through its gates to every flip-flop behind them. Named as a root,
+# clk would be built only up to the gates. The loop's flip-flops take valid through a gate for
+# each pair, and a tree built before or after those gates would only delay the pairs, so
+# pre_cts.tcl hides valid from the tree builder.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 
 # Repair after the clock tree
 # The port delays count from the clock tree's mean arrival, so the SDC is read again once the

@@ -55,13 +55,18 @@ foreach corner $::env(CORNERS) {
 
 # Collect the clock-gating checks at one corner, the worst for each gate
 # OpenSTA infers a check at every gate where a clock meets an enable: the enable must be
-# settled before the clock opens the gate and held until it closes it.
+# settled before the clock opens the gate and held until it closes it. The kit's clock-gate
+# cell carries its own setup and hold checks on its enable.
 proc gating_checks {corner side} {
   set worst {}
   foreach path_end [find_timing_paths -corner $corner -path_delay $side -group_path_count 100000 \
       -endpoint_path_count 1 -sort_by_slack] {
-    if {![$path_end is_gated_clock]} continue
-    set gate [get_full_name [get_cells -of_objects [[$path_end vertex] pin]]]
+    set pin [[$path_end vertex] pin]
+    set cell [get_cells -of_objects $pin]
+    set kit_gate [expr {[regexp {__dlclkp} [get_property $cell ref_name]] &&
+                        [get_property $pin lib_pin_name] eq "GATE"}]
+    if {![$path_end is_gated_clock] && !$kit_gate} continue
+    set gate [get_full_name $cell]
     set slack [get_property $path_end slack]
     if {![dict exists $worst $gate] || $slack < [dict get $worst $gate]} {
       dict set worst $gate $slack
@@ -70,30 +75,43 @@ proc gating_checks {corner side} {
   return $worst
 }
 
-# List the gates: every cell with a clock and another signal among its inputs
+# List the gates, every cell with a clock and another signal among its inputs, and those of clk
 set gates {}
+set clk_gates {}
+set clk_port [get_ports clk]
 foreach cell [get_cells *] {
-  if {[regexp {__(df|dl)} [get_property $cell ref_name]]} continue
+  if {[regexp {__df} [get_property $cell ref_name]]} continue
   set inputs [get_pins -of_objects $cell -filter "direction == input"]
-  set clocked 0
-  foreach pin $inputs { if {[sta::is_clock $pin]} { incr clocked } }
-  if {$clocked && $clocked < [llength $inputs]} { lappend gates [get_full_name $cell] }
+  set clocks {}
+  foreach pin $inputs { if {[sta::is_clock $pin]} { lappend clocks $pin } }
+  if {![llength $clocks] || [llength $clocks] == [llength $inputs]} continue
+  set name [get_full_name $cell]
+  lappend gates $name
+  foreach start [get_fanin -to $clocks -startpoints_only -flat] {
+    if {[get_full_name $start] eq "clk"} { lappend clk_gates $name; break }
+  }
 }
-if {![llength $gates]} {
-  error "no clock gate found"
+if {![llength $clk_gates]} {
+  error "no clock gate of clk found"
 }
 
 # Write each gate's checks, and the worst of all at each corner
+# Every gate of clk must be checked. A gate of valid whose only enable is the mode, which is
+# launched by clk, has none, because the two clocks are asynchronous.
 set listing [open $::env(REPORTS_DIR)/routed_gating.rpt w]
 foreach corner $::env(CORNERS) {
   foreach {name side} {setup max hold min} {
     set checks [gating_checks $corner $side]
-    if {![dict size $checks]} {
-      error "no clock-gating $name check at the $corner corner"
-    }
     foreach gate $gates {
-      set slack [expr {[dict exists $checks $gate] ? [format %.3f [dict get $checks $gate]] : "none"}]
-      puts $listing [format "%-40s %-6s %-5s %s" $gate $corner $name $slack]
+      set clock [expr {$gate in $clk_gates ? "clk" : "valid"}]
+      if {[dict exists $checks $gate]} {
+        set slack [format %.3f [dict get $checks $gate]]
+      } elseif {$clock eq "clk"} {
+        error "no clock-gating $name check on $gate at the $corner corner"
+      } else {
+        set slack none
+      }
+      puts $listing [format "%-28s %-6s %-6s %-5s %s" $gate $clock $corner $name $slack]
     }
     puts $figures [format "gating_%s_slack_%s_ns = %.3f" $name $corner \
       [tcl::mathfunc::min {*}[dict values $checks]]]
@@ -102,4 +120,5 @@ foreach corner $::env(CORNERS) {
 }
 close $listing
 puts $figures "clock_gates = [llength $gates]"
+puts $figures "clock_gates_clk = [llength $clk_gates]"
 close $figures
