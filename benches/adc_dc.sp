@@ -94,7 +94,7 @@ cbusy busy 0 5f
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(inp_src) v(inn_src) v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(vdd) v(ovr)
-+ v(xadc.sample) v(xadc.comp_en) v(xadc.comp_p) v(xadc.comp_n) v(xadc.valid_reg)
++ v(xadc.sample) v(xadc.comp_en) v(xadc.comp_p) v(xadc.comp_n) v(xadc.valid_reg) v(busy)
 let tend = tstart + 10 * tconv + 50n
 tran 2n $&tend
 
