@@ -9,9 +9,8 @@ converter and of the plan for the drawn array and the model, with waveforms of a
 slow_cold. Findings U1 to U11 came from a review of the plan for the asynchronous mode and for
 the drawn comparator and samplers. Findings V1 to V9 came from a review of the plan for
 low-power clocking, the CI budget and detect-and-skip, after a clean-clone run of the
-asynchronous mode. V3, V4 and V8 are answered here. V1, V2, V5, V6, V7 and V9 belong to the
-low-power clocking of both modes and to the trim by busy, which are not built yet, so they
-stand open.
+asynchronous mode. V3, V4 and V8 were answered first, and V1, V2, V5, V6, V7 and V9 with the
+low-power clocking of both modes and the trim by busy.
 Results quoted here name the run that produced them.
 
 .. list-table::
@@ -296,8 +295,12 @@ Results quoted here name the run that produced them.
      - serious
      - The controller's target is 7 uW, counted from 23 fJ a flip-flop clock cycle with every
        clock gate's enable.
-     - Not built yet. It belongs to low-power clocking. adc_power's split by block gives 19.7
-       uW for the controller in the CI run that the README records.
+     - adc_power's split by block (CI) with the project row power_controller_sync (at most 7 uW at
+       tt), and logic_flow's gating checks. The controller now clocks each group of flip-flops
+       only on its own edges through 27 kit clock gates whose enables move while clk is low
+       (design notes, "Controller clocked on every edge"). An adc_power run at tt on the
+       controller's branch read 9.7 uW in the synchronous mode, so the row stands in signoff/pending
+       after its first attempt.
    * - V2
      - The wire and pin loads of the core (clk_ctl, comp_clk, the cm and up lines) cost 3.6 uW
        at C V^2 f before any cell's own energy, and the copy of valid charges at least 37 fF ten
@@ -305,7 +308,11 @@ Results quoted here name the run that produced them.
      - serious
      - The target of the clock input buffer, clock gate, control buffers and copy of valid is
        4 uW synchronous and 5 uW asynchronous, and the total is 25 and 26 uW.
-     - Not built yet. It belongs to low-power clocking.
+     - adc_power's split by block (CI) with the project rows power_clock_buffers_sync (4 uW) and
+       power_budget_sync (25 uW) at tt, and sweeps/power_async.toml's rows for the asynchronous
+       mode (5 and 26 uW, ``make power-async``, not run since the change). The copy of valid is
+       a one-shot and clk_ctl's driver a buf_2. An adc_power run at tt on the controller's branch
+       gave 5.9 uW for the group and 29.6 uW in all, so both rows stand in signoff/pending after their first attempt.
    * - V3
      - The per-run times of the clean-clone run (adc_async 25 to 27 minutes a corner,
        model_agreement 22 to 24 with its own converter run, adc_model 7.7 with three
@@ -343,21 +350,28 @@ Results quoted here name the run that produced them.
      - serious
      - Each pair's flip-flops take their decision edge and the edge into cycle 13, and every
        gate's enable comes from a falling-edge register or a kit clock-gate cell.
-     - Not built yet. It belongs to low-power clocking, where logic_bench's code checks over
-       consecutive conversions in both modes will cover it.
+     - logic_bench in both modes with its code checks over consecutive conversions, and adc_dc.
+       Each synchronous pair takes its own decision edge, and its cm flip-flop is reset from a
+       twin of window, which returns it to VCM at the edge into cycle 13. In a `signoff sim`
+       run of 2026-12-25 logic_bench checked 954 codes with 416,006 checks and no failure, and
+       adc_dc at tt gave the codes and the 0.5323 LSB code error of the run before.
    * - V6
      - comparator_noise reads 196 uV at fast_hot, and cutting the integration capacitance to
        reach 5 uW gives about 250 to 265 uV there.
      - minor
      - The comparator's target is 6.5 uW, sized at fast_hot.
-     - Not built yet. comparator_noise at every corner holds the 250 uV row meanwhile.
+     - comparator_noise at every corner, and adc_power's comparator share. Sized at fast_hot in the
+       drawn comparator (203, 180 and 221 uV at tt, slow_cold and fast_hot against 250 uV), it
+       draws 6.2 uW at tt (adc_power, CI run of 2026-12-24, and 6.18 uW
+       on the controller's branch), inside its 6.5 uW target.
    * - V7
      - The plan said that the copy of valid keeps a 1 ns lead over comp_p and comp_n, where
        it must follow them by at least 1 ns.
      - minor
      - Worded as a lag.
-     - async_valid_margin at every corner (now a figure of model_agreement). The copy with
-       less switched capacitance belongs to low-power clocking, not built yet.
+     - async_valid_margin at every corner (model_agreement.valid_margin_ns). The copy is now
+       sar_valid_copy, a one-shot started as valid falls, and follows comp_p and comp_n by
+       2.06, 3.36 and 1.49 ns at tt, slow_cold and fast_hot in the CI run.
    * - V8
      - The comparator loads a plate with about 17.5 fF in precharge and 24 fF while
        evaluating, not 40 fF, so the plan's table overstated its load.
@@ -373,6 +387,12 @@ Results quoted here name the run that produced them.
        does not describe T3 as the loop fires it.
      - serious
      - delay_trim characterises the first firing and the later ones, and the cause is found.
-     - Not built yet. It belongs to the trim by busy. The T3 margin row stays on the first
-       firing meanwhile.
-
+     - delay_trim's first and in-loop T3 at test and at each corner, the row busy_t3_agreement
+       (model_agreement) and the design note "First firing of sar_delay shorter than the
+       loop's". The cause was the node between the two starved pfets, which rests at vdd but
+       runs near 1.6 V in the loop; it is now set to vdd while valid is high, and the in-loop T3
+       lies within 0.33% of the first firing at every corner in delay_trim's runs of
+       2026-12-25. busy's width implies T3 within +1.5%, +6.5% and -3.2% of delay_trim's in-loop T3 at tt,
+       slow_cold and fast_hot in the CI run, so busy_t3_agreement misses its 5% at slow_cold,
+       where the loop's own time is about 5.4 ns a decision against the 3 ns that the relation
+       takes, and stands in signoff/pending.

@@ -39,13 +39,17 @@ controller sequences the fourteen clock cycles of a conversion.
 | data[9:0] | out | offset-binary code, 512 at zero input |
 | eoc | out | end of conversion, high for one cycle; sample data on its rising edge |
 | ovr | out | high with eoc when the conversion ran out of time in the asynchronous mode |
+| busy | out | high from the hold edge to the last registration of the conversion, in both modes |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
 A conversion takes fourteen cycles of the 71.4 ns clock. The inputs are tracked for cycles 0
 to 2, the sampling switches open on the edge that starts cycle 3, and the comparator decides b9
 in the low half of cycle 3 and one bit in each cycle after it. data[9:0] changes on the edge
 that starts cycle 13 and eoc rises one cycle later, so data is stable whenever eoc rises. The
-first conversion after reset raises no eoc. LSB is 2.344 mV.
+first conversion after reset raises no eoc. LSB is 2.344 mV. busy rises on the hold edge and
+falls on the edge that loads data, ten cycles (714 ns) later, in the synchronous mode; in the
+asynchronous mode it falls at the tenth registration of the loop, so its width is the
+conversion time. Each edge of busy comes from one flip-flop's edge, so it does not glitch.
 
 ## Asynchronous mode
 
@@ -61,13 +65,14 @@ driven by the comparator's valid.
 |---|---|
 | 1 | comp_clk rises and the comparator evaluates |
 | 2 | valid rises once one side of the StrongARM has fallen |
-| 3 | a copy of valid, delayed by five kit delay gates so that it follows comp_p and comp_n by at least 1 ns, registers the bit in the controller, which moves the pair |
-| 4 | delayed rises within 0.5 ns, comp_clk falls, the comparator precharges and valid falls |
-| 5 | T3 after valid falls, delayed falls and comp_clk rises for the next bit |
+| 3 | delayed rises within 0.5 ns, comp_clk falls, the comparator precharges and valid falls; the SR latch holds comp_p and comp_n |
+| 4 | a one-shot started as valid falls (sar_valid_copy) registers the bit in the controller at least 1 ns after comp_p and comp_n have settled, and the controller moves the pair |
+| 5 | T3 after valid, delayed falls and comp_clk rises for the next bit |
 
 The tenth registration ends run. At the edge that starts cycle 13 run falls whatever the state
-of the loop, and the loop's bit and DAC-state flip-flops reset, pairs back to VCM, until run
-rises in the next conversion. data then loads the bits decided, and ovr rises with eoc when the
+of the loop, and half a cycle later, once the code register has taken the loop's bits, the
+loop's bit and DAC-state flip-flops reset, pairs back to VCM, until run rises in the next
+conversion. data then loads the bits decided, and ovr rises with eoc when the
 tenth registration was not reached or a registration came after it. Such a code is not to be
 trusted. A slow comparator alone cannot cause it, so ovr points to a lost or extra valid edge
 or to a delay far out of trim.
@@ -75,7 +80,10 @@ or to a delay far out of trim.
 sar_delay (spice/sar_delay.spice) charges a MIM ramp through a starved pfet and trips when the
 ramp turns off a pfet, so a slow process both charges slowly and trips early, which narrows its
 spread. trim[2:0] switches 1, 2 and 4 units of capacitance onto a base capacitor, in steps of
-at most 15% of T3. A rising edge passes in under 0.5 ns.
+at most 15% of T3. A rising edge passes in under 0.5 ns. While valid is high the node between
+its two starved pfets is set to vdd, so every firing starts from the same state and the later
+firings of a conversion take the first one's T3 (they took about a third longer before, review
+V9).
 
 ### Trimming a die
 

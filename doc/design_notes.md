@@ -1028,3 +1028,37 @@ and 2 fJ in xdet_p. The ramp and the output load alone give 91 fJ, so ten firing
 come to about 1.0 uW before any logic. The ramp cannot shrink further because the 1 um MIM unit
 (capm.1 is 1.0 um) fixes the smallest ramp for a trim step of at most 15%. The target is out of
 reach with a MIM ramp trimmed in whole units, and the best figure is 1.44 uW at tt.
+
+## Controller clocked on every edge
+
+The controller drew 19.9 uW synchronous and 15.9 uW asynchronous at tt (adc_power and `make
+power-async`), because its frame, mode and gate flip-flops, and in the synchronous mode every
+pair's flip-flops, took every edge of the 14 MHz clock. The cycle counter now counts on the
+falling edge, so every enable decoded from it settles while clk is low, and each group of
+flip-flops takes clk through a kit clock gate of its own: the frame only on the edges into
+cycles 0, 1, 3 and 13, the code register on the edge into cycle 13, each synchronous pair on its
+own decision edge, with its cm flip-flop reset from a twin of window so that it returns to VCM
+(review V5), and the mode flip-flops only while the controller is in reset, through a
+latch-based dlclkp_1. Written as plain logic, the gates were merged by synthesis with their
+enables' decoders into cells that neither the clock tree nor the timer could trace, so each gate
+is an instance of a kit cell. logic_flow builds the tree of clk through the gates and prints the
+gating checks of all 27 gates. In a `signoff sim signoff/mellow_sar.toml logic_flow` run of
+2026-12-25 the worst gating setup slack was 8.29 ns (slow Liberty) and 9.90 ns (fast), the worst
+gating hold slack 0.91 and 0.27 ns, and logic_bench passed 954 codes with 416,006 checks and no
+failure in both modes. An adc_power run at tt on the controller's working branch read 9.7 uW for
+the controller against the 7 uW target. The 14 MHz counter, its decode and the tree of clk are
+what remains; a Gray-coded counter with the reset synchroniser clocked only in reset is on the
+controller's branch and not yet merged or run in the converter.
+
+## Copy of valid through five delay gates
+
+The registering copy of valid ran through five dlygate4sd3_1 cells and a buf_2, which switched
+twelve slow stages on each edge of valid, about 3 uW at tt, and gave the asynchronous transient
+most of its extra time points. The copy is now sar_valid_copy (spice/sar_valid_copy.spice), a
+one-shot that starts when valid falls while delayed is still high, raises a lag node through a
+2 um long pfet and ends its pulse through a 3.5 um long one. The comparator's outputs have long
+settled when valid falls, so the copy follows them by 2.06 ns at tt (loop_timing's copy margin in
+a `signoff sim` model_agreement run of 2026-12-25) against the 1 ns that the controller's
+constraints take. clk_ctl's driver is a buf_2 instead of a clkbuf_4. A buf_1 on the cm and up
+lines would take 0.41 and 0.31 ns at slow_cold against the loop's 0.3 ns share, so the
+control buffers stay buf_2.
