@@ -87,33 +87,38 @@ V9).
 
 ### Trimming a die
 
-Trim each die once, at 1.8 V and 27 C, to the lowest code whose T3 is at least 22 ns there,
-and keep that code over the whole supply and temperature range. The IP has no pin that shows
-T3, so the code follows from the die's process, read from a process monitor of the test chip,
-and the table below. The table comes from delay_trim (sar_delay alone with its driver and load)
-in the `signoff sim` runs of 2026-12-24, schematic.
+Trim each die once, at 1.8 V and 27 C, and keep the code over the whole supply and temperature
+range. Convert in the asynchronous mode at each code from 0 upwards and read busy's width: take
+the lowest code whose width reaches 264 ns. Over a conversion busy is high for half a clock
+period (35.7 ns) before the loop starts, about 3 ns of gate, decision and valid time for each of
+the ten decisions, and nine firings of the delay, so 264 ns is a T3 of 22 ns in the loop. At tt
+busy read 274.7 ns at code 2, which implies 23.22 ns against delay_trim's 22.88 ns (+1.5%,
+model_agreement in the clean-clone CI run of 2026-12-25). No process monitor is needed.
+
+The table gives T3 in the loop at 1.8 V and 27 C for each code on the three processes
+(delay_trim, sar_delay alone with its driver and load, fired ten times a conversion as the loop
+fires it, schematic, same CI run). The first firing of a conversion lies within 0.33% of these.
 
 | Process | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Code to use |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | 20.2 ns | 22.8 | 25.8 | 28.5 | 31.8 | 34.5 | 37.5 | 40.2 | 1 |
-| tt | 16.1 ns | 18.0 | 20.1 | 22.0 | 24.5 | 26.4 | 28.6 | 30.5 | 4 |
-| ff | 13.1 ns | 14.3 | 15.9 | 17.2 | 19.0 | 20.4 | 22.0 | 23.4 | 6 |
+| ss | 24.9 ns | 27.4 | 30.1 | 32.5 | 35.6 | 38.0 | 40.8 | 43.2 | 0 |
+| tt | 19.3 ns | 21.0 | 22.9 | 24.6 | 26.7 | 28.4 | 30.3 | 32.0 | 2 |
+| ff | 14.9 ns | 16.0 | 17.3 | 18.4 | 19.9 | 21.0 | 22.3 | 23.5 | 6 |
 
-The ss row has its capacitors high and the ff row its capacitors low, as the corners do. The
-MIM capacitors move T3 as much as the transistors: ff with capacitors high takes code 2 and ss
-with capacitors low code 6 (doc/crossings.md), so the process reading must cover the MIM
-capacitance as well as the transistors.
-
-At tt code 3 gives 21.998 ns, just short of 22 ns, so the search takes code 4. At the corners
-the trimmed code gives the T3 below (delay_trim and model_agreement, same runs). T3 must exceed the
+The ss row has its capacitors high and the ff row its capacitors low, as the corners do. ss
+already trims to code 0, so a die slower than ss has no lower code. At the corners the trimmed
+code gives the figures below (delay_trim and model_agreement, same run). T3 must exceed the
 256-unit pair's settling to 0.1 LSB by at least 2 ns, and ten decisions must fit 600 ns.
 
-| Corner | Code | T3 at the corner | Pair settling | Margin | Hold edge to the tenth registration |
-|---|---|---|---|---|---|
-| tt | 4 | 24.5 ns | 11.6 ns | 12.9 ns | 344 ns |
-| slow_cold | 1 | 35.6 ns | 17.4 ns | 18.1 ns | 480 ns |
-| fast_hot | 6 | 21.2 ns | 8.5 ns | 12.7 ns | 292 ns |
-| ss, 1.62 V, 85 C (crossing) | 1 | 31.9 ns | 15.5 ns | 16.5 ns | 457 ns |
+| Corner | Code | T3 in the loop at the corner | T3 margin over the pair's settling | Hold edge to the tenth registration | busy's width | T3 that busy implies |
+|---|---|---|---|---|---|---|
+| tt | 2 | 22.9 ns | 11.3 ns | 274 ns | 274.7 ns | +1.5% |
+| slow_cold | 0 | 41.5 ns | 23.9 ns | 463 ns | 463.4 ns | +6.5% (row 5%, open) |
+| fast_hot | 6 | 18.2 ns | 9.7 ns | 223 ns | 223.9 ns | -3.2% |
+
+The crossings (doc/crossings.md) were run with the earlier delay cell and copy of valid and have
+not been run again, so which codes serve every async row at the crossings, and whether one code
+serves every die, is open.
 
 The plan expected the starved delay's slowest point at ss, 1.62 V and 85 C. This cell trips on
 a pfet threshold, which rises in the cold, so its slowest point is slow_cold.
