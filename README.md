@@ -231,6 +231,17 @@ signoff/pending with the analysis in doc/design_notes.md. Every other row is met
 
 ### Power in both modes
 
+Low-power clocking (each flip-flop group of the controller clocked only on its own edges, the
+one-shot copy of valid, a buf_2 on clk_ctl and sar_delay's cuts) brought the synchronous
+converter from 40.5 uW to 29.6 uW at tt, the controller from 19.9 to 9.7 uW and the core's own
+cells from 6.6 to 5.9 uW, in a `signoff sim signoff/mellow_sar.toml adc_power` run of
+2026-12-25 on the controller's branch before the core's buffers were merged. The clean-clone CI
+run of the merged design stopped adc_power at its 60-minute time-out under the run's load, so it
+gave no figure; the bench now has 90 minutes. The project rows (25 uW in all, 7 uW for the
+controller, 4 uW for the core's cells, 1 uW for sar_delay, at tt) stand in signoff/pending with
+their attempts. The table below is the split before the change, and the asynchronous column has
+not been run again since.
+
 | Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) |
 |---|---|---|
 | Controller, the flow's cells at transistor level | 19.9 uW | 15.9 uW |

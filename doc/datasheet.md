@@ -27,6 +27,7 @@ reported below so that you can calibrate them in the digital domain.
 | data[9:0] | out | offset-binary code, 512 at zero differential input |
 | eoc | out | end of conversion, high for one clock cycle |
 | ovr | out | high with eoc when the conversion ran out of time in the asynchronous mode |
+| busy | out | high from the hold edge to the last registration of the conversion |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
 ## Timing
@@ -49,6 +50,10 @@ so the first eoc comes on the 30th rising clock edge after reset is released. In
 full scale give 0 or 1023, never a wrapped code. Code c covers inputs from (c - 512) to
 (c - 511) LSB, and 1 LSB is 2.4 V / 1024 = 2.344 mV.
 
+busy rises on the hold edge, the rising edge that starts cycle 3, and falls on the edge that
+starts cycle 13 in the synchronous mode, ten cycles later. In the asynchronous mode it falls at
+the tenth registration, so its width is the conversion time. It does not glitch.
+
 ## Asynchronous bit timing
 
 Set async_en high, while rst_n is low, to run the ten decisions of each conversion off the
@@ -68,24 +73,14 @@ delay far out of trim.
 
 ### Trim
 
-Trim each die once at test, at 1.8 V and 27 C, to the lowest code whose T3 is at least 22 ns,
-and keep that code at every supply and temperature. The IP has no pin that shows T3, so take
-the code from the die's process, read from a process monitor of the test chip, and this table
-(delay_trim, sar_delay alone with its driver and load, schematic, `signoff sim` runs of
-2026-12-24):
-
-| Process | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Code to use |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | 20.2 ns | 22.8 | 25.8 | 28.5 | 31.8 | 34.5 | 37.5 | 40.2 | 1 |
-| tt | 16.1 ns | 18.0 | 20.1 | 22.0 | 24.5 | 26.4 | 28.6 | 30.5 | 4 |
-| ff | 13.1 ns | 14.3 | 15.9 | 17.2 | 19.0 | 20.4 | 22.0 | 23.4 | 6 |
-
-The ss row has its capacitors high and the ff row its capacitors low, as the corners do. The
-MIM capacitors move T3 as much as the transistors: ff with capacitors high takes code 2 and ss
-with capacitors low code 6 (doc/crossings.md), so the process reading must cover the MIM
-capacitance as well as the transistors.
-
-Each step is at most 15% of T3, and T3 rises with every code at test and at every corner.
+Trim each die once at test, at 1.8 V and 27 C, and keep the code at every supply and
+temperature. Convert in the asynchronous mode at each code from 0 upwards and take the lowest
+code whose busy width reaches 264 ns, which is a T3 of 22 ns in the loop (35.7 ns to the loop's
+start, about 3 ns of gate, decision and valid time for each of ten decisions, nine firings of
+the delay). The codes that the CI run of 2026-12-25 found are 0 on ss, 2 on tt and 6 on ff,
+where busy read 463.4, 274.7 and 223.9 ns at the corners. The README gives the table of T3 by
+code. ss already trims to code 0. Which codes give every asynchronous row at the crossings has
+not been run with this delay cell.
 
 ## Operating conditions
 
@@ -176,12 +171,13 @@ slow_cold and 97.8% at fast_hot. Inputs beyond it saturate at 0 or 1023.
 
 ## Power
 
-At tt and 1 MS/s the converter draws 40.5 uW in the synchronous mode, of which 38.0 uW come
-from vdd and 2.5 uW from the references and VCM, and 42.9 uW in the asynchronous mode (a run
-made before the comparator and samplers were drawn). The
-figures come from adc_power (CI) and adc_power_async (`make power-async`, run of 2026-12-24),
-which run the controller as the kit cells of the flow's synthesis at transistor level around
-the extracted arrays, over two whole conversions after the discarded first.
+Low-power clocking brought the synchronous converter to 29.6 uW at tt, the controller to 9.7 uW
+and the core's own cells to 5.9 uW, in a `signoff sim` adc_power run of 2026-12-25 on the
+controller's branch (extracted array, comparator and samplers). The budgets of 25 uW in all, 7 uW
+for the controller, 4 uW for the core's cells and 1 uW for sar_delay (1.44 uW at tt) are not met
+yet. The table below is the split before low-power clocking: 40.5 uW synchronous (CI) and
+42.9 uW asynchronous (`make power-async`, run of 2026-12-24, before the comparator and
+samplers were drawn).
 
 | Block | Synchronous | Asynchronous |
 |---|---|---|
