@@ -25,7 +25,12 @@ COLUMNS = ("sample", "comp_en", "comp_p", "comp_n", "valid_reg", "busy")
 # busy's width over a conversion: the half period to the falling edge that arms the loop, then
 # ten decisions, each of gate, comparator and valid time, and nine firings of the delay
 ARM_NS = PERIOD_NS / 2
-LOOP_OVERHEAD_NS = 3.0
+
+# Gate, comparator and valid time of one decision as a share of T3
+# Both follow the same devices' drive, so the share holds where a fixed time does not: the loop
+# took 3.3 ns a decision at tt and 5.4 ns at slow_cold. Read at tt from the clean-clone CI run of
+# 2026-12-25 (33.0 ns over ten decisions at a T3 of 22.88 ns); slow_cold and fast_hot test it.
+LOOP_SHARE = 0.144
 
 # busy rises this close to the hold edge
 BUSY_WINDOW_NS = 2.0
@@ -111,7 +116,7 @@ def busy_widths(time_ns, signals, threshold):
 
 def busy_t3(width_ns):
     """Return the delay's T3 that a busy width implies, in ns."""
-    return (width_ns - ARM_NS - 10 * LOOP_OVERHEAD_NS) / (DECISIONS - 1)
+    return (width_ns - ARM_NS) / (DECISIONS - 1 + DECISIONS * LOOP_SHARE)
 
 
 def window_points(time_ns, signals, threshold):

@@ -137,8 +137,8 @@ def test_read_loop_fails_on_a_missing_file(tmp_path):
 
 
 def test_busy_gives_each_conversion_its_width_and_the_t3_it_implies():
-    interval = adc_async.LOOP_OVERHEAD_NS + 23.0
-    registrations = [adc_async.ARM_NS + adc_async.LOOP_OVERHEAD_NS + interval * index for index in range(10)]
+    overhead = adc_async.LOOP_SHARE * 23.0
+    registrations = [adc_async.ARM_NS + overhead + (overhead + 23.0) * index for index in range(10)]
     time_ns, signals = waveform([214.2, 1213.8], registrations, busy_lag_ns=0.0)
     widths = adc_async.busy_widths(time_ns, signals, SUPPLY / 2)
     assert widths == pytest.approx([registrations[-1]] * 2, abs=0.1)
