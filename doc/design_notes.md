@@ -1062,3 +1062,29 @@ a `signoff sim` model_agreement run of 2026-12-25) against the 1 ns that the con
 constraints take. clk_ctl's driver is a buf_2 instead of a clkbuf_4. A buf_1 on the cm and up
 lines would take 0.41 and 0.31 ns at slow_cold against the loop's 0.3 ns share, so the
 control buffers stay buf_2.
+
+## Converter power transient past its time-out
+
+The clean-clone CI run of the merged low-power clocking stopped adc_power at its 60-minute
+time-out, and the next CI run at 90 minutes, where the controller's branch had taken about 17
+minutes alone. The cause was the order in which spice/sar_valid_copy.spice listed its devices.
+Listed from the input forward, the same circuit left the transient under KLU taking small steps
+from the hold edge on. The cell now lists its devices from the output back. With nothing else
+changed, two `signoff sim signoff/mellow_sar.toml adc_power --corner tt` runs side by side on
+2026-12-25 took 18.3 CPU minutes (output first, finished) and over 31 CPU minutes (input first,
+stopped unfinished). The run that finished read 29.43 uW in all, 9.69 uW for the controller and
+5.67 uW for the core's cells, with two eoc pulses and the gate-level codes 7 LSB from ideal. The
+order changes no figure that a bench prints, only the solver's steps, so a cell that a long
+transient includes is timed after every edit.
+
+## Implied T3 from busy off by 6.5% at slow_cold
+
+busy's width was read as the half period that arms the loop, ten decisions of 3 ns of gate,
+comparator and valid time, and nine firings of the delay. In the clean-clone CI run of
+2026-12-25 the loop took 3.3 ns a decision at tt but 5.4 ns at slow_cold, so the implied T3 was
+6.5% long there, against the 5% of busy_t3_agreement. The gates and the comparator slow down
+with the same devices' drive as the starved delay, so each decision's time is now taken as a
+share of T3, 0.144, read at tt from that run's busy width and in-loop T3. Applied to the same
+run's widths it gives T3 within +0.04%, -1.29% and -0.72% of delay_trim's in-loop T3 at tt,
+slow_cold and fast_hot. At one die the share only holds near the trimmed code, since the loop's
+own time does not change with the code, which is where the trim procedure reads busy.
