@@ -1088,3 +1088,53 @@ share of T3, 0.144, read at tt from that run's busy width and in-loop T3. Applie
 run's widths it gives T3 within +0.04%, -1.29% and -0.72% of delay_trim's in-loop T3 at tt,
 slow_cold and fast_hot. At one die the share only holds near the trimmed code, since the loop's
 own time does not change with the code, which is where the trim procedure reads busy.
+
+## Clock gates merged with their enables by synthesis
+
+The first version wrote each gate as an AND of clk with its decoded enable, with both nets
+marked keep. abc kept the nets but mapped the gates from the decoder's inputs anyway: frame_clk
+came out of an a21oi whose inputs were clk and two terms of the decode, and load_clk went
+straight to clk instead of behind frame_clk. OpenSTA inferred no gating check on the a21oi.
+Each gate of clk is now a kit cell instantiated in the RTL (sky130_fd_sc_hd__and2_1 when
+SYNTHESIS is defined, an AND for simulation), which abc leaves in place.
+
+## Inverted clock gates timed a period off by OpenSTA
+
+armed and the mode flip-flops first took falling edges through nor2 gates of clk, blocked by
+sample and by rst_sync_n, both rising-edge registers. OpenSTA reported their hold checks at 36.9
+and 72.8 ns at the slow corner, because it paired the enable launched on one rising edge with
+the rising edge a period earlier. A three-gate test at tt gave the same offset for an and2b and
+for an inverter and an and2, and it passed a nor2 whose enable came from a falling-edge
+register and so moved while the gate was open, where an and2 of the true clock with an enable
+from a rising-edge register failed by 4.7 ns. The design now has no inverted gate of clk: armed
+takes the falling edges of frame_clk, and the mode flip-flops take mode_clk, which a kit
+clock-gate cell (dlclkp_1) passes only in reset. OpenSTA times that cell's
+enable by its own setup and hold arcs, and timing.tcl counts them as the gate's checks.
+
+## Tree of clk stopped at the gates
+
+With CTS_ARGS naming clk as the root (-clk_nets clk), TritonCTS took the two gates on clk as
+sinks ("Clock net clk for macros has 2 sinks") and built nothing behind them. Without a named
+root it follows each clock through its gates, but valid's tree had cost the loop's pairs their
+3 ns before. pre_cts.tcl now deletes the clock valid before the tree is built, so TritonCTS
+finds clk alone and builds 16 clock nets, one behind each gate, and post_cts.tcl reads the
+constraints again with valid.
+
+## Synchronous pairs off VCM from time 0 in Verilator
+
+The first synchronous pairs kept cm in a flip-flop set by pairs_reset_n. The logic bench found
+every cm at 0 in the first conversion, because Verilator applies an asynchronous set held from
+time 0 only on an edge, and the pair's gated clock has none in reset. The flip-flop now holds
+moved, which resets to 0 as the loop's pairs do, and cm is its inverse.
+
+## Lower-power frame lost the asynchronous codes
+
+A later version counted the frame in Gray code, clocked the reset synchroniser from mode_clk and
+gave each mode's pairs a copy of the decision of their own. The logic bench and the reset test
+passed, and adc_power read 7.59 uW for the controller, but the asynchronous converter gave code
+541 for 604 in its second conversion, where the loop ran nine registrations. Without the copies
+of the decision the synchronous controller read 8.73 uW and the asynchronous second conversion
+gave 511 for 604 (b9 decided 0), while the netlist above converted the same deck to 605. The
+cause was not found in the time left, so the controller went back to the netlist above. In the
+second failing run the count of valid stepped as it should and b9 was decided 0, so the next step is to compare the first
+decision after run rises, on both netlists in the same deck.
