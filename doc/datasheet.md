@@ -75,12 +75,17 @@ delay far out of trim.
 
 Trim each die once at test, at 1.8 V and 27 C, and keep the code at every supply and
 temperature. Convert in the asynchronous mode at each code from 0 upwards and take the lowest
-code whose busy width reaches 264 ns, which is a T3 of 22 ns in the loop (35.7 ns to the loop's
-start, about 3 ns of gate, decision and valid time for each of ten decisions, nine firings of
-the delay). The codes that the CI run of 2026-12-25 found are 0 on ss, 2 on tt and 6 on ff,
-where busy read 463.4, 274.7 and 223.9 ns at the corners. The README gives the table of T3 by
-code. ss already trims to code 0. Which codes give every asynchronous row at the crossings has
-not been run with this delay cell.
+code whose busy width reaches 265 ns. That is a T3 of 22 ns in the loop: busy spans the 35.7 ns
+to the loop's start, ten decisions whose gate, comparator and valid time is about 0.144 T3 each,
+and nine firings of the delay. The codes that the CI run of 2026-12-25 found are 0 on ss, 2 on
+tt and 6 on ff, where busy read 463.4, 274.7 and 223.9 ns at the corners. The README gives the
+table of T3 by code.
+
+One code serves every die. Any code from 0 to 3 meets the asynchronous timing rows at every
+corner and at the five crossings of doc/crossings.md (`make crossings`, run of 2026-12-25),
+and code 3 at slow_cold and code 0 at fast_hot, the two ends, converted on transistors with the
+code errors of the trimmed code. The trim keeps the conversion short on a fast die and the
+settling margin wide on a slow one. ss already trims to code 0.
 
 ## Operating conditions
 
