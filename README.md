@@ -89,11 +89,12 @@ V9).
 
 Trim each die once, at 1.8 V and 27 C, and keep the code over the whole supply and temperature
 range. Convert in the asynchronous mode at each code from 0 upwards and read busy's width: take
-the lowest code whose width reaches 264 ns. Over a conversion busy is high for half a clock
-period (35.7 ns) before the loop starts, about 3 ns of gate, decision and valid time for each of
-the ten decisions, and nine firings of the delay, so 264 ns is a T3 of 22 ns in the loop. At tt
-busy read 274.7 ns at code 2, which implies 23.22 ns against delay_trim's 22.88 ns (+1.5%,
-model_agreement in the clean-clone CI run of 2026-12-25). No process monitor is needed.
+the lowest code whose width reaches 265 ns. Over a conversion busy is high for half a clock
+period (35.7 ns) before the loop starts, then for ten decisions and nine firings of the delay.
+Each decision's gate, comparator and valid time is taken as 0.144 T3, because those gates slow
+down with the same devices' drive as the delay, so 265 ns is a T3 of 22 ns in the loop. The
+share was read at tt from the clean-clone CI run of 2026-12-25 (busy 274.7 ns at code 2,
+delay_trim's in-loop T3 22.88 ns). No process monitor is needed.
 
 The table gives T3 in the loop at 1.8 V and 27 C for each code on the three processes
 (delay_trim, sar_delay alone with its driver and load, fired ten times a conversion as the loop
@@ -112,13 +113,17 @@ code gives the figures below (delay_trim and model_agreement, same run). T3 must
 
 | Corner | Code | T3 in the loop at the corner | T3 margin over the pair's settling | Hold edge to the tenth registration | busy's width | T3 that busy implies |
 |---|---|---|---|---|---|---|
-| tt | 2 | 22.9 ns | 11.3 ns | 274 ns | 274.7 ns | +1.5% |
-| slow_cold | 0 | 41.5 ns | 23.9 ns | 463 ns | 463.4 ns | +6.5% (row 5%, open) |
-| fast_hot | 6 | 18.2 ns | 9.7 ns | 223 ns | 223.9 ns | -3.2% |
+| tt | 2 | 22.9 ns | 11.3 ns | 274 ns | 274.7 ns | +0.04% |
+| slow_cold | 0 | 41.5 ns | 23.9 ns | 463 ns | 463.4 ns | -1.29% |
+| fast_hot | 6 | 18.2 ns | 9.7 ns | 223 ns | 223.9 ns | -0.72% |
 
-The crossings (doc/crossings.md) were run with the earlier delay cell and copy of valid and have
-not been run again, so which codes serve every async row at the crossings, and whether one code
-serves every die, is open.
+busy_t3_agreement takes these within 5%. A fixed 3 ns a decision gave +1.5%, +6.5% and -3.2%
+from the same widths, since the loop took 5.4 ns a decision at slow_cold (design notes,
+"Implied T3 from busy off by 6.5% at slow_cold").
+
+Any code from 0 to 3 meets the asynchronous timing rows at every corner and at the five
+crossings, so one code serves every die (doc/crossings.md, `make crossings` run of 2026-12-25,
+with code 3 at slow_cold and code 0 at fast_hot converted on transistors).
 
 The plan expected the starved delay's slowest point at ss, 1.62 V and 85 C. This cell trips on
 a pfet threshold, which rises in the cold, so its slowest point is slow_cold.
@@ -393,11 +398,11 @@ Seed 1 gave the same eight codes as the run without mismatch. The code error sta
 size of the comparator's own offset, whose sigma over 20 seeds is 3.1 mV (1.3 LSB).
 
 `make crossings` runs each block's shortest bench where the specification's ranges cross
-(sweeps/crossings.toml, outside CI). doc/crossings.md holds its results, which were run before
-the comparator and sampler were drawn. The sweeps now take the drawn blocks' layouts, and
-have not been run again since. Every block works at
-every crossing, and the sampler's terminal voltages miss 1.98 V at ff, 1.98 V, 85 C with cap
-and res high (2.12 V).
+(sweeps/crossings.toml, outside CI), with the three drawn blocks extracted. doc/crossings.md
+holds its run of 2026-12-25. Every block works at every crossing except the drawn sampler,
+whose terminal voltages miss 1.98 V at ff, 1.98 V, 85 C with cap and res high (2.04 V) and
+whose hold droop misses 0.1 LSB at every crossing (0.57 to 0.87 LSB), as at the corners. The
+asynchronous converter at ss, 1.62 V, 85 C converted within 0.45 LSB in 391 ns.
 
 ### Detect-and-skip sub-DACs
 
