@@ -392,7 +392,9 @@ Results quoted here name the run that produced them.
        loop's". The cause was the node between the two starved pfets, which rests at vdd but
        runs near 1.6 V in the loop; it is now set to vdd while valid is high, and the in-loop T3
        lies within 0.33% of the first firing at every corner in delay_trim's runs of
-       2026-12-25. busy's width implies T3 within +1.5%, +6.5% and -3.2% of delay_trim's in-loop T3 at tt,
-       slow_cold and fast_hot in the CI run, so busy_t3_agreement misses its 5% at slow_cold,
-       where the loop's own time is about 5.4 ns a decision against the 3 ns that the relation
-       takes, and stands in signoff/pending.
+       2026-12-25. busy's width, with each decision's own time taken as 0.144 T3, implies T3
+       within +0.04%, -1.29% and -0.72% of delay_trim's in-loop T3 at tt, slow_cold and
+       fast_hot (widths of the clean-clone CI run of 2026-12-25, and -1.29% again in a
+       ``signoff sim`` model_agreement run at slow_cold of the same day), inside the 5% of
+       busy_t3_agreement. ``make crossings`` (run of 2026-12-25) gives +0.03% at ss, 1.62 V,
+       85 C.
