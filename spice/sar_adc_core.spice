@@ -20,10 +20,13 @@ cwclk clk_ctl vss 30f
 * delayed valid takes the clock's place. async_en is static, so the select never moves
 * under a running clock. Every cell here is the smallest of its kind, and comp_en moves only
 * twice a conversion.
+* Each source is gated before the mux, so outside the decisions clk_ctl moves only one NOR
+* input, whose output is held low, and the mux stays still.
 xenbuf comp_en vss vss vdd vdd comp_en_i sky130_fd_sc_hd__buf_2
 xeninv comp_en_i vss vss vdd vdd comp_en_b sky130_fd_sc_hd__inv_1
-xloop clk_ctl delayed async_en vss vss vdd vdd gate_clk sky130_fd_sc_hd__mux2_1
-xgate gate_clk comp_en_b vss vss vdd vdd comp_clk sky130_fd_sc_hd__nor2_1
+xgate clk_ctl comp_en_b vss vss vdd vdd clock_gated sky130_fd_sc_hd__nor2_1
+xgateloop delayed comp_en_b vss vss vdd vdd delayed_gated sky130_fd_sc_hd__nor2_1
+xloop clock_gated delayed_gated async_en vss vss vdd vdd comp_clk sky130_fd_sc_hd__mux2_1
 cwcompclk comp_clk vss 10f
 cwdelayed delayed vss 5f
 

@@ -17,8 +17,9 @@ xenbuf run vss vss vdd vdd run_i sky130_fd_sc_hd__buf_2
 xeninv run_i vss vss vdd vdd run_b sky130_fd_sc_hd__inv_1
 
 * clock gate as in the core in the asynchronous mode
-xloop vss delayed vdd vss vss vdd vdd gate_clk sky130_fd_sc_hd__mux2_1
-xgate gate_clk run_b vss vss vdd vdd comp_clk sky130_fd_sc_hd__nor2_1
+xgate vss run_b vss vss vdd vdd clock_gated sky130_fd_sc_hd__nor2_1
+xgateloop delayed run_b vss vss vdd vdd delayed_gated sky130_fd_sc_hd__nor2_1
+xloop clock_gated delayed_gated vdd vss vss vdd vdd comp_clk sky130_fd_sc_hd__mux2_1
 cwcompclk comp_clk vss 10f
 cwdelayed delayed vss 5f
 
