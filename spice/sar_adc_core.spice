@@ -1,5 +1,7 @@
 * sar_adc_core
 
+.include sar_line_buffer.spice
+
 .subckt sar_adc_core vinp vinn vreft vrefb vcm clk clk_ctl comp_p comp_n sample comp_en
 + cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
 + upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0
@@ -59,37 +61,36 @@ xdacp top_p botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm sar_cdac
 xdacn top_n botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm sar_cdac
 
 * control buffers, one for each controller output
-* buf_2 brings a cm line (15 fF and two switch cells) to its cells 0.24 ns after the
-* controller's output at slow_cold, and an up line 0.22 ns, inside the loop's 0.3 ns share.
-* buf_1 would take 0.41 ns on a cm line and 0.31 ns on an up line, for about 12 fJ less a
-* cycle at tt.
-xcmbuf8 cm8 vss vss vdd vdd cm8_i sky130_fd_sc_hd__buf_2
-xcmbuf7 cm7 vss vss vdd vdd cm7_i sky130_fd_sc_hd__buf_2
-xcmbuf6 cm6 vss vss vdd vdd cm6_i sky130_fd_sc_hd__buf_2
-xcmbuf5 cm5 vss vss vdd vdd cm5_i sky130_fd_sc_hd__buf_2
-xcmbuf4 cm4 vss vss vdd vdd cm4_i sky130_fd_sc_hd__buf_2
-xcmbuf3 cm3 vss vss vdd vdd cm3_i sky130_fd_sc_hd__buf_2
-xcmbuf2 cm2 vss vss vdd vdd cm2_i sky130_fd_sc_hd__buf_2
-xcmbuf1 cm1 vss vss vdd vdd cm1_i sky130_fd_sc_hd__buf_2
-xcmbuf0 cm0 vss vss vdd vdd cm0_i sky130_fd_sc_hd__buf_2
-xuppbuf8 upp8 vss vss vdd vdd upp8_i sky130_fd_sc_hd__buf_2
-xuppbuf7 upp7 vss vss vdd vdd upp7_i sky130_fd_sc_hd__buf_2
-xuppbuf6 upp6 vss vss vdd vdd upp6_i sky130_fd_sc_hd__buf_2
-xuppbuf5 upp5 vss vss vdd vdd upp5_i sky130_fd_sc_hd__buf_2
-xuppbuf4 upp4 vss vss vdd vdd upp4_i sky130_fd_sc_hd__buf_2
-xuppbuf3 upp3 vss vss vdd vdd upp3_i sky130_fd_sc_hd__buf_2
-xuppbuf2 upp2 vss vss vdd vdd upp2_i sky130_fd_sc_hd__buf_2
-xuppbuf1 upp1 vss vss vdd vdd upp1_i sky130_fd_sc_hd__buf_2
-xuppbuf0 upp0 vss vss vdd vdd upp0_i sky130_fd_sc_hd__buf_2
-xupnbuf8 upn8 vss vss vdd vdd upn8_i sky130_fd_sc_hd__buf_2
-xupnbuf7 upn7 vss vss vdd vdd upn7_i sky130_fd_sc_hd__buf_2
-xupnbuf6 upn6 vss vss vdd vdd upn6_i sky130_fd_sc_hd__buf_2
-xupnbuf5 upn5 vss vss vdd vdd upn5_i sky130_fd_sc_hd__buf_2
-xupnbuf4 upn4 vss vss vdd vdd upn4_i sky130_fd_sc_hd__buf_2
-xupnbuf3 upn3 vss vss vdd vdd upn3_i sky130_fd_sc_hd__buf_2
-xupnbuf2 upn2 vss vss vdd vdd upn2_i sky130_fd_sc_hd__buf_2
-xupnbuf1 upn1 vss vss vdd vdd upn1_i sky130_fd_sc_hd__buf_2
-xupnbuf0 upn0 vss vss vdd vdd upn0_i sky130_fd_sc_hd__buf_2
+* sar_line_buffer brings a cm line (15 fF and two switch cells) to its cells 0.24 ns after
+* the controller's output at slow_cold, and an up line 0.23 ns, inside the loop's 0.3 ns
+* share. buf_1 would take 0.41 ns on a cm line and 0.31 ns on an up line.
+xcmbuf8 cm8 cm8_i vdd vss sar_line_buffer
+xcmbuf7 cm7 cm7_i vdd vss sar_line_buffer
+xcmbuf6 cm6 cm6_i vdd vss sar_line_buffer
+xcmbuf5 cm5 cm5_i vdd vss sar_line_buffer
+xcmbuf4 cm4 cm4_i vdd vss sar_line_buffer
+xcmbuf3 cm3 cm3_i vdd vss sar_line_buffer
+xcmbuf2 cm2 cm2_i vdd vss sar_line_buffer
+xcmbuf1 cm1 cm1_i vdd vss sar_line_buffer
+xcmbuf0 cm0 cm0_i vdd vss sar_line_buffer
+xuppbuf8 upp8 upp8_i vdd vss sar_line_buffer
+xuppbuf7 upp7 upp7_i vdd vss sar_line_buffer
+xuppbuf6 upp6 upp6_i vdd vss sar_line_buffer
+xuppbuf5 upp5 upp5_i vdd vss sar_line_buffer
+xuppbuf4 upp4 upp4_i vdd vss sar_line_buffer
+xuppbuf3 upp3 upp3_i vdd vss sar_line_buffer
+xuppbuf2 upp2 upp2_i vdd vss sar_line_buffer
+xuppbuf1 upp1 upp1_i vdd vss sar_line_buffer
+xuppbuf0 upp0 upp0_i vdd vss sar_line_buffer
+xupnbuf8 upn8 upn8_i vdd vss sar_line_buffer
+xupnbuf7 upn7 upn7_i vdd vss sar_line_buffer
+xupnbuf6 upn6 upn6_i vdd vss sar_line_buffer
+xupnbuf5 upn5 upn5_i vdd vss sar_line_buffer
+xupnbuf4 upn4 upn4_i vdd vss sar_line_buffer
+xupnbuf3 upn3 upn3_i vdd vss sar_line_buffer
+xupnbuf2 upn2 upn2_i vdd vss sar_line_buffer
+xupnbuf1 upn1 upn1_i vdd vss sar_line_buffer
+xupnbuf0 upn0 upn0_i vdd vss sar_line_buffer
 
 * control wiring to the switch rows
 cwcm8 cm8_i vss 15f
