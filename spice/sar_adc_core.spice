@@ -35,7 +35,7 @@ cwdelayed delayed vss 5f
 * bit loop
 * valid is passed on only in the asynchronous mode, so the delay and the registering copy
 * stay still in the synchronous one. The registering copy starts when valid falls while
-* delayed is still high, and reaches the controller 1.45 ns (fast_hot) to 3.3 ns (slow_cold)
+* delayed is still high, and reaches the controller 1.59 ns (fast_hot) to 3.63 ns (slow_cold)
 * after comp_p and comp_n in loop_timing, past the 1 ns that the controller's constraints
 * take. buf_2 drives the controller's valid net, at least 37 fF.
 xvalgate cmp_valid async_en vss vss vdd vdd valid_i sky130_fd_sc_hd__and2_1

@@ -30,7 +30,7 @@ xlagb_n lagb lag vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 
 * raise the lag node slowly, and empty it at once when start rises
 * The 2 um pfet with its gate held low sets the lag. It charges only the next inverter, so
-* its channel is the stage's largest load. It keeps the copy 1.45 ns behind comp_p and comp_n
+* its channel is the stage's largest load. It keeps the copy 1.59 ns behind comp_p and comp_n
 * at fast_hot, and about 1.2 ns even if delayed rose with in. Switch and reset are minimum size.
 xlag_r lag vss lag_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlag_s lag_mid start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1062,3 +1062,80 @@ a `signoff sim` model_agreement run of 2026-12-25) against the 1 ns that the con
 constraints take. clk_ctl's driver is a buf_2 instead of a clkbuf_4. A buf_1 on the cm and up
 lines would take 0.41 and 0.31 ns at slow_cold against the loop's 0.3 ns share, so the
 control buffers stay buf_2.
+
+## Core cells' power, attempt 2: clock gate ahead of the mux
+
+After the first attempt the core's own cells drew 5.86 uW at tt in the synchronous mode
+(adc_power) against the 4 uW row. Their shares were estimated at tt in scratch benches of
+2026-12-25, each cell on a supply of its own with the core's wire estimates and the pins that
+it drives, over the 14 clock cycles of a conversion:
+
+| Cells | Share at tt | Wire and pin loads in it |
+|---|---|---|
+| Clock input buffer, buf_2 into clk_ctl, every cycle | 2.03 uW | 1.72 uW (30 fF of wire, about 8 fF of pins) |
+| Clock gate mux2_1, every cycle | 0.27 uW | |
+| Clock gate nor2_1 onto comp_clk, 10 cycles | 0.71 uW | most of it |
+| 27 control buffers, 9 cm and 9 up cycles | 1.60 uW | 1.24 uW |
+| Comparator output buffers, 2.5 changes of decision a conversion | 0.33 uW | about 0.2 uW |
+| Sample drivers, comp_en buffer and inverter, from C V^2 f alone | about 0.25 uW | most of it |
+| Valid gate, copy of valid and its buf_2 | none, they stay still in the synchronous mode | |
+
+The estimates add up to 5.2 uW. The scratch bench loaded comp_clk with the comparator's clock
+devices alone, without the extracted comparator's wiring, which is the likely home of the rest.
+The wire and pin loads alone come to about 4 uW, so the 4 uW row leaves the cells themselves
+close to nothing. A split inside one adc_power run, with a zero-volt source for each group in a
+scratch copy of the core, was stopped after 72 minutes, while the plain bench took 17 minutes
+under the same load.
+
+The mux2_1 sat between clk_ctl and the NOR, so it switched on every cycle, and the NOR's series
+pfets drove comp_clk. Each source is now gated first by a nor2_1 of its own (clk_ctl and delayed,
+each with comp_en_b), and the mux selects between the gated clocks and drives comp_clk. Outside
+the decisions clk_ctl moves one NOR input whose output is held low. Each NOR still sees comp_en
+change only while its clock input is high, so the gated clock cannot glitch. loop_timing repeats
+the new order. In scratch runs of loop_timing with the schematic comparator the gate's delay fell
+from 0.80 to 0.45 ns at tt (1.45 to 0.77 ns at slow_cold, 0.59 to 0.36 ns at fast_hot), and the
+copy's margin over comp_p and comp_n rose from 2.06 to 2.21 ns at tt, 3.36 to 3.62 ns at
+slow_cold and 1.51 to 1.60 ns at fast_hot.
+
+`signoff sim signoff/mellow_sar.toml adc_power --corner tt` (2026-12-25, extracted comparator,
+samplers and array) read rest_uw 5.63 uW, power_uw 29.42 uW, two eoc pulses and a gate-level
+code error of 7 LSB, in 16.6 minutes. Note that delayed now drives a nor2_1 input (1.65 um of
+gate) where it drove a mux2_1 input (0.84 um), and delay_trim still loads sar_delay with the
+mux2_1.
+
+## Core cells' power, attempt 3: hand-written line buffers
+
+Each of the 27 control buffers spent about 20 fJ a cycle inside its buf_2, most of it on the
+gates of the 1.3 um nfet and 2 um high-threshold pfet of the output stage. sar_line_buffer
+(spice/sar_line_buffer.spice, included by the core) is a minimum inverter into an output
+inverter of a 0.5 um nfet and a 1 um regular-threshold pfet. In a scratch bench of one line with
+two switch cells it brings a cm line to its cells in 0.24 ns at slow_cold (buf_2 0.23 ns) and an
+up line in 0.23 ns (buf_2 0.21 ns), inside the loop's 0.3 ns share, for 84 and 78 fJ a cycle at
+tt against 92 and 86 fJ.
+
+The same adc_power command (2026-12-25) read rest_uw 5.52 uW, power_uw 29.29 uW, two eoc pulses
+and a gate-level code error of 6 LSB, in 16.2 minutes. This version, with attempt 2, is kept.
+`signoff sim signoff/mellow_sar.toml model_agreement` on it (2026-12-25, extracted comparator,
+samplers and array) read:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| valid_margin_ns | TT_MARGIN | 3.59 | 1.57 |
+| code_error_lsb | TT_ERROR | 0.29 | 0.68 |
+| code_difference_lsb | TT_DIFF | 1 | 1 |
+| conversion_time_ns | TT_CONV | 456.3 | 221.4 |
+| t3_busy_error_pct (busy_t3_agreement) | TT_BUSY | +4.73 | -4.19 |
+| time points in the run | TT_POINTS | 66,547 | 64,982 |
+| minutes | TT_MIN | 16.7 | 17.8 |
+
+The faster clock gate of attempt 2 shortens each decision of the loop, so the T3 implied by busy
+fell from +6.5% to +4.7% at slow_cold and from -3.2% to -4.2% at fast_hot, both now inside 5%.
+
+dac_settling drives group 8 through kit buf_2 cells of its own, so it does not see the new
+buffer. Run as committed it read 11.58, 17.43 and 8.46 ns of settling and a worst time constant
+of 1.46, 2.25 and 1.07 ns at tt, slow_cold and fast_hot. A scratch copy with sar_line_buffer in
+their place read 11.54, 17.38 and 8.45 ns with the same time constants.
+
+The core's cells stay 1.5 uW over their 4 uW row. Their wire and pin loads alone take about 4 uW,
+so what is left lies in fewer line and clock edges a conversion or in smaller wire estimates
+once the core is drawn, not in the cells.
