@@ -1120,16 +1120,17 @@ samplers and array) read:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| valid_margin_ns | TT_MARGIN | 3.59 | 1.57 |
-| code_error_lsb | TT_ERROR | 0.29 | 0.68 |
-| code_difference_lsb | TT_DIFF | 1 | 1 |
-| conversion_time_ns | TT_CONV | 456.3 | 221.4 |
-| t3_busy_error_pct (busy_t3_agreement) | TT_BUSY | +4.73 | -4.19 |
-| time points in the run | TT_POINTS | 66,547 | 64,982 |
-| minutes | TT_MIN | 16.7 | 17.8 |
+| valid_margin_ns | 2.19 | 3.59 | 1.57 |
+| code_error_lsb | 0.36 | 0.29 | 0.68 |
+| code_difference_lsb | 1 | 1 | 1 |
+| conversion_time_ns | 271.0 | 456.3 | 221.4 |
+| t3_busy_error_pct (busy_t3_agreement) | +0.13 | +4.73 | -4.19 |
+| time points in the run | 66,144 | 66,547 | 64,982 |
+| minutes | 14.8 | 16.7 | 17.8 |
 
+On main the valid margin read 2.06, 3.36 and 1.49 ns and the code error 0.53, 0.73 and 0.55 LSB.
 The faster clock gate of attempt 2 shortens each decision of the loop, so the T3 implied by busy
-fell from +6.5% to +4.7% at slow_cold and from -3.2% to -4.2% at fast_hot, both now inside 5%.
+moved from +6.5% to +4.7% at slow_cold and from -3.2% to -4.2% at fast_hot, both now inside 5%.
 
 dac_settling drives group 8 through kit buf_2 cells of its own, so it does not see the new
 buffer. Run as committed it read 11.58, 17.43 and 8.46 ns of settling and a worst time constant
