@@ -1,6 +1,6 @@
 sar_delay at one trim code, fired as the asynchronous loop fires it
 
-* sar_delay, and2_1 and mux2_1 come from the cell netlist of the run
+* sar_delay, sar_valid_copy and the kit cells come from the cell netlist of the run
 
 * condition and code, replaced by the trim search
 * The header's .temp and vdd give the corner. This deck runs at its own supply and
@@ -72,7 +72,9 @@ bvalid valid 0 v = max(v(start), v(loop))
 * driver, delay and load as in the core
 xdrive valid vdd vss vss vdd vdd in sky130_fd_sc_hd__and2_1
 xdut in trim2 trim1 trim0 delayed vdd_delay vss sar_delay
-xgate vss delayed vdd vss vss vdd vdd comp_clk sky130_fd_sc_hd__mux2_1
+xgateloop delayed vss vss vss vdd vdd delayed_gated sky130_fd_sc_hd__nor2_1
+xloop vss delayed_gated vdd vss vss vdd vdd comp_clk sky130_fd_sc_hd__mux2_1
+xcopy in delayed copy vdd vss sar_valid_copy
 cwire delayed vss 5f
 
 .options klu
