@@ -31,18 +31,58 @@ module sar_control (
   logic       window;
   logic       primed;
   logic       fresh;
+  logic       sync_mode;
+  logic       async_mode;
   logic       decision;
+  logic       sync_decision;
+  logic       loop_decision;
+
+  // Code each cycle so that the counter moves one bit a cycle, which keeps its decoders quiet.
+  // These are the first seven and the last seven codes of the 4-bit reflected Gray code.
+  function automatic logic [3:0] gray(int unsigned number);
+    case (number)
+      0: return 4'b0000;
+      1: return 4'b0001;
+      2: return 4'b0011;
+      3: return 4'b0010;
+      4: return 4'b0110;
+      5: return 4'b0111;
+      6: return 4'b0101;
+      7: return 4'b1101;
+      8: return 4'b1111;
+      9: return 4'b1110;
+      10: return 4'b1010;
+      11: return 4'b1011;
+      12: return 4'b1001;
+      default: return 4'b1000;
+    endcase
+  endfunction
+
+  function automatic logic in_cycles(logic [3:0] state, int unsigned first, int unsigned last);
+    for (int unsigned number = first; number <= last; number++) if (state == gray(number)) return 1'b1;
+    return 1'b0;
+  endfunction
 
   // A lone or doubled comparator output reads as 0
-  assign decision = comp_p & ~comp_n;
+  // Each mode's pairs take a copy of their own, so the unused mode's inputs stay still.
+  assign decision      = comp_p & ~comp_n;
+  assign sync_decision = decision & sync_mode;
+  assign loop_decision = decision & async_mode;
 
   // Count the fourteen cycles of a conversion on the falling edge.
-  // next_cycle is the cycle that the next rising edge begins. It moves only while clk is low, so
-  // every clock enable decoded from it has settled before clk rises and holds while clk is high.
+  // next_cycle codes the cycle that the next rising edge begins. It moves only while clk is low,
+  // so every clock enable decoded from it has settled before clk rises and holds while clk is high.
+  logic [3:0] following;
+
+  always_comb begin
+    following = gray(0);
+    for (int unsigned number = 0; number < LAST_CYCLE; number++)
+      if (next_cycle == gray(number)) following = gray(number + 1);
+  end
+
   always_ff @(negedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) next_cycle <= 4'd0;
-    else if (next_cycle == 4'(LAST_CYCLE)) next_cycle <= 4'd0;
-    else next_cycle <= next_cycle + 4'd1;
+    if (!rst_sync_n) next_cycle <= gray(0);
+    else next_cycle <= following;
   end
 
   // Gate clk for each group of flip-flops.
@@ -59,21 +99,18 @@ module sar_control (
   logic       load_enable;
   logic       sync_enable;
   logic [8:0] pair_enable;
-  logic       sync_mode;
-  logic       async_mode;
   logic       frame_clk;
   logic       load_clk;
   logic       sync_clk;
   logic [8:0] pair_clk;
 
-  assign frame_enable = next_cycle == 4'd0 || next_cycle == 4'd1 || next_cycle == 4'(HOLD_CYCLE) ||
-                        next_cycle == 4'(LAST_CYCLE);
-  assign load_enable  = next_cycle == 4'(LAST_CYCLE);
-  assign sync_enable  = sync_mode && next_cycle >= 4'(FIRST_DECISION_CYCLE) &&
-                        next_cycle <= 4'(LAST_DECISION_CYCLE);
+  assign frame_enable = in_cycles(next_cycle, 0, 1) || next_cycle == gray(HOLD_CYCLE) ||
+                        next_cycle == gray(LAST_CYCLE);
+  assign load_enable  = next_cycle == gray(LAST_CYCLE);
+  assign sync_enable  = sync_mode && in_cycles(next_cycle, FIRST_DECISION_CYCLE, LAST_DECISION_CYCLE);
 
   for (genvar pair = 0; pair < 9; pair++) begin : pair_enables
-    assign pair_enable[pair] = next_cycle == 4'(LAST_DECISION_CYCLE - pair);
+    assign pair_enable[pair] = next_cycle == gray(LAST_DECISION_CYCLE - pair);
   end
 
   sar_clock_and frame_gate (
@@ -102,15 +139,8 @@ module sar_control (
     );
   end
 
-  // Assert reset at once, release it on a clock edge
-  always_ff @(posedge frame_clk or negedge rst_n) begin
-    if (!rst_n) reset_sync <= 2'b00;
-    else reset_sync <= {reset_sync[0], 1'b1};
-  end
-  assign rst_sync_n = reset_sync[1];
-
   // Take the mode on the falling edges of frame_clk while the controller is in reset.
-  // The gate's enable rises on the edge that releases the reset, while frame_clk is high, so
+  // The gate's enable falls on the edge that releases the reset, while frame_clk is high, so
   // it is a kit clock-gate cell, whose latch holds the enable until frame_clk falls. The mode
   // flip-flops take no edge while the controller runs. async_en changes only while rst_n is low.
   logic mode_clk;
@@ -126,61 +156,68 @@ module sar_control (
     async_mode <= async_en;
   end
 
-  // Track for cycles 0 to 2, compare in cycles 3 to 12
-  // pairs_reset_n is a twin of window that holds the synchronous pairs at VCM from the edge into
-  // cycle 13 to the hold edge. Synthesis may merge the two.
-  logic pairs_reset_n;
+  // Assert reset at once, release it on a clock edge
+  // The synchroniser takes the rising edges of mode_clk, the last of them on the edge that
+  // releases the reset.
+  always_ff @(posedge mode_clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign rst_sync_n = reset_sync[1];
 
+  // Track for cycles 0 to 2, compare in cycles 3 to 12
   always_ff @(posedge frame_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      sample        <= 1'b1;
-      window        <= 1'b0;
-      pairs_reset_n <= 1'b0;
+      sample <= 1'b1;
+      window <= 1'b0;
     end else begin
-      sample        <= next_cycle < 4'(HOLD_CYCLE);
-      window        <= next_cycle >= 4'(HOLD_CYCLE) && next_cycle < 4'(LAST_CYCLE);
-      pairs_reset_n <= next_cycle >= 4'(HOLD_CYCLE) && next_cycle < 4'(LAST_CYCLE);
+      sample <= in_cycles(next_cycle, 0, HOLD_CYCLE - 1);
+      window <= in_cycles(next_cycle, HOLD_CYCLE, LAST_CYCLE - 1);
     end
   end
 
+  // Release the pairs on the falling edge inside the hold cycle.
+  // held takes the falling edges of frame_clk, in cycles 0, 1, 3 and 13: it rises in cycle 3 and
+  // falls in cycle 13, half a cycle after the code register has taken the pairs' bits. Each
+  // mode's pairs take their reset from held through a gate of their own, so only the pairs in
+  // use see its edges. armed is the loop's reset.
+  logic held;
+  logic armed;
+  logic sync_held;
+
+  always_ff @(negedge frame_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) held <= 1'b0;
+    else held <= window;
+  end
+
+  assign armed     = held & async_mode;
+  assign sync_held = held & sync_mode;
+
   // Synchronous mode: move pair k off VCM by the decision of bit k+1.
-  // Each pair takes only its own decision edge and returns to VCM through the reset of its
-  // moved flip-flop. Its up flip-flops hold the decision until the next conversion, so the code
-  // register reads the bits from up_n on the edge into cycle 13.
+  // Each pair takes only its own decision edge and keeps the decision in its two up flip-flops
+  // until sync_held resets them, so the code register reads the bits on the edge into cycle 13.
+  // window masks the pair from that edge, so it returns to VCM there, and every output edge
+  // comes from one register's edge.
   logic [8:0] sync_cm, sync_up_p, sync_up_n;
+  logic [8:0] sync_bits;
 
   for (genvar pair = 0; pair < 9; pair++) begin : sync_pairs
-    logic moved, up_p_bit, up_n_bit;
+    logic up_p_bit, up_n_bit;
 
-    always_ff @(posedge pair_clk[pair] or negedge pairs_reset_n) begin
-      if (!pairs_reset_n) moved <= 1'b0;
-      else moved <= 1'b1;
-    end
-
-    always_ff @(posedge pair_clk[pair] or negedge rst_sync_n) begin
-      if (!rst_sync_n) begin
+    always_ff @(posedge pair_clk[pair] or negedge sync_held) begin
+      if (!sync_held) begin
         up_p_bit <= 1'b0;
         up_n_bit <= 1'b0;
       end else begin
-        up_p_bit <= ~decision;
-        up_n_bit <= decision;
+        up_p_bit <= ~sync_decision;
+        up_n_bit <= sync_decision;
       end
     end
 
-    assign sync_cm[pair]   = ~moved;
-    assign sync_up_p[pair] = up_p_bit;
-    assign sync_up_n[pair] = up_n_bit;
-  end
-
-  // Asynchronous mode: arm the loop on the falling edge inside the hold cycle.
-  // armed takes the falling edges of frame_clk, in cycles 0, 1, 3 and 13: it rises in cycle 3
-  // and falls in cycle 13. armed is also the loop's reset, which falls half a cycle after the
-  // edge into cycle 13, once the code register has taken the loop's bits.
-  logic armed;
-
-  always_ff @(negedge frame_clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) armed <= 1'b0;
-    else armed <= window & async_mode;
+    assign sync_cm[pair]   = ~((up_p_bit | up_n_bit) & window);
+    assign sync_up_p[pair] = up_p_bit & window;
+    assign sync_up_n[pair] = up_n_bit & window;
+    assign sync_bits[pair] = up_n_bit;
   end
 
   // Register one decision on each rising edge of valid.
@@ -210,7 +247,16 @@ module sar_control (
     assign step[group] = async_mode && count == 4'(group < 9 ? 8 - group : group);
   end
 
-  assign step_clk = {11{valid}} & step;
+  // Gate valid with one kit cell a group.
+  // valid reaches every gate at a pin of its own and falls there before the count that its
+  // falling edge moves can change an enable.
+  for (genvar group = 0; group < 11; group++) begin : step_gates
+    sar_clock_and gate (
+        .clock (valid),
+        .enable(step[group]),
+        .gated (step_clk[group])
+    );
+  end
 
   // Keep each pair's cm in a flip-flop that resets to 0, which is faster than one that sets.
   // The pairs return to VCM on the edge into cycle 13 through window, which masks them until
@@ -225,8 +271,8 @@ module sar_control (
         up_n_bit <= 1'b0;
       end else begin
         moved    <= 1'b1;
-        up_p_bit <= ~decision;
-        up_n_bit <= decision;
+        up_p_bit <= ~loop_decision;
+        up_n_bit <= loop_decision;
       end
     end
 
@@ -241,7 +287,7 @@ module sar_control (
       loop_b0 <= 1'b0;
       done    <= 1'b0;
     end else begin
-      loop_b0 <= decision;
+      loop_b0 <= loop_decision;
       done    <= 1'b1;
     end
   end
@@ -275,7 +321,7 @@ module sar_control (
   // The first conversion after reset may have tracked for less than three cycles, so it
   // loads nothing and raises no eoc. In the asynchronous mode the bits come from the loop,
   // which has stood still since run fell and is reset only on the next falling edge, and late
-  // is the first of two stages for ovr.
+  // marks an overrun for ovr.
   logic late;
 
   always_ff @(posedge load_clk or negedge rst_sync_n) begin
@@ -285,7 +331,7 @@ module sar_control (
       fresh  <= 1'b0;
       late   <= 1'b0;
     end else begin
-      if (primed) data <= async_en ? {loop_bits, loop_b0} : {sync_up_n, decision};
+      if (primed) data <= async_en ? {loop_bits, loop_b0} : {sync_bits, sync_decision};
       fresh  <= primed;
       primed <= 1'b1;
       late   <= async_en & (~done | extra);
@@ -293,14 +339,13 @@ module sar_control (
   end
 
   always_ff @(posedge frame_clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      eoc <= 1'b0;
-      ovr <= 1'b0;
-    end else begin
-      eoc <= next_cycle == 4'd0 && fresh;
-      ovr <= next_cycle == 4'd0 && fresh && late;
-    end
+    if (!rst_sync_n) eoc <= 1'b0;
+    else eoc <= next_cycle == gray(0) && fresh;
   end
+
+  // Flag an overrun with eoc
+  // late changes only on the edge into cycle 13, while eoc is low, so ovr never glitches.
+  assign ovr = eoc & late;
 
 endmodule
 

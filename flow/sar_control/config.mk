@@ -18,6 +18,17 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ABC_AREA = 1
 export ABC_CLOCK_PERIOD_IN_PS = 71400
 
+# Map synthesis onto the kit cells that the converter benches list, because a bench's netlist
+# holds only the cells that its configuration names. The later stages may use any cell.
+POWER_CELLS := a21oi_1 and2_1 buf_2 buf_4 buf_6 conb_1 dfrtn_1 dfrtp_1 dfstp_1 dfxtp_1 dlclkp_1 \
+  ha_1 inv_1 inv_2 inv_4 mux2_1 nand2_1 nand3_1 nand4_1 nor2_1 nor2_2 nor3_1 o21ai_0 o21ai_1 \
+  o22ai_1 or2_4 xnor2_1
+LIBRARY_CELLS := $(shell sed -n 's/^ *cell *( *"\(sky130_fd_sc_hd__[a-z0-9_]*\)" *).*/\1/p' \
+  $(KIT_LIBERTY)/sky130_fd_sc_hd__tt_025C_1v80.lib)
+ifeq ($(MAKECMDGOALS),do-yosys)
+export DONT_USE_CELLS += $(filter-out $(addprefix sky130_fd_sc_hd__,$(POWER_CELLS)),$(LIBRARY_CELLS))
+endif
+
 # Timing corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
