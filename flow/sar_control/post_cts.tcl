@@ -4,7 +4,7 @@
 set ::clock_tree_built 1
 source $::env(SAR_CONTROL_SDC)
 
-# Size up the gates on the clock path of the loop's pairs, back from each pair's clock to valid.
+# Size up the gates on the clock path of the loop's pairs, from each group's gate back to valid.
 # valid gets no tree, and the resizer leaves a clock net's cells at the size that synthesis
 # gave them, which is the smallest.
 proc size_up {gate} {
@@ -16,9 +16,12 @@ proc size_up {gate} {
   replace_cell $gate [lindex $cells 0]
 }
 
-set pending [get_nets -quiet {step_clk*}]
+set pending {}
+foreach gate [get_cells -quiet {step_gates*}] {
+  lappend pending [get_nets -of_objects [get_pins -of_objects $gate -filter "direction == output"]]
+}
 if {![llength $pending]} {
-  error "no step_clk net of the loop to size"
+  error "no clock gate of the loop to size"
 }
 set seen {}
 while {[llength $pending]} {
