@@ -258,22 +258,25 @@ module sar_control (
     );
   end
 
+  // Keep each pair's cm in a flip-flop that resets to 0, which is faster than one that sets.
   // The pairs return to VCM on the edge into cycle 13 through window, which masks them until
   // armed resets them half a cycle later. Every output edge comes from one register's edge.
   for (genvar pair = 0; pair < 9; pair++) begin : pairs
-    logic up_p_bit, up_n_bit;
+    logic moved, up_p_bit, up_n_bit;
 
     always_ff @(posedge step_clk[pair] or negedge armed) begin
       if (!armed) begin
+        moved    <= 1'b0;
         up_p_bit <= 1'b0;
         up_n_bit <= 1'b0;
       end else begin
+        moved    <= 1'b1;
         up_p_bit <= ~loop_decision;
         up_n_bit <= loop_decision;
       end
     end
 
-    assign loop_cm[pair]   = ~((up_p_bit | up_n_bit) & window);
+    assign loop_cm[pair]   = ~(moved & window);
     assign loop_up_p[pair] = up_p_bit & window;
     assign loop_up_n[pair] = up_n_bit & window;
     assign loop_bits[pair] = up_n_bit;

@@ -1062,3 +1062,110 @@ a `signoff sim` model_agreement run of 2026-12-25) against the 1 ns that the con
 constraints take. clk_ctl's driver is a buf_2 instead of a clkbuf_4. A buf_1 on the cm and up
 lines would take 0.41 and 0.31 ns at slow_cold against the loop's 0.3 ns share, so the
 control buffers stay buf_2.
+
+## Count of valid that moved with no clock edge
+
+The lower-power frame of the controller's branch (a Gray-coded cycle counter and a reset
+synchroniser clocked only in reset) lost codes in the asynchronous mode on transistors. On the
+current core, `signoff sim signoff/mellow_sar.toml adc_power --corner tt --at async_en=1 --at
+trim=4` (2026-12-25, the flow's synthesised netlist as kit cells) converted 127 for 220 in
+conversion 1 and 605 for 604 in conversion 2 with that netlist, and 213 and 603 with main's.
+
+A copy of that deck that saved the loop's nets found count[0] rising from 0 to 1.53 V at
+1524.3 ns, 23.5 ns after the count's last clock edge. count_clk stayed at 1.8 V, the reset stayed
+high, and no other saved net moved in that time step. The count then skipped pair 6, which
+stayed at VCM, so b7 read 0 and every later decision read 1 (0001111111). The two earlier
+failures have the same form: 511 for 604 is pair 8 left at VCM, and nine registrations is a count
+that reached b0 one step early.
+
+The jump came in the first step that the simulator shortened after a run of 2 ns steps, the
+deck's limit, as sar_delay began to fire. count[0] had rung by 0.1 mV from step to step before
+it, and at the next point it overshot to 1.89 V and the delay's output to 1.804 V. OpenSTA gives
+count[0] 0.58 ns of hold slack on the same netlist at tt. The same deck and netlist with
+`method=gear` added to the options counted every registration, ten in conversion 1, and count[0]
+moved only on count_clk's edges. The lost codes are therefore a jump of the trapezoidal solution
+in a latch that holds against its input, not a race in the logic. The count's flip-flops hold
+the next count at D with their clock high for 29 ns between registrations, but every register of
+the loop holds against its input at some time, so no netlist is safe from it. Attempt 2's
+netlist below converted right in the same deck, and attempt 3's lost a code in it. The fix
+belongs to the converter's benches, which are outside the controller's files: a run at a shorter
+step limit or with gear integration. The gear run took 25 minutes against 18 for the trapezoidal one.
+
+## Controller power, attempt 2
+
+The frame of the first attempt is kept: the cycle counter steps through 4-bit Gray codes, the
+reset synchroniser takes clk only while the controller is in reset (through mode_clk), and each
+mode's pairs take a copy of the decision gated by the mode. Three changes were added:
+
+- Each synchronous pair keeps its decision in its two up flip-flops, which sync_held clears from
+  the falling edge in cycle 13 to the falling edge in cycle 3. window masks the pair's outputs
+  from the edge into cycle 13, so it still returns to VCM on that edge. held is the former armed
+  taken in both modes, and armed and sync_held are held gated by the mode.
+- ovr is eoc gated by late, which changes only on the edge into cycle 13, so its flip-flop goes.
+- Each group of the loop takes valid through a kit and2 of its own, with valid at one pin, so the
+  enables that the count moves on valid's falling edge reach gates that valid has already shut.
+
+Synthesis now maps onto the kit cells that sweeps/power_async.toml lists, because the netlist of
+the first attempt used cells that the sweep's bench does not load. flow/sar_control/config.mk
+excludes every other cell in the yosys step only. The flow names each loop gate's output after
+the gate, so post_cts.tcl sizes the loop from the gates instead of the step_clk nets.
+
+| Run at tt, 2026-12-25, controller as kit cells | Controller | Total | Codes, ideal 220 and 604 |
+|---|---|---|---|
+| Synchronous, `signoff sim signoff/mellow_sar.toml adc_power --corner tt` | 7.59 uW | 28.08 uW | 213, 605 |
+| Asynchronous, the same with `--at async_en=1 --at trim=4` | 11.07 uW | 34.77 uW | 213, 605 |
+| main, asynchronous, the same deck | 13.70 uW | 37.25 uW | 213, 603 |
+
+The same design with valid gated as logic read 7.33 uW synchronous, so the 0.26 uW between the
+two is within the spread that synthesis gives one design. Both modes miss 7 uW. This design is the one
+kept, and these runs of 2026-12-25 on it passed:
+
+| Run | Figures |
+|---|---|
+| logic_bench | 954 codes, 416,003 checks, 0 failures in both modes |
+| logic_reset | 578 checks, 0 unknown outputs |
+| tests/faults/eoc_one_cycle_late.patch on logic_bench | 2870 failures |
+| logic_flow, route | 0 violations |
+| logic_flow, setup slack at the slow and fast Liberty | 0.106 and 0.706 ns (clk 2.149 and 4.084 ns) |
+| logic_flow, hold slack at the slow and fast Liberty | 0.314 and 0.148 ns (valid 1.217 and 0.379 ns) |
+| logic_flow, gating checks on 24 of 25 gates | setup 8.168 and 9.826 ns, hold 1.645 and 0.567 ns |
+
+The 25th gate is count_clk's, whose only enable is the mode. The loop's setup slack at the slow
+corner, from valid through a gate to the pairs' outputs, is the thinnest figure. An OpenSTA
+estimate from the activity of tb/sar_control_activity_tb.sv (flow/sar_control/power_estimate.tcl,
+which reads 1.3 to 1.5 times the transistor figure) puts 3.1 of its 11.2 uW in the four counter
+flip-flops, which take every falling edge of clk, and 3.5 uW in combinational cells, most of them
+the counter's decoders and the window and decision nets.
+
+## Controller power, attempt 3
+
+Each loop pair kept two flip-flops, as the synchronous pairs do, and took cm from both through
+window. The moved flip-flop went from each of the nine pairs, with nine clock edges a conversion
+and nine reset pins on armed. The estimate put the change at 0.8 of 16 uW in the asynchronous
+mode.
+
+| Run at tt, 2026-12-25, controller as kit cells | Controller | Total | Codes, ideal 220 and 604 |
+|---|---|---|---|
+| Synchronous, `signoff sim signoff/mellow_sar.toml adc_power --corner tt` | 7.54 uW | 27.91 uW | 213, 605 |
+| Asynchronous, `signoff run sweeps/power_async.toml -j 1` (its trim search gave code 2) | 10.86 uW | 35.57 uW | 213, 608 |
+| Asynchronous, adc_power with `--at async_en=1 --at trim=4` | 9.66 uW | 31.04 uW | 159, 605 |
+
+`signoff sim signoff/mellow_sar.toml model_agreement --corner tt` on this RTL gave
+code_error_lsb 0.5323 and code_difference_lsb 1 (trim code 2, no registration error, no ovr,
+valid margin 2.06 ns), and logic_flow, logic_bench and logic_reset passed. The gate-level
+conversion at trim code 4 read 159 for 220, a code lost as in the note on the count of valid
+above, and the controller's lower figure in that run comes from the registrations that it
+missed. The run that saved the nets to show whether the same jump caused it was not made in the
+time left, so the attempt was not kept, and the controller went back to attempt 2.
+
+Tried and dropped before it: gating each pair's D inputs with its own cycle (pair_enable in the
+synchronous mode, step in the asynchronous one), so that a master latch switches only in its own
+cycle. The decision then fed 36 gates, synthesis buffered it, and adc_power read 8.35 uW
+synchronous. A frame counter whose upper three bits take the falling edges of its lowest bit
+gave a higher estimate than the Gray counter, because the lowest bit then drives three clock pins
+and the decoders at 14 MHz, so it was not run on transistors.
+
+What remains in both modes is the frame at 14 MHz: four counter flip-flops and their decoders,
+about 2 uW and 2.4 uW on transistors by the estimate's split. A frame with fewer 14 MHz sinks
+than a 4-bit counter is the next lever. In the asynchronous mode the count of valid and its
+gates add about 2 uW.
