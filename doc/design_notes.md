@@ -1140,3 +1140,31 @@ their place read 11.54, 17.38 and 8.45 ns with the same time constants.
 The core's cells stay 1.5 uW over their 4 uW row. Their wire and pin loads alone take about 4 uW,
 so what is left lies in fewer line and clock edges a conversion or in smaller wire estimates
 once the core is drawn, not in the cells.
+
+## Asynchronous power run without an operating point
+
+`signoff run sweeps/power_async.toml --out build/signoff/power_async -j 1` on attempt 3
+(2026-12-25) found trim code 2, and its converter run then found no operating point. Dynamic and
+true gmin stepping and source stepping failed, and so did the transient's own operating point,
+with the array's bottom plates and several line buffers' nodes volts outside the supply. The same
+deck at trim 4 failed alike, while attempt 2's netlist at trim 2 converged by source stepping. As
+with sar_valid_copy, the order in which ngspice meets the devices decided it. sar_line_buffer now
+lists its devices from the input on, and with that order source stepping converges.
+
+`signoff sim signoff/mellow_sar.toml adc_power --corner tt --at async_en=1 --at trim=2`, the deck
+and parameters that adc_power_async runs after its trim search, read (2026-12-25):
+
+| Figure | Attempt 2 | Attempt 3, devices from the input on |
+|---|---|---|
+| rest_uw | 7.72 uW | 7.58 uW |
+| power_uw | 37.12 uW | 36.94 uW |
+| controller_uw | 13.65 uW | 13.60 uW |
+| delay_uw | 1.48 uW | 1.48 uW |
+| eoc pulses, gate-level code error | 2, 6 LSB | 2, 6 LSB |
+| minutes | 27.0 | 27.1 |
+
+The core's cells stay 2.6 uW over their 5 uW row in the asynchronous mode. In the synchronous
+mode the new order read the same figures as the old one (rest_uw 5.52 uW, power_uw 29.30 uW, two
+eoc pulses, 6 LSB, in 16.4 minutes), and model_agreement at fast_hot read the same figures within 0.01 (valid margin 1.57 ns, code
+error 0.68 LSB, code difference 1 LSB, 221.4 ns). model_agreement at tt and slow_cold was not run
+again with the new order.
