@@ -1165,6 +1165,6 @@ and parameters that adc_power_async runs after its trim search, read (2026-12-25
 
 The core's cells stay 2.6 uW over their 5 uW row in the asynchronous mode. In the synchronous
 mode the new order read the same figures as the old one (rest_uw 5.52 uW, power_uw 29.30 uW, two
-eoc pulses, 6 LSB, in 16.4 minutes), and model_agreement at fast_hot read the same figures within 0.01 (valid margin 1.57 ns, code
-error 0.68 LSB, code difference 1 LSB, 221.4 ns). model_agreement at tt and slow_cold was not run
-again with the new order.
+eoc pulses, 6 LSB, in 16.4 minutes), and model_agreement at fast_hot read the same figures
+within 0.01 (valid margin 1.57 ns, code error 0.68 LSB, code difference 1 LSB, 221.4 ns).
+model_agreement at tt and slow_cold was not run again with the new order.
