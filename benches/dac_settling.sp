@@ -2,6 +2,7 @@ DAC settling of the 256-unit pair
 
 .include ../spice/sar_cdac.spice
 .include ../spice/sar_dac_switch.spice
+.include ../spice/sar_line_buffer.spice
 
 .param skew=250p
 
@@ -50,17 +51,17 @@ vup8n up8n_source 0 pwl(0 0 {150n+skew} 0 {151n+skew} {vdd} {350n+skew} {vdd} {3
 rcm8 cm8_source cm8_in 50
 rup8p up8p_source up8p_in 50
 rup8n up8n_source up8n_in 50
-xbcm8 cm8_in vss vss vdd vdd cm8 sky130_fd_sc_hd__buf_2
-xbup8p up8p_in vss vss vdd vdd up8p sky130_fd_sc_hd__buf_2
-xbup8n up8n_in vss vss vdd vdd up8n sky130_fd_sc_hd__buf_2
+xbcm8 cm8_in cm8 vdd vss sar_line_buffer
+xbup8p up8p_in up8p vdd vss sar_line_buffer
+xbup8n up8n_in up8n vdd vss sar_line_buffer
 
 * held controls of groups 7 to 0
 vhold hold_source 0 {vdd}
 vrest rest_source 0 0
 rhold hold_source hold_in 50
 rrest rest_source rest_in 50
-xbhold hold_in vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
-xbrest rest_in vss vss vdd vdd rest sky130_fd_sc_hd__buf_2
+xbhold hold_in hold vdd vss sar_line_buffer
+xbrest rest_in rest vdd vss sar_line_buffer
 
 * switch cells, p side
 xsw8_p bot8_p cm8 up8p vreft vrefb vcm vdd vss sar_dac_switch
