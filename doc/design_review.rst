@@ -296,11 +296,13 @@ Results quoted here name the run that produced them.
      - The controller's target is 7 uW, counted from 23 fJ a flip-flop clock cycle with every
        clock gate's enable.
      - adc_power's split by block (CI) with the project row power_controller_sync (at most 7 uW at
-       tt), and logic_flow's gating checks. The controller now clocks each group of flip-flops
-       only on its own edges through 27 kit clock gates whose enables move while clk is low
-       (design notes, "Controller clocked on every edge"). An adc_power run at tt on the
-       controller's branch read 9.7 uW in the synchronous mode, so the row stands in signoff/pending
-       after its first attempt.
+       tt), and logic_flow's gating checks. The controller clocks each group of flip-flops only
+       on its own edges through kit clock gates whose enables move while clk is low, counts its
+       frame in Gray code and clocks its reset synchroniser only in reset (design notes,
+       "Controller clocked on every edge" and "Controller power, attempt 2"). The clean-clone
+       CI run of 2026-12-25 read 7.62 uW synchronous, and ``make power-async`` of the same day
+       11.01 uW asynchronous. After three recorded attempts the row stands in
+       signoff/pending: by an OpenSTA estimate the 14 MHz counter and its decode take about 4 uW.
    * - V2
      - The wire and pin loads of the core (clk_ctl, comp_clk, the cm and up lines) cost 3.6 uW
        at C V^2 f before any cell's own energy, and the copy of valid charges at least 37 fF ten
@@ -310,9 +312,12 @@ Results quoted here name the run that produced them.
        4 uW synchronous and 5 uW asynchronous, and the total is 25 and 26 uW.
      - adc_power's split by block (CI) with the project rows power_clock_buffers_sync (4 uW) and
        power_budget_sync (25 uW) at tt, and sweeps/power_async.toml's rows for the asynchronous
-       mode (5 and 26 uW, ``make power-async``, not run since the change). The copy of valid is
-       a one-shot and clk_ctl's driver a buf_2. An adc_power run at tt on the controller's branch
-       gave 5.9 uW for the group and 29.6 uW in all, so both rows stand in signoff/pending after their first attempt.
+       mode (5 and 26 uW, ``make power-async``). The copy of valid is a one-shot, clk_ctl's
+       driver a buf_2, each comparator clock source is gated ahead of the mux, and the cm and up
+       lines have hand-written buffers (design notes, "Core cells' power, attempt 2" and
+       "attempt 3"). The clean-clone CI run of 2026-12-25 read 5.80 uW for the group and
+       27.93 uW in all, and ``make power-async`` 7.81 and 34.6 uW. The rows stand
+       in signoff/pending after three attempts: the wire and pin loads alone take about 4 uW.
    * - V3
      - The per-run times of the clean-clone run (adc_async 25 to 27 minutes a corner,
        model_agreement 22 to 24 with its own converter run, adc_model 7.7 with three
@@ -351,10 +356,14 @@ Results quoted here name the run that produced them.
      - Each pair's flip-flops take their decision edge and the edge into cycle 13, and every
        gate's enable comes from a falling-edge register or a kit clock-gate cell.
      - logic_bench in both modes with its code checks over consecutive conversions, and adc_dc.
-       Each synchronous pair takes its own decision edge, and its cm flip-flop is reset from a
-       twin of window, which returns it to VCM at the edge into cycle 13. In a `signoff sim`
-       run of 2026-12-25 logic_bench checked 954 codes with 416,006 checks and no failure, and
-       adc_dc at tt gave the codes and the 0.5323 LSB code error of the run before.
+       Each synchronous pair takes its own decision edge, keeps its decision in its two up
+       flip-flops and is masked by window from the edge into cycle 13, which returns it to VCM
+       there (design notes, "Controller power, attempt 2"). In the clean-clone CI run of
+       2026-12-25 logic_bench checked 954 codes in both modes with 416,003 checks and no
+       failure, logic_flow printed the gating checks of 24 of the 25 gates (the 25th, the count's
+       gate, has the mode as its only enable) with worst setup slack 8.17 and 9.83 ns and worst
+       hold slack 1.65 and 0.57 ns at the slow and fast Liberty, and adc_dc converted with a
+       code error of 0.36, 0.29 and 0.68 LSB.
    * - V6
      - comparator_noise reads 196 uV at fast_hot, and cutting the integration capacitance to
        reach 5 uW gives about 250 to 265 uV there.
@@ -362,8 +371,8 @@ Results quoted here name the run that produced them.
      - The comparator's target is 6.5 uW, sized at fast_hot.
      - comparator_noise at every corner, and adc_power's comparator share. Sized at fast_hot in the
        drawn comparator (203, 180 and 221 uV at tt, slow_cold and fast_hot against 250 uV), it
-       draws 6.2 uW at tt (adc_power, CI run of 2026-12-24, and 6.18 uW
-       on the controller's branch), inside its 6.5 uW target.
+       draws 6.20 uW at tt (adc_power, clean-clone CI run of 2026-12-25), inside its 6.5 uW
+       target.
    * - V7
      - The plan said that the copy of valid keeps a 1 ns lead over comp_p and comp_n, where
        it must follow them by at least 1 ns.
@@ -371,7 +380,8 @@ Results quoted here name the run that produced them.
      - Worded as a lag.
      - async_valid_margin at every corner (model_agreement.valid_margin_ns). The copy is now
        sar_valid_copy, a one-shot started as valid falls, and follows comp_p and comp_n by
-       2.06, 3.36 and 1.49 ns at tt, slow_cold and fast_hot in the CI run.
+       2.19, 3.59 and 1.57 ns at tt, slow_cold and fast_hot in the clean-clone CI run of
+       2026-12-25.
    * - V8
      - The comparator loads a plate with about 17.5 fF in precharge and 24 fF while
        evaluating, not 40 fF, so the plan's table overstated its load.
@@ -392,9 +402,9 @@ Results quoted here name the run that produced them.
        loop's". The cause was the node between the two starved pfets, which rests at vdd but
        runs near 1.6 V in the loop; it is now set to vdd while valid is high, and the in-loop T3
        lies within 0.33% of the first firing at every corner in delay_trim's runs of
-       2026-12-25. busy's width, with each decision's own time taken as 0.144 T3, implies T3
-       within +0.04%, -1.29% and -0.72% of delay_trim's in-loop T3 at tt, slow_cold and
-       fast_hot (widths of the clean-clone CI run of 2026-12-25, and -1.29% again in a
-       ``signoff sim`` model_agreement run at slow_cold of the same day), inside the 5% of
+       2026-12-25. busy's width, with each decision's own time taken as 0.144 T3 (read at tt
+       from a clean-clone CI run of 2026-12-25 before the clock gate was changed), implies T3
+       within -1.14%, -2.78% and -1.60% of delay_trim's in-loop T3 at tt, slow_cold and
+       fast_hot in the clean-clone CI run of the final design of the same day, inside the 5% of
        busy_t3_agreement. ``make crossings`` (run of 2026-12-25) gives +0.03% at ss, 1.62 V,
        85 C.

@@ -93,7 +93,7 @@ the lowest code whose width reaches 265 ns. Over a conversion busy is high for h
 period (35.7 ns) before the loop starts, then for ten decisions and nine firings of the delay.
 Each decision's gate, comparator and valid time is taken as 0.144 T3, because those gates slow
 down with the same devices' drive as the delay, so 265 ns is a T3 of 22 ns in the loop. The
-share was read at tt from the clean-clone CI run of 2026-12-25 (busy 274.7 ns at code 2,
+share was read at tt from a clean-clone CI run of 2026-12-25 (busy 274.7 ns at code 2,
 delay_trim's in-loop T3 22.88 ns). No process monitor is needed.
 
 The table gives T3 in the loop at 1.8 V and 27 C for each code on the three processes
@@ -102,7 +102,7 @@ fires it, schematic, same CI run). The first firing of a conversion lies within 
 
 | Process | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Code to use |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | 24.9 ns | 27.4 | 30.1 | 32.5 | 35.6 | 38.0 | 40.8 | 43.2 | 0 |
+| ss | 24.9 ns | 27.4 | 30.1 | 32.6 | 35.6 | 38.0 | 40.8 | 43.2 | 0 |
 | tt | 19.3 ns | 21.0 | 22.9 | 24.6 | 26.7 | 28.4 | 30.3 | 32.0 | 2 |
 | ff | 14.9 ns | 16.0 | 17.3 | 18.4 | 19.9 | 21.0 | 22.3 | 23.5 | 6 |
 
@@ -113,13 +113,14 @@ code gives the figures below (delay_trim and model_agreement, same run). T3 must
 
 | Corner | Code | T3 in the loop at the corner | T3 margin over the pair's settling | Hold edge to the tenth registration | busy's width | T3 that busy implies |
 |---|---|---|---|---|---|---|
-| tt | 2 | 22.9 ns | 11.3 ns | 274 ns | 274.7 ns | +0.04% |
-| slow_cold | 0 | 41.5 ns | 23.9 ns | 463 ns | 463.4 ns | -1.29% |
-| fast_hot | 6 | 18.2 ns | 9.7 ns | 223 ns | 223.9 ns | -0.72% |
+| tt | 2 | 22.9 ns | 11.3 ns | 271 ns | 271.9 ns | -1.14% |
+| slow_cold | 0 | 41.5 ns | 24.0 ns | 456 ns | 456.9 ns | -2.78% |
+| fast_hot | 6 | 18.2 ns | 9.7 ns | 221 ns | 222.3 ns | -1.60% |
 
-busy_t3_agreement takes these within 5%. A fixed 3 ns a decision gave +1.5%, +6.5% and -3.2%
-from the same widths, since the loop took 5.4 ns a decision at slow_cold (design notes,
-"Implied T3 from busy off by 6.5% at slow_cold").
+busy_t3_agreement takes these within 5%. The share of 0.144 was read before each comparator
+clock source was gated ahead of the mux, which shortened every decision by about 0.35 ns; on
+that earlier circuit a fixed 3 ns a decision gave +1.5%, +6.5% and -3.2%, since the loop took
+5.4 ns a decision at slow_cold (design notes, "Implied T3 from busy off by 6.5% at slow_cold").
 
 Any code from 0 to 3 meets the asynchronous timing rows at every corner and at the five
 crossings, so one code serves every die (doc/crossings.md, `make crossings` run of 2026-12-25,
@@ -139,63 +140,63 @@ the blocks keeps its estimated loads. Rows marked schematic contain no drawn blo
 from the real-number SystemVerilog model (rtl/sar_adc_model.sv), whose parameters the same
 bench takes from block simulations at the same corner on the extracted array. The figures were
 produced by `signoff run` of signoff/mellow_sar.toml, sar_cdac.toml, sar_comparator.toml and
-sar_sampler.toml in the clean-clone CI run of 2026-12-24 (commit "Carry the planted comparator
-and sampler faults into the drawings, bisect the trip search once it has both decisions, and
-give the converter benches time for the drawn blocks") on this machine, unless a row names
+sar_sampler.toml in the clean-clone CI run of 2026-12-25 (commit "Merge branch 'core2', and drive
+dac_settling's lines through sar_line_buffer as the core does") on this machine, unless a row names
 another run. Corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -20 C, cap and res high) and fast_hot (ff, 1.98 V, 85 C, cap and res low).
 doc/datasheet.md gives the same figures as a user guide, with plots.
 
 | Figure | Bench | Source | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|
-| Worst code error after a best-fit line, eight DC inputs | adc_dc | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
-| Offset, untrimmed | adc_dc | extracted | +0.12 LSB | +0.07 LSB | +0.05 LSB | reported |
-| Gain error, untrimmed | adc_dc | extracted | +2.27% | +1.86% | +2.70% | reported |
+| Worst code error after a best-fit line, eight DC inputs | adc_dc | extracted | 0.36 LSB | 0.29 LSB | 0.68 LSB | at most 2 LSB |
+| Offset, untrimmed | adc_dc | extracted | 0.00 LSB | -0.05 LSB | -0.07 LSB | reported |
+| Gain error, untrimmed | adc_dc | extracted | +2.29% | +1.91% | +2.72% | reported |
 | Code difference on a repeated input | adc_dc | extracted | 0 | 0 | 0 | 0 |
-| Asynchronous mode: worst code error after a best-fit line, eight DC inputs | model_agreement | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
+| Asynchronous mode: worst code error after a best-fit line, eight DC inputs | model_agreement | extracted | 0.36 LSB | 0.29 LSB | 0.68 LSB | at most 2 LSB |
 | Asynchronous mode: code difference on a repeated input | model_agreement | extracted | 0 | 0 | 0 | 0 |
-| Asynchronous mode: hold edge to the tenth registration | model_agreement | extracted | 351 ns | 495 ns | 297 ns | at most 600 ns |
-| Asynchronous mode: T3 less the 256-unit pair's settling | model_agreement | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
+| Asynchronous mode: hold edge to the tenth registration | model_agreement | extracted | 271 ns | 456 ns | 221 ns | at most 600 ns |
+| Asynchronous mode: T3 less the 256-unit pair's settling | model_agreement | extracted | 11.3 ns | 24.0 ns | 9.7 ns | at least 2 ns |
 | Asynchronous mode: conversions with ovr, conversions without ten registrations | model_agreement | extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Asynchronous mode: copy of valid after comp_p and comp_n | model_agreement | extracted | 1.75 ns | 1.25 ns | 1.27 ns | at least 1 ns |
-| Trim code found at 1.8 V, 27 C on the corner's process | delay_trim | schematic | 4 | 1 | 6 | |
-| T3 at that code, at test and at the corner | delay_trim | schematic | 24.5, 24.5 ns | 22.8, 35.6 ns | 22.0, 21.2 ns | at least 22 ns at test |
-| Largest trim step, T3 rising with every code | delay_trim | schematic | 12.0%, yes | 13.0%, yes | 10.8%, yes | at most 15%, yes |
-| Rising edge through sar_delay | delay_trim | schematic | 0.21 ns | 0.32 ns | 0.18 ns | at most 0.5 ns |
-| sar_delay power at the trimmed code, 1 MS/s | delay_trim | schematic | 1.85 uW | 1.05 uW | 4.06 uW | plan: at most 2 uW at tt |
-| Total power from supply and references at 1 MS/s | adc_power | extracted | 40.5 uW | | | at most 200 uW |
-| eoc pulses of the synthesised controller | adc_power | extracted | 2 | | | exactly 2 |
-| Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 7 LSB | | | at most 12 LSB |
-| SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.7 dB | 60.8 dB | 60.6 dB | at least 57 dB (stretch 59 dB) |
-| SFDR near Nyquist | adc_model | model | 82.1 dB | 82.4 dB | 82.3 dB | |
-| ENOB from that SNDR, both modes | adc_model | model | 9.79 | 9.80 | 9.77 | |
-| SNDR near Nyquist, asynchronous mode | model_agreement | model | 60.7 dB | 60.8 dB | 60.6 dB | |
-| Hold edge to the tenth registration, asynchronous mode | model_agreement | model | 322 ns | 430 ns | 275 ns | |
-| Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +3.40, -0.26, -4.04 mV | +2.23, -0.29, -2.77 mV | +3.84, -0.25, -4.51 mV | |
-| Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB | | | at most 0.5 LSB (stretch 0.3 LSB) |
-| Gain error that the model's capacitances and sampler imply | adc_dc | model | +1.84% | +1.55% | +2.24% | |
-| Top-plate capacitance outside the array, one side | adc_model | extracted | 40.4 fF | 40.6 fF | 40.2 fF | |
-| Largest code difference, model against transistors, eight DC inputs, synchronous mode | adc_dc | model and extracted | 1 LSB (margin 0) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
-| Largest code difference, model against transistors, eight DC inputs, asynchronous mode | model_agreement | model and extracted | 1 LSB (margin 0) | 1 LSB (margin 0) | 1 LSB (margin 0) | at most 1 LSB |
+| Asynchronous mode: copy of valid after comp_p and comp_n | model_agreement | extracted | 2.19 ns | 3.59 ns | 1.57 ns | at least 1 ns |
+| Asynchronous mode: busy's width, and the T3 it implies against delay_trim's in-loop T3 | model_agreement | extracted | 271.9 ns, -1.14% | 456.9 ns, -2.78% | 222.3 ns, -1.60% | within 5% |
+| Trim code found at 1.8 V, 27 C on the corner's process | delay_trim | schematic | 2 | 0 | 6 |  |
+| T3 in the loop at that code, at test and at the corner | delay_trim | schematic | 22.9, 22.9 ns | 24.9, 41.5 ns | 22.3, 18.2 ns | at least 22 ns at test |
+| Largest trim step, T3 rising with every code | delay_trim | schematic | 9.1%, yes | 10.0%, yes | 8.6%, yes | at most 15%, yes |
+| Rising edge through sar_delay | delay_trim | schematic | 0.26 ns | 0.43 ns | 0.22 ns | at most 0.5 ns |
+| sar_delay power at the trimmed code, 1 MS/s | delay_trim | schematic | 1.51 uW | 1.13 uW | 2.21 uW | at most 1 uW at tt (open) |
+| Total power from supply and references at 1 MS/s, synchronous | adc_power | extracted | 27.9 uW |  |  | at most 200 uW; project row at most 25 uW (open) |
+| eoc pulses of the synthesised controller | adc_power | extracted | 2 |  |  | exactly 2 |
+| Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 6 LSB |  |  | at most 12 LSB |
+| SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.8 dB | 60.8 dB | 60.8 dB | at least 57 dB (stretch 59 dB) |
+| SFDR near Nyquist | adc_model | model | 80.9 dB | 81.5 dB | 84.7 dB |  |
+| ENOB from that SNDR | adc_model | model | 9.81 | 9.81 | 9.80 |  |
+| SNDR near Nyquist, asynchronous mode | model_agreement | model | 60.8 dB | 60.8 dB | 60.8 dB |  |
+| ENOB from the asynchronous SNDR | model_agreement | model | 9.81 | 9.81 | 9.80 |  |
+| Hold edge to the tenth registration, asynchronous mode | model_agreement | model | 319 ns | 536 ns | 256 ns |  |
+| Comparator trip point on the DAC load, every pair towards -FS, at VCM, towards +FS | adc_model | extracted | +3.94, -0.25, -4.54 mV | +2.72, -0.28, -3.25 mV | +4.35, -0.26, -4.99 mV |  |
+| Peak DNL, ten capacitor mismatch seeds at tt (worst seed) | adc_model | model | 0.092 LSB |  |  | at most 0.5 LSB (stretch 0.3 LSB) |
+| Gain error that the model's capacitances and sampler imply | adc_dc | model | +1.84% | +1.55% | +2.24% |  |
+| Top-plate capacitance outside the array, one side | adc_model | extracted | 40.4 fF | 40.6 fF | 40.2 fF |  |
+| Largest code difference, model against transistors, eight DC inputs, synchronous mode | adc_dc | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| Largest code difference, model against transistors, eight DC inputs, asynchronous mode | model_agreement | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | sampler_sfdr | extracted | 91.1 dB | 82.6 dB | 98.3 dB | at least 70 dB |
 | Largest sampler \|Vgs\|, \|Vgd\|, \|Vds\| | sampler_sfdr | extracted | 1.89, 1.86, 1.85 V | 1.85, 1.69, 1.68 V | 2.04, 2.04, 2.04 V | at most 1.98 V (open at fast_hot) |
 | Hold droop over 764 ns | sampler_sfdr | extracted | 0.70 LSB | 0.57 LSB | 0.87 LSB | at most 0.1 LSB (open) |
 | Comparator decision time at 1 mV | comparator_delay | extracted | 0.96 ns | 1.64 ns | 0.69 ns | at most 5 ns |
-| Comparator trip shift, stored 0 against stored 1 | comparator_memory | extracted | 0.003 mV | 0.003 mV | 0 mV | at most 0.25 mV |
+| Comparator trip shift, stored 0 against stored 1 | comparator_memory | extracted | 0.003 mV | 0.003 mV | 0.000 mV | at most 0.25 mV |
 | Comparator input-referred noise, estimate from .noise | comparator_noise | extracted | 203 uV | 180 uV | 221 uV | at most 250 uV |
-| Comparator offset, largest of 20 mismatch seeds | comparator_offset | extracted | 7.36 mV | | | at most 26.5 mV |
-| Settling of the 256-unit pair to 0.1 LSB | dac_settling | extracted | 11.6 ns | 17.4 ns | 8.5 ns | at most 30 ns |
+| Comparator offset, largest of 20 mismatch seeds | comparator_offset | extracted | 7.36 mV |  |  | at most 26.5 mV |
+| Settling of the 256-unit pair to 0.1 LSB | dac_settling | extracted | 11.5 ns | 17.4 ns | 8.4 ns | at most 30 ns |
 | Time constant of the 256-unit pair | dac_settling | extracted | 1.46 ns | 2.25 ns | 1.07 ns | at most 3.8 ns |
 | Sampling capacitance at one top plate | cdac_capacitance | extracted | 3.15 pF | 3.87 pF | 2.54 pF | at most 4 pF |
-| Failed checks of the controller around the ideal model | logic_bench | RTL | 0 | | | 0 |
-| Unknown controller outputs after reset, Icarus | logic_reset | RTL | 0 | | | 0 |
-| Router violations of the placed controller | logic_flow | routed | 0 | | | 0 |
-| Controller setup slack, worst of both clocks, slow and fast Liberty, 5% derate | logic_flow | routed |  | 0.18 ns (slow Liberty) | 0.84 ns (fast Liberty) | at least 0 |
-| Controller hold slack, worst of both clocks, slow and fast Liberty, 5% derate | logic_flow | routed |  | 0.44 ns (slow Liberty) | 0.08 ns (fast Liberty) | at least 0 |
-| Setup slack of the clk and valid domains | logic_flow | routed |  | 2.39, 0.18 ns | 4.38, 0.84 ns | at least 0 |
-| Hold slack of the clk and valid domains | logic_flow | routed |  | 0.44, 0.75 ns | 0.08, 0.21 ns | at least 0 |
+| Failed checks of the controller around the ideal model | logic_bench | RTL | 0 |  |  | 0 |
+| Unknown controller outputs after reset, Icarus | logic_reset | RTL | 0 |  |  | 0 |
+| Router violations of the placed controller | logic_flow | routed | 0 |  |  | 0 |
+| Setup slack of the clk and valid domains | logic_flow | routed |  | 2.15, 0.11 ns (slow Liberty) | 4.08, 0.71 ns (fast Liberty) | at least 0 |
+| Hold slack of the clk and valid domains | logic_flow | routed |  | 0.31, 1.22 ns (slow Liberty) | 0.15, 0.38 ns (fast Liberty) | at least 0 |
+| Worst clock-gating setup and hold slack, every gate | logic_flow | routed |  | 8.17, 1.65 ns (slow Liberty) | 9.83, 0.57 ns (fast Liberty) | at least 0 |
 
-The power at tt splits into 39.1 uW from the supply and 2.5 uW from the references and
+The power at tt splits into 25.3 uW from the supply and 2.7 uW from the references and
 VCM, with the controller as the cells of the flow's synthesis at transistor level. The
 asynchronous mode's figures come from model_agreement, which runs its own trim search at the
 corner's process and then converts adc_dc's inputs at the corner's own supply and temperature
@@ -207,13 +208,13 @@ same corner, so the converter transient runs once a corner in each mode. The gai
 error is positive because the top-plate capacitance outside the switched units (the terminating
 unit, the array's own wiring, the sampler drains and the comparator gates) makes each DAC step
 smaller than the sampled input. The model measures that capacitance in a block run of the core
-(review finding T2), and the gain it implies is within 0.23% of adc_dc's at every corner. The
+(review finding T2), and the gain it implies is within 0.5% of adc_dc's at every corner. The
 usable range that the gain error leaves is about 98% of 2.4 V. The model's SNDR holds
 quantisation, kT/C, the comparator's noise, offset and decision time, the sampler's transfer and
 every capacitor group, with its noise from fixed seeds. Its DNL row runs on ten seeds of the
 kit's capacitor mismatch with the capacitors alone, because only DNL is judged on a seed. The
 model carries the comparator's trip point on the DAC load from a block run at each corner
-(benches/model/trip_point.sp), which moves by +2.2 to +3.8 mV and -2.8 to -4.5 mV at the two
+(benches/model/trip_point.sp), which moves by +2.7 to +4.4 mV and -3.3 to -5.0 mV at the two
 ends of the range on the drawn comparator, because the kickback reaches the plates through
 pfet- and nfet-driven bottom plates.
 With it, the model and the transistors differ by 1 LSB at every corner in both modes on the
@@ -236,42 +237,50 @@ signoff/pending with the analysis in doc/design_notes.md. Every other row is met
 
 ### Power in both modes
 
-Low-power clocking (each flip-flop group of the controller clocked only on its own edges, the
-one-shot copy of valid, a buf_2 on clk_ctl and sar_delay's cuts) brought the synchronous
-converter from 40.5 uW to 29.6 uW at tt, the controller from 19.9 to 9.7 uW and the core's own
-cells from 6.6 to 5.9 uW, in a `signoff sim signoff/mellow_sar.toml adc_power` run of
-2026-12-25 on the controller's branch before the core's buffers were merged. The clean-clone CI
-run of the merged design stopped adc_power at its 60-minute time-out under the run's load, so it
-gave no figure; the bench now has 90 minutes. The project rows (25 uW in all, 7 uW for the
-controller, 4 uW for the core's cells, 1 uW for sar_delay, at tt) stand in signoff/pending with
-their attempts. The table below is the split before the change, and the asynchronous column has
-not been run again since.
+Low-power clocking gives each flip-flop group of the controller only the edges that it uses,
+through kit clock gates, and counts the frame in Gray code. It copies valid through a one-shot,
+gates each comparator clock source ahead of the mux, and drives the cm and up lines through
+hand-written buffers. At tt this brought the synchronous converter from 40.5 to 27.9 uW
+(adc_power in the clean-clone CI run of 2026-12-25) and the asynchronous one from 42.9 to
+34.6 uW (`make power-async`, run of 2026-12-25 on the same commit). Every figure
+below is from the supply and references with the comparator, samplers and array extracted and
+the controller as the flow's cells at transistor level.
 
-| Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) |
-|---|---|---|
-| Controller, the flow's cells at transistor level | 19.9 uW | 15.9 uW |
-| Comparator | 6.2 uW | 9.0 uW |
-| Clock input buffer, clock gate, control buffers and the copy of valid | 6.6 uW | 8.9 uW |
-| DAC switch cells | 3.4 uW | 3.6 uW |
-| References and VCM | 2.5 uW | 2.6 uW |
-| sar_delay | 0.0 uW | 1.9 uW |
-| Samplers | 2.0 uW | 1.0 uW |
-| Total | 40.5 uW | 42.9 uW |
-| eoc pulses, largest gate-level code error | 2, 7 LSB | 2, 5 LSB |
-| Walden figure of merit, P / (2^ENOB fs), ENOB from adc_model at tt (9.79 now, 9.81 before) | 45.9 fJ | 47.9 fJ |
+| Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) | Target (sync, async) |
+|---|---|---|---|
+| Controller, the flow's cells at transistor level | 7.62 uW | 11.01 uW | 7 uW, 7 uW |
+| Comparator | 6.20 uW | 6.15 uW | 6.5 uW |
+| Clock input buffer, clock gate, control buffers and the copy of valid | 5.80 uW | 7.81 uW | 4 uW, 5 uW |
+| DAC switch cells | 3.62 uW | 3.58 uW | 3.4 uW |
+| References and VCM | 2.67 uW | 2.59 uW | 2.5 uW |
+| sar_delay | 0.00 uW | 1.48 uW | 0, 1 uW |
+| Samplers | 2.01 uW | 2.01 uW | 1.0 uW |
+| Total | 27.93 uW | 34.63 uW | 25 uW, 26 uW |
+| eoc pulses, largest gate-level code error | 2, 6 LSB | 2, 6 LSB | 2, at most 12 LSB |
+| Walden figure of merit, P / (2^ENOB fs), ENOB from the model's SNDR at -1 dBFS at tt (9.81 and 9.81) | 31.2 fJ | 38.7 fJ | |
 
-The synchronous column is the CI run above, on the drawn comparator and samplers. The
-comparator fell from 9.5 to 6.2 uW with its smaller drain capacitors, though its wiring costs
-about half of what remains, and the samplers rose from 1.0 to 2.0 uW with their drawn wiring
-and the input device's own boosted gate. The asynchronous one is `make power-async`
-(sweeps/power_async.toml, adc_power_async at tt, outside CI) in its run of 2026-12-24, made
-before the comparator and samplers were drawn (schematic comparator of 9.6 uW), which found trim code 4 and passed its rows of 200 uW, two eoc pulses and codes
-within 12 LSB. Both figures of merit take the model's ENOB at -1 dBFS near Nyquist, which is
-the same in both modes because the loop leaves every decision its time. The asynchronous mode
-misses the plan's 32 uW budget (printed by the stretch row power_async_budget), and its
-controller misses its 8 uW. It saves 3.8 uW in the controller and spends 1.9 uW in sar_delay
-and about 3 uW in the copy of valid and the clock gate, so it does not yet save power. The
-design notes ("Asynchronous mode over its power budget") give the levers.
+The project's power rows are not met after three recorded attempts each (design notes,
+"Controller power, attempt 2" and "attempt 3", "Core cells' power, attempt 2" and "attempt 3",
+"sar_delay over its power target"). They stand in signoff/pending, the asynchronous ones
+under the name of sweeps/power_async.toml, which CI does not run. What is left is
+named in each attempt. The 14 MHz frame counter and its decode take about 4 uW of the
+controller by an OpenSTA estimate, the wire and pin loads of the core about 4 uW of its own
+cells, and the drawn samplers draw 2.0 uW against the 1.0 uW of the plan's table. With the
+controller and the core's cells at their targets the synchronous converter would still draw
+about 25.5 uW.
+
+The asynchronous mode still draws 6.7 uW more than the synchronous one: its controller 3.4 uW
+more in the count of valid and the gates that valid drives, the core's cells 2.0 uW more in the
+copy of valid, valid's net and the loop's side of the clock gate, and sar_delay 1.5 uW. Its
+trim search chose code 2, and its gate-level codes were 214 and 605 for 220 and 604. On a
+lower-power netlist of the controller an asynchronous gate-level run once lost a code, because
+the trapezoidal solution moved a held flip-flop of the count with no clock edge, where the same
+run with gear integration converted right (design notes, "Count of valid that moved with no
+clock edge"). A code lost in this run is therefore checked with gear integration before it is
+taken as a fault of the logic.
+
+The figures of merit take the model's ENOB from its SNDR at -1 dBFS near Nyquist at tt (adc_model
+for the synchronous mode and model_agreement's asynchronous loop, same CI run).
 
 ### Planted faults
 
@@ -423,32 +432,28 @@ and doc/datasheet.md gives the table.
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-2563 s (42.7 minutes) of wall time and 243.8 CPU minutes on 2026-12-25, measured with
-`/usr/bin/time` around it (commit 0dcf778). Three other jobs of up to two processes each shared
-the machine during that run, so both figures are on the high side. The run before it, on the
-same blocks, took 49.9 minutes and 315.4 CPU minutes; every figure of the two runs' spec tables
-is the same. The difference is that adc_dc, model_agreement and adc_model no longer each
-simulate the same block runs at a corner: the first bench to reach a block run simulates it and
-the others take its log (design notes, "CI slower with the drawn blocks, and block runs done
-three times a corner"). The plan's 45 minutes with the drawn blocks is met, its 240 CPU minutes
-is missed by 4 under the shared load, and its earlier aim of 33 minutes is missed. The five
-longest runs, in wall time under the run's own load:
+2764 s (46.1 minutes) of wall time and 274.9 CPU minutes on 2026-12-25, measured with
+`/usr/bin/time` around it (commit "Merge branch 'core2', and drive dac_settling's lines through
+sar_line_buffer as the core does"). For its last 22 minutes `make power-async` ran beside it,
+one ngspice process at a time. The plan's 45 minutes and 240 CPU minutes are both missed. The
+five longest runs, in wall time under the run's own load:
 
 | Run | Wall time | Started |
 |---|---|---|
-| model_agreement at tt (asynchronous converter, block runs, model) | 32.7 min | after 1.4 min |
-| model_agreement at slow_cold | 31.8 min | after 1.5 min |
-| adc_power at tt (controller as kit cells) | 29.5 min | at once |
-| adc_dc at slow_cold (synchronous converter, block runs, model) | 26.4 min | at once |
-| adc_dc at fast_hot | 26.3 min | at once |
+| model_agreement at slow_cold (asynchronous converter, block runs, model) | 34.3 min | after 1.7 min |
+| model_agreement at tt | 32.5 min | after 1.6 min |
+| adc_power at tt (controller as kit cells) | 29.4 min | at once |
+| adc_dc at slow_cold (synchronous converter, block runs, model) | 26.9 min | at once |
+| adc_dc at tt | 26.7 min | at once |
 
-The converter transients run about 1.7 times slower with eight processes at once than alone
-(adc_dc at tt took 9.1 minutes alone), so the load, not the extracted netlists, sets these
-times. The asynchronous converter transient is still the largest single cost, and a copy of
-valid with fewer stages, which low-power clocking asks for too, is the next lever (design notes,
-"Asynchronous converter transient slower than the synchronous one"). `make check` starts half
-as many sign-off runs again as cores, since signoff counts a command bench as one core and the
-locked rows list the long runs late.
+model_agreement at fast_hot waited 13.3 minutes for a free job and then took 25.4 minutes, so
+it ended the spec group at 38.8 minutes, and the planted faults took 6.3 minutes more. Started
+with the others it would have ended the spec group near 34 minutes. The converter transients
+run about 1.7 times slower with eight or more processes at once than alone: adc_dc at tt took
+11.9 minutes alone in a `signoff sim` run of 2026-12-25, and adc_power 18.3 CPU minutes. Before
+sar_valid_copy listed its devices from the output back, adc_power took over 60 minutes under
+the CI's load (design notes, "Converter power transient past its time-out"). `make check` starts
+half as many sign-off runs again as cores, since signoff counts a command bench as one core.
 
 ## Getting started
 

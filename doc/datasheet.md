@@ -112,44 +112,46 @@ real-number SystemVerilog model, whose parameters come from block simulations at
 corner (the array's extraction, the sampler, the comparator, and the whole top-plate node in a
 conversion). Unless a row says otherwise, every figure comes from `signoff run
 signoff/mellow_sar.toml` and the drawn blocks' own configurations in the clean-clone CI run of
-2026-12-24 whose wall time the README records. Rows marked asynchronous run with async_en high at
+2026-12-25 whose wall time the README records. Rows marked asynchronous run with async_en high at
 the trim code that the corner's own trim search finds.
 
 | Figure | Source | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| Worst code error after a best-fit line, eight DC inputs within 95% of full scale | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
-| Offset, untrimmed | extracted | +0.12 LSB | +0.07 LSB | +0.05 LSB | reported |
-| Gain error, untrimmed | extracted | +2.27% | +1.86% | +2.70% | reported |
-| Asynchronous: worst code error after a best-fit line, eight DC inputs | extracted | 0.53 LSB | 0.73 LSB | 0.55 LSB | at most 2 LSB |
-| Asynchronous: offset, gain error | extracted | +0.12 LSB, +2.27% | +0.07 LSB, +1.86% | +0.05 LSB, +2.70% | reported |
-| Asynchronous: hold edge to the tenth registration | extracted | 351 ns | 495 ns | 297 ns | at most 600 ns |
-| Asynchronous: trim code, T3 at the corner | schematic | 4, 24.5 ns | 1, 35.6 ns | 6, 21.2 ns | |
-| Asynchronous: T3 less the 256-unit pair's settling | extracted | 12.9 ns | 18.1 ns | 12.7 ns | at least 2 ns |
+| Worst code error after a best-fit line, eight DC inputs within 95% of full scale | extracted | 0.36 LSB | 0.29 LSB | 0.68 LSB | at most 2 LSB |
+| Offset, untrimmed | extracted | 0.00 LSB | -0.05 LSB | -0.07 LSB | reported |
+| Gain error, untrimmed | extracted | +2.29% | +1.91% | +2.72% | reported |
+| Asynchronous: worst code error after a best-fit line, eight DC inputs | extracted | 0.36 LSB | 0.29 LSB | 0.68 LSB | at most 2 LSB |
+| Asynchronous: offset, gain error | extracted | -0.00 LSB, +2.29% | -0.05 LSB, +1.91% | -0.07 LSB, +2.72% | reported |
+| Asynchronous: hold edge to the tenth registration | extracted | 271 ns | 456 ns | 221 ns | at most 600 ns |
+| Asynchronous: busy's width | extracted | 271.9 ns | 456.9 ns | 222.3 ns |  |
+| Asynchronous: trim code, T3 in the loop at the corner | schematic | 2, 22.9 ns | 0, 41.5 ns | 6, 18.2 ns |  |
+| Asynchronous: T3 less the 256-unit pair's settling | extracted | 11.3 ns | 24.0 ns | 9.7 ns | at least 2 ns |
 | Asynchronous: conversions with ovr | extracted | 0 | 0 | 0 | 0 |
-| SNDR, 489 kHz at -1 dBFS, both modes | model | 60.7 dB | 60.8 dB | 60.6 dB | at least 57 dB |
-| SFDR, 489 kHz at -1 dBFS | model | 82.1 dB | 82.4 dB | 82.3 dB | |
-| ENOB, both modes | model | 9.79 | 9.80 | 9.77 | |
-| Asynchronous: hold edge to the tenth registration | model | 322 ns | 430 ns | 275 ns | |
-| Peak DNL, ten capacitor mismatch seeds (worst seed) | model | 0.092 LSB | | | at most 0.5 LSB |
-| Peak DNL, no mismatch, with noise | model | 0.053 LSB | 0.049 LSB | 0.069 LSB | |
-| Peak INL, no mismatch, with noise | model | 0.085 LSB | 0.057 LSB | 0.082 LSB | |
+| SNDR, 489 kHz at -1 dBFS | model | 60.8 dB | 60.8 dB | 60.8 dB | at least 57 dB |
+| Asynchronous: SNDR, 489 kHz at -1 dBFS | model | 60.8 dB | 60.8 dB | 60.8 dB |  |
+| SFDR, 489 kHz at -1 dBFS | model | 80.9 dB | 81.5 dB | 84.7 dB |  |
+| ENOB, synchronous and asynchronous | model | 9.81, 9.81 | 9.81, 9.81 | 9.80, 9.80 |  |
+| Asynchronous: hold edge to the tenth registration | model | 319 ns | 536 ns | 256 ns |  |
+| Peak DNL, ten capacitor mismatch seeds (worst seed) | model | 0.092 LSB |  |  | at most 0.5 LSB |
+| Peak DNL, no mismatch, with noise | model | 0.056 LSB | 0.052 LSB | 0.061 LSB |  |
+| Peak INL, no mismatch, with noise | model | 0.067 LSB | 0.088 LSB | 0.080 LSB |  |
 | Largest code difference, model against transistors, eight DC inputs, both modes | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| Total power at 1 MS/s, synchronous | extracted | 40.5 uW | | | at most 200 uW |
-| Total power at 1 MS/s, asynchronous (`make power-async`, before the comparator and samplers were drawn) | extracted array | 42.9 uW | | | at most 200 uW |
+| Total power at 1 MS/s, synchronous | extracted | 27.9 uW |  |  | at most 200 uW |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 91.1 dB | 82.6 dB | 98.3 dB | at least 70 dB |
 | Hold droop over 764 ns | extracted | 0.70 LSB | 0.57 LSB | 0.87 LSB | at most 0.1 LSB (open) |
 | Comparator decision time at 1 mV | extracted | 0.96 ns | 1.64 ns | 0.69 ns | at most 5 ns |
 | Comparator input-referred noise, estimate from .noise | extracted | 203 uV | 180 uV | 221 uV | at most 250 uV |
-| Comparator offset, largest of 20 mismatch seeds | extracted | 7.36 mV | | | at most 26.5 mV |
-| Settling of the 256-unit pair to 0.1 LSB | extracted | 11.6 ns | 17.4 ns | 8.5 ns | at most 30 ns |
+| Comparator offset, largest of 20 mismatch seeds | extracted | 7.36 mV |  |  | at most 26.5 mV |
+| Settling of the 256-unit pair to 0.1 LSB | extracted | 11.5 ns | 17.4 ns | 8.4 ns | at most 30 ns |
 | Sampling capacitance, one side | extracted | 3.15 pF | 3.87 pF | 2.54 pF | at most 4 pF |
-| Top-plate capacitance outside the array, one side | extracted | 40.4 fF | 40.6 fF | 40.2 fF | |
-| Gain error that the model's capacitances and sampler imply | model | +1.84% | +1.55% | +2.24% | |
-| Failed checks of the controller around the ideal model | RTL | 0 | | | 0 |
-| Unknown controller outputs after reset (Icarus) | RTL | 0 | | | 0 |
-| Router violations of the placed controller | routed | 0 | | | 0 |
-| Controller setup slack, worst of clk and valid, slow and fast Liberty, 5% derate | routed | | 0.18 ns (slow Liberty) | 0.84 ns (fast Liberty) | at least 0 |
-| Controller hold slack, worst of clk and valid, slow and fast Liberty, 5% derate | routed | | 0.44 ns (slow Liberty) | 0.08 ns (fast Liberty) | at least 0 |
+| Top-plate capacitance outside the array, one side | extracted | 40.4 fF | 40.6 fF | 40.2 fF |  |
+| Gain error that the model's capacitances and sampler imply | model | +1.84% | +1.55% | +2.24% |  |
+| Failed checks of the controller around the ideal model | RTL | 0 |  |  | 0 |
+| Unknown controller outputs after reset (Icarus) | RTL | 0 |  |  | 0 |
+| Router violations of the placed controller | routed | 0 |  |  | 0 |
+| Controller setup slack, worst of clk and valid, slow and fast Liberty, 5% derate | routed |  | 0.11 ns (slow Liberty) | 0.71 ns (fast Liberty) | at least 0 |
+| Controller hold slack, worst of clk and valid, slow and fast Liberty, 5% derate | routed |  | 0.31 ns (slow Liberty) | 0.15 ns (fast Liberty) | at least 0 |
+| Worst clock-gating setup and hold slack, every gate | routed |  | 8.17, 1.65 ns (slow Liberty) | 9.83, 0.57 ns (fast Liberty) | at least 0 |
 
 The model's SNDR holds the quantisation, the kT/C noise of both plates, the comparator's
 input-referred noise and offset, the sampler's transfer and every capacitor group's value. The
@@ -169,34 +171,35 @@ Over 20 seeds of the kit's device mismatch the comparator's offset has a sigma o
 The gain error is positive because the top-plate capacitance outside the switched units (the
 terminating unit, the array's own wiring, the sampler drains and the comparator gates) makes
 each DAC step smaller than the sampled input. The model's block run measures that capacitance
-at each corner, and the gain that it implies (+1.69%, +1.39% and +2.04% at tt, slow_cold and
-fast_hot) is within 0.3% of the transistors'. A gain of 1 + g puts code 0 and 1023 at inputs
-of about ±1.2 V / (1 + g), so the usable range is 98.1% of full scale at tt, 98.5% at
-slow_cold and 97.8% at fast_hot. Inputs beyond it saturate at 0 or 1023.
+at each corner, and the gain that it implies (+1.84%, +1.55% and +2.24% at tt, slow_cold and
+fast_hot) is within 0.5% of the transistors' (+2.29%, +1.91% and +2.72%). A gain of 1 + g puts
+code 0 and 1023 at inputs of about ±1.2 V / (1 + g), so the usable range is 97.8% of full scale
+at tt, 98.1% at slow_cold and 97.4% at fast_hot. Inputs beyond it saturate at 0 or 1023.
 
 ## Power
 
-Low-power clocking brought the synchronous converter to 29.6 uW at tt, the controller to 9.7 uW
-and the core's own cells to 5.9 uW, in a `signoff sim` adc_power run of 2026-12-25 on the
-controller's branch (extracted array, comparator and samplers). The budgets of 25 uW in all, 7 uW
-for the controller, 4 uW for the core's cells and 1 uW for sar_delay (1.44 uW at tt) are not met
-yet. The table below is the split before low-power clocking: 40.5 uW synchronous (CI) and
-42.9 uW asynchronous (`make power-async`, run of 2026-12-24, before the comparator and
-samplers were drawn).
+At 1 MS/s and tt the converter draws 27.9 uW in the synchronous mode (adc_power, clean-clone CI
+run of 2026-12-25) and 34.6 uW in the asynchronous one (`make power-async`, run of
+2026-12-25), with the comparator, samplers and array extracted and the controller as the flow's
+cells at transistor level.
 
-| Block | Synchronous | Asynchronous |
-|---|---|---|
-| Controller | 19.9 uW | 15.9 uW |
-| Comparator | 6.2 uW | 9.0 uW |
-| Clock input buffer, clock gate, control buffers and the copy of valid | 6.6 uW | 8.9 uW |
-| DAC switch cells | 3.4 uW | 3.6 uW |
-| References and VCM | 2.5 uW | 2.6 uW |
-| sar_delay | 0.0 uW | 1.9 uW |
-| Samplers | 2.0 uW | 1.0 uW |
-| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB at tt (9.79, and 9.81 before) | 45.9 fJ | 47.9 fJ |
+| Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) | Target (sync, async) |
+|---|---|---|---|
+| Controller, the flow's cells at transistor level | 7.62 uW | 11.01 uW | 7 uW, 7 uW |
+| Comparator | 6.20 uW | 6.15 uW | 6.5 uW |
+| Clock input buffer, clock gate, control buffers and the copy of valid | 5.80 uW | 7.81 uW | 4 uW, 5 uW |
+| DAC switch cells | 3.62 uW | 3.58 uW | 3.4 uW |
+| References and VCM | 2.67 uW | 2.59 uW | 2.5 uW |
+| sar_delay | 0.00 uW | 1.48 uW | 0, 1 uW |
+| Samplers | 2.01 uW | 2.01 uW | 1.0 uW |
+| Total | 27.93 uW | 34.63 uW | 25 uW, 26 uW |
+| eoc pulses, largest gate-level code error | 2, 6 LSB | 2, 6 LSB | 2, at most 12 LSB |
+| Walden figure of merit, P / (2^ENOB fs), ENOB from the model's SNDR at -1 dBFS at tt (9.81 and 9.81) | 31.2 fJ | 38.7 fJ | |
 
-The asynchronous mode does not save power yet. It misses the plan's budget of 32 uW, because
-its controller still draws 15.9 uW against 8 uW and the copy of valid adds about 3 uW.
+The targets are 25 uW in the synchronous mode and 26 uW in the asynchronous one, with 7 uW for
+the controller, 4 and 5 uW for the clock buffer, clock gate, control buffers and copy of valid,
+and 1 uW for sar_delay. None is met yet. The asynchronous mode draws 6.7 uW more than the synchronous one, in the count of valid,
+the copy of valid and sar_delay, so it does not save power at 1 MS/s.
 
 ## Area
 
@@ -296,5 +299,8 @@ corner, though it stays above 80 dB.
 The detect-and-skip mode is not built, because no form weighed in the charge model saves power
 (see Detect-and-skip sub-DACs).
 
-In the asynchronous mode the power misses the plan's 32 uW budget (42.9 uW at tt). That budget
-is a plan figure, printed by a stretch row outside CI, not a row of the specification.
+The power targets of low-power clocking are missed after three recorded attempts each:
+27.9 uW against 25 uW synchronous and 34.6 uW against 26 uW asynchronous at tt, the
+controller at 7.6 uW against 7 uW, the core's own cells at 5.8 uW against 4 uW and sar_delay at
+1.5 uW against 1 uW. These are project rows, not rows of the specification, whose power limit is
+200 uW.

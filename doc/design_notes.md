@@ -1351,3 +1351,16 @@ mode the new order read the same figures as the old one (rest_uw 5.52 uW, power_
 eoc pulses, 6 LSB, in 16.4 minutes), and model_agreement at fast_hot read the same figures
 within 0.01 (valid margin 1.57 ns, code error 0.68 LSB, code difference 1 LSB, 221.4 ns).
 model_agreement at tt and slow_cold was not run again with the new order.
+
+## CI over its budget after low-power clocking
+
+The clean-clone CI run of the merged low-power clocking took 46.1 minutes and 274.9 CPU minutes
+on 2026-12-25, against 45 and 240. It passed, with only the open rows open. `make power-async`
+ran beside it for its last 22 minutes, one process at a time, so the wall time is slightly
+high. model_agreement at fast_hot, one of the three longest runs, waited 13.3 minutes for a free
+job, because make check runs twelve sign-off jobs on eight cores and the short block and layout
+runs took the slots first. It then ended the spec group at 38.8 minutes, and the four planted
+faults took 6.3 minutes more. The CPU minutes rise with the load: the converter transients take
+about 1.7 times their time alone when eight or more run at once. Not mended yet. The levers are
+to start the three asynchronous converter runs with the other long runs, and to run fewer
+transients at once so that each takes its own time.
