@@ -432,11 +432,14 @@ and doc/datasheet.md gives the table.
 ### Run time
 
 The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-2764 s (46.1 minutes) of wall time and 274.9 CPU minutes on 2026-12-25, measured with
-`/usr/bin/time` around it (commit "Merge branch 'core2', and drive dac_settling's lines through
-sar_line_buffer as the core does"). For its last 22 minutes `make power-async` ran beside it,
-one ngspice process at a time. The plan's 45 minutes and 240 CPU minutes are both missed. The
-five longest runs, in wall time under the run's own load:
+2306 s (38.4 minutes) of wall time and 242.3 CPU minutes on 2026-12-25, measured with
+`/usr/bin/time` around it (commit "Record low-power clocking's power in both modes, the figures
+of merit, the CI run of the merged design and its time, and the asynchronous power rows with
+their attempts", which changed only documents and signoff/pending after the last code commit).
+The plan's 45 minutes is met and its 240 CPU minutes is missed by 2.3. The run before it, of
+the last code commit, took 46.1 minutes and 274.9 CPU minutes with `make power-async` beside it
+for its last 22 minutes, and its figures are the ones that the tables give. Its five longest
+runs, in wall time under the run's own load:
 
 | Run | Wall time | Started |
 |---|---|---|

@@ -1357,7 +1357,8 @@ model_agreement at tt and slow_cold was not run again with the new order.
 The clean-clone CI run of the merged low-power clocking took 46.1 minutes and 274.9 CPU minutes
 on 2026-12-25, against 45 and 240. It passed, with only the open rows open. `make power-async`
 ran beside it for its last 22 minutes, one process at a time, so the wall time is slightly
-high. model_agreement at fast_hot, one of the three longest runs, waited 13.3 minutes for a free
+high. A second clean-clone run, of the documents that followed and with the machine to itself,
+took 38.4 minutes and 242.3 CPU minutes. In the first, model_agreement at fast_hot waited 13.3 minutes for a free
 job, because make check runs twelve sign-off jobs on eight cores and the short block and layout
 runs took the slots first. It then ended the spec group at 38.8 minutes, and the four planted
 faults took 6.3 minutes more. The CPU minutes rise with the load: the converter transients take
