@@ -134,9 +134,12 @@ a pfet threshold, which rises in the cold, so its slowest point is slow_cold.
 Every figure below comes from ngspice at transistor level, from the real-number model, or from
 the controller's own benches and flow. Rows marked extracted simulate every drawn block that
 they contain from its Magic extraction: the capacitor arrays, the comparator and the two
-samplers. The DAC switch cells, sar_delay, the clock and control buffers and the controller are
-hand-written or kit-cell schematics that carry junction areas, and the core's wiring between
-the blocks keeps its estimated loads. Rows marked schematic contain no drawn block. Rows marked model come
+samplers. The DAC switch cells, sar_delay, the copy of valid and the cm and up line buffers are
+hand-written schematics that carry junction areas. The controller and the core's kit cells (the
+clock input buffer, the clock gate and its mux, the sample, enable and comparator-output
+buffers, and the valid gate and buffer) are the kit's cell netlists, which carry neither
+junction areas nor wiring, and the controller's own nets carry no wire load. The core's wiring
+between the blocks keeps its estimated loads. Rows marked schematic contain no drawn block. Rows marked model come
 from the real-number SystemVerilog model (rtl/sar_adc_model.sv), whose parameters the same
 bench takes from block simulations at the same corner on the extracted array. The figures were
 produced by `signoff run` of signoff/mellow_sar.toml, sar_cdac.toml, sar_comparator.toml and
@@ -164,7 +167,7 @@ doc/datasheet.md gives the same figures as a user guide, with plots.
 | Largest trim step, T3 rising with every code | delay_trim | schematic | 9.1%, yes | 10.0%, yes | 8.6%, yes | at most 15%, yes |
 | Rising edge through sar_delay | delay_trim | schematic | 0.26 ns | 0.43 ns | 0.22 ns | at most 0.5 ns |
 | sar_delay power at the trimmed code, 1 MS/s | delay_trim | schematic | 1.51 uW | 1.13 uW | 2.21 uW | at most 1 uW at tt (open) |
-| Total power from supply and references at 1 MS/s, synchronous | adc_power | extracted | 27.9 uW |  |  | at most 200 uW; project row at most 25 uW (open) |
+| Total power from supply and references at 1 MS/s, synchronous | adc_power | extracted | 27.9 uW, lower bound |  |  | at most 200 uW; project row at most 25 uW (open) |
 | eoc pulses of the synthesised controller | adc_power | extracted | 2 |  |  | exactly 2 |
 | Gate-level codes, largest difference from the ideal transfer | adc_power | extracted | 6 LSB |  |  | at most 12 LSB |
 | SNDR near Nyquist (489 kHz, -1 dBFS) | adc_model | model | 60.8 dB | 60.8 dB | 60.8 dB | at least 57 dB (stretch 59 dB) |
@@ -244,7 +247,9 @@ hand-written buffers. At tt this brought the synchronous converter from 40.5 to 
 (adc_power in the clean-clone CI run of 2026-12-25) and the asynchronous one from 42.9 to
 34.6 uW (`make power-async`, run of 2026-12-25 on the same commit). Every figure
 below is from the supply and references with the comparator, samplers and array extracted and
-the controller as the flow's cells at transistor level.
+the controller as the flow's cells at transistor level. Those cells, and the core's kit-cell
+buffers, carry no junction areas or wiring, so the controller's and the buffers' figures, the
+totals and the figures of merit built on them are lower bounds.
 
 | Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) | Target (sync, async) |
 |---|---|---|---|
@@ -255,9 +260,9 @@ the controller as the flow's cells at transistor level.
 | References and VCM | 2.67 uW | 2.59 uW | 2.5 uW |
 | sar_delay | 0.00 uW | 1.48 uW | 0, 1 uW |
 | Samplers | 2.01 uW | 2.01 uW | 1.0 uW |
-| Total | 27.93 uW | 34.63 uW | 25 uW, 26 uW |
+| Total | 27.93 uW, lower bound | 34.63 uW, lower bound | 25 uW, 26 uW |
 | eoc pulses, largest gate-level code error | 2, 6 LSB | 2, 6 LSB | 2, at most 12 LSB |
-| Walden figure of merit, P / (2^ENOB fs), ENOB from the model's SNDR at -1 dBFS at tt (9.81 and 9.81) | 31.2 fJ | 38.7 fJ | |
+| Walden figure of merit, P / (2^ENOB fs), ENOB from the model's SNDR at -1 dBFS at tt (9.81 and 9.81) | 31.2 fJ, lower bound | 38.7 fJ, lower bound | |
 
 The project's power rows are not met after three recorded attempts each (design notes,
 "Controller power, attempt 2" and "attempt 3", "Core cells' power, attempt 2" and "attempt 3",

@@ -106,8 +106,12 @@ capacitors low).
 
 Each figure names its source. Extracted means every drawn block in the bench from its Magic
 extraction: the capacitor arrays, the comparator and the samplers. The DAC switch cells,
-sar_delay and the buffers are schematics carrying junction areas, and the wiring between the
-blocks keeps its estimated loads. Schematic means a block that is not drawn, alone. Model means the
+sar_delay, the copy of valid and the cm and up line buffers are hand-written schematics carrying
+junction areas. The controller and the core's kit cells (the clock input buffer, the clock gate
+and its mux, the sample, enable and comparator-output buffers, and the valid gate and buffer)
+are the kit's cell netlists, which carry neither junction areas nor wiring, and the
+controller's own nets carry no wire load. The wiring between the blocks keeps its estimated
+loads. Schematic means a block that is not drawn, alone. Model means the
 real-number SystemVerilog model, whose parameters come from block simulations at the same
 corner (the array's extraction, the sampler, the comparator, and the whole top-plate node in a
 conversion). Unless a row says otherwise, every figure comes from `signoff run
@@ -136,7 +140,7 @@ the trim code that the corner's own trim search finds.
 | Peak DNL, no mismatch, with noise | model | 0.056 LSB | 0.052 LSB | 0.061 LSB |  |
 | Peak INL, no mismatch, with noise | model | 0.067 LSB | 0.088 LSB | 0.080 LSB |  |
 | Largest code difference, model against transistors, eight DC inputs, both modes | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| Total power at 1 MS/s, synchronous | extracted | 27.9 uW |  |  | at most 200 uW |
+| Total power at 1 MS/s, synchronous | extracted | 27.9 uW, lower bound |  |  | at most 200 uW |
 | Sampled-signal SFDR, 484 kHz at -1 dBFS | extracted | 91.1 dB | 82.6 dB | 98.3 dB | at least 70 dB |
 | Hold droop over 764 ns | extracted | 0.70 LSB | 0.57 LSB | 0.87 LSB | at most 0.1 LSB (open) |
 | Comparator decision time at 1 mV | extracted | 0.96 ns | 1.64 ns | 0.69 ns | at most 5 ns |
@@ -181,7 +185,9 @@ at tt, 98.1% at slow_cold and 97.4% at fast_hot. Inputs beyond it saturate at 0 
 At 1 MS/s and tt the converter draws 27.9 uW in the synchronous mode (adc_power, clean-clone CI
 run of 2026-12-25) and 34.6 uW in the asynchronous one (`make power-async`, run of
 2026-12-25), with the comparator, samplers and array extracted and the controller as the flow's
-cells at transistor level.
+cells at transistor level. Those cells, and the core's kit-cell buffers, carry no junction areas
+or wiring, so the controller's and the buffers' figures, the totals and the figures of merit
+built on them are lower bounds.
 
 | Block at tt, 1 MS/s | Synchronous (adc_power, CI) | Asynchronous (`make power-async`) | Target (sync, async) |
 |---|---|---|---|
@@ -192,9 +198,9 @@ cells at transistor level.
 | References and VCM | 2.67 uW | 2.59 uW | 2.5 uW |
 | sar_delay | 0.00 uW | 1.48 uW | 0, 1 uW |
 | Samplers | 2.01 uW | 2.01 uW | 1.0 uW |
-| Total | 27.93 uW | 34.63 uW | 25 uW, 26 uW |
+| Total | 27.93 uW, lower bound | 34.63 uW, lower bound | 25 uW, 26 uW |
 | eoc pulses, largest gate-level code error | 2, 6 LSB | 2, 6 LSB | 2, at most 12 LSB |
-| Walden figure of merit, P / (2^ENOB fs), ENOB from the model's SNDR at -1 dBFS at tt (9.81 and 9.81) | 31.2 fJ | 38.7 fJ | |
+| Walden figure of merit, P / (2^ENOB fs), ENOB from the model's SNDR at -1 dBFS at tt (9.81 and 9.81) | 31.2 fJ, lower bound | 38.7 fJ, lower bound | |
 
 The targets are 25 uW in the synchronous mode and 26 uW in the asynchronous one, with 7 uW for
 the controller, 4 and 5 uW for the clock buffer, clock gate, control buffers and copy of valid,
