@@ -436,32 +436,33 @@ and doc/datasheet.md gives the table.
 
 ### Run time
 
-The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores, took
-2306 s (38.4 minutes) of wall time and 242.3 CPU minutes on 2026-12-25, measured with
-`/usr/bin/time` around it (commit "Record low-power clocking's power in both modes, the figures
-of merit, the CI run of the merged design and its time, and the asynchronous power rows with
-their attempts", which changed only documents and signoff/pending after the last code commit).
-The plan's 45 minutes is met and its 240 CPU minutes is missed by 2.3. The run before it, of
-the last code commit, took 46.1 minutes and 274.9 CPU minutes with `make power-async` beside it
-for its last 22 minutes, and its figures are the ones that the tables give. Its five longest
-runs, in wall time under the run's own load:
+The whole of `.ci/run`, from a fresh clone with an empty HOME on this machine's 8 cores and with
+the machine to itself, took 3142 s (52.4 minutes) of wall time and 302.9 CPU minutes on
+2026-12-25, measured with `/usr/bin/time -v` around it (commit "Say that the power figures leave
+out the kit cells' junction areas and wiring", which changed only documents after the last code
+commit). The values of this run that were read against the tables above (power and its split,
+sampler SFDR and droop, model SNDR, settling, comparator noise and offset, the trim step and
+rise, and the asynchronous margins and busy) match them. The plan's budget of 45 minutes and 240
+CPU minutes is missed in both. Two earlier clean-clone runs of the same code took 38.4 minutes
+and 242.3 CPU minutes, and 46.1 minutes and 274.9 CPU minutes with `make power-async` beside it,
+so the same work has cost 242 to 303 CPU minutes on this virtual machine. The spec group took
+43.9 minutes and the planted faults 7.1 minutes, with sar_sampler's own sign-off running beside
+them. Its longest runs, in wall time under the run's own load:
 
 | Run | Wall time | Started |
 |---|---|---|
-| model_agreement at slow_cold (asynchronous converter, block runs, model) | 34.3 min | after 1.7 min |
-| model_agreement at tt | 32.5 min | after 1.6 min |
-| adc_power at tt (controller as kit cells) | 29.4 min | at once |
-| adc_dc at slow_cold (synchronous converter, block runs, model) | 26.9 min | at once |
-| adc_dc at tt | 26.7 min | at once |
+| model_agreement at slow_cold (asynchronous converter, block runs, model) | 38.5 min | after 1.8 min |
+| model_agreement at tt | 36.7 min | after 1.7 min |
+| model_agreement at fast_hot | 30.4 min | after 13.5 min, waiting for a free job |
+| adc_power at tt (controller as kit cells) | 30.0 min | at once |
+| adc_dc at tt, slow_cold and fast_hot (synchronous converter, block runs, model) | 27.9 min each | at once |
 
-model_agreement at fast_hot waited 13.3 minutes for a free job and then took 25.4 minutes, so
-it ended the spec group at 38.8 minutes, and the planted faults took 6.3 minutes more. Started
-with the others it would have ended the spec group near 34 minutes. The converter transients
-run about 1.7 times slower with eight or more processes at once than alone: adc_dc at tt took
-11.9 minutes alone in a `signoff sim` run of 2026-12-25, and adc_power 18.3 CPU minutes. Before
-sar_valid_copy listed its devices from the output back, adc_power took over 60 minutes under
-the CI's load (design notes, "Converter power transient past its time-out"). `make check` starts
-half as many sign-off runs again as cores, since signoff counts a command bench as one core.
+The converter transients run about 1.7 times slower with eight or more processes at once than
+alone: adc_dc at tt took 11.9 minutes alone in a `signoff sim` run of 2026-12-25, and adc_power
+18.3 CPU minutes. Before sar_valid_copy listed its devices from the output back, adc_power took
+over 60 minutes under the CI's load (design notes, "Converter power transient past its
+time-out"). `make check` starts half as many sign-off runs again as cores, since signoff counts
+a command bench as one core.
 
 ## Getting started
 
